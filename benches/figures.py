@@ -1,0 +1,327 @@
+"""Figures of the FOSSA filter benches, read from the wrdata files that each deck leaves in its run folder."""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# CLOCK AND TARGETS
+PERIOD = 500e-9
+SAMPLE_LEAD = 1e-9  # the output is read this long before the 50% point of the falling ph1 edge
+CM_TARGET = 1.5
+MIN_SAMPLES = 3
+
+# FILES AND COLUMNS
+FILES = {
+    "filter_dc": {"filter_dc.txt": ("time", "ph1", "inp", "inn", "outp", "outn", "idd")},
+    "filter_sine": {"filter_sine.txt": ("time", "ph1", "inp", "inn", "outp", "outn")},
+    "filter_startup": {"filter_startup.txt": ("time", "ph1", "v1p", "v1n", "outp", "outn")},
+    "ota_offset": {"ota_offset.txt": ("time", "ph1", "outp", "outn")},
+    "settle": {"settle_normal.txt": ("time", "phase", "outp", "outn"),
+               "settle_long.txt": ("time", "phase", "outp", "outn")},
+}
+CLOCK_ALIASES = {"ph1": ("ph1", "clk")}
+
+# STEP DETECTION
+DC_STEP = 0.1
+DC_ZERO_LIMIT = 0.02
+DC_STEP_LIMIT = 0.05
+MIN_WINDOW_PERIODS = 4
+
+# SINE FIT
+SINE_FREQUENCY = 100e3
+SINE_SKIP_PERIODS = 2
+SINE_FIT_PERIODS = 3
+
+# START-UP AND OFFSET
+STARTUP_TIME = 20e-6
+OFFSET_PERIODS = 8
+
+# SETTLING
+SETTLE_STEP = 0.4
+SETTLE_BAND = 0.4e-3
+SETTLE_STEP_TOLERANCE = 0.05
+LONG_PHASE_MIN = 1e-6
+EDGE_MATCH = 5e-9
+TRACK_TOLERANCE = 2e-3
+
+
+class FigureError(Exception):
+    pass
+
+
+# READING
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise FigureError(f"{path}: no data")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise FigureError(f"{path}: not numeric ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise FigureError(f"{path}: rows do not match the header of {len(names)} names")
+    table = {}
+    for column in columns:
+        choices = CLOCK_ALIASES.get(column, (column,))
+        found = [name for name in choices if name in names]
+        if not found:
+            raise FigureError(f"{path}: no column {' or '.join(choices)}")
+        table[column] = data[:, names.index(found[0])]
+    if not np.all(np.isfinite(data)):
+        raise FigureError(f"{path}: NaN or infinite values")
+    time = table["time"]
+    if len(time) < 10 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise FigureError(f"{path}: time column too short or not increasing")
+    return table
+
+
+def read_parameters(path, keys):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        key, equals, value = line.partition("=")
+        try:
+            values[key.strip().lower()] = float(value)
+        except ValueError:
+            raise FigureError(f"{path}: bad line '{line}'") from None
+        if not equals:
+            raise FigureError(f"{path}: bad line '{line}'")
+    for key in keys:
+        if key not in values or not math.isfinite(values[key]):
+            raise FigureError(f"{path}: no value for {key}")
+    return values
+
+
+# CLOCK EDGES
+def crossings(time, signal, rising):
+    low, high = np.min(signal), np.max(signal)
+    if high - low < 0.5:
+        raise FigureError("clock column does not toggle")
+    level = 0.5 * (low + high)
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def end_of_ph1(table):
+    instants = crossings(table["time"], table["ph1"], rising=False) - SAMPLE_LEAD
+    return instants[instants >= table["time"][0]]
+
+
+def sample(table, name, instants):
+    return np.interp(instants, table["time"], table[name])
+
+
+def window_mean(time, signal, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return np.trapezoid(values, points) / (stop - start)
+
+
+def require_samples(instants, what):
+    if len(instants) < MIN_SAMPLES:
+        raise FigureError(f"{what}: only {len(instants)} end-of-ph1 samples")
+    return instants
+
+
+# FILTER DC
+def step_windows(time, differential):
+    level = np.where(differential > DC_STEP_LIMIT, 1, np.where(differential < -DC_STEP_LIMIT, -1, 9))
+    level[np.abs(differential) < DC_ZERO_LIMIT] = 0
+    edges = np.nonzero(np.diff(level))[0]
+    starts = np.concatenate(([0], edges + 1))
+    stops = np.concatenate((edges, [len(time) - 1]))
+    windows = {}
+    for start, stop in zip(starts, stops):
+        if level[start] in (-1, 0, 1) and time[stop] - time[start] >= MIN_WINDOW_PERIODS * PERIOD:
+            windows.setdefault(int(level[start]), []).append((time[start], time[stop]))
+    for key, label in ((0, "zero"), (1, "positive"), (-1, "negative")):
+        if len(windows.get(key, [])) != 1:
+            raise FigureError(f"input: expected one {label} step window, found {len(windows.get(key, []))}")
+    zero, plus, minus = (windows[key][0] for key in (0, 1, -1))
+    if not zero[1] < plus[0] < minus[0]:
+        raise FigureError("input: windows are not zero, then positive, then negative")
+    return zero, plus, minus
+
+
+def filter_dc(folder):
+    table = read_table(folder / "filter_dc.txt", FILES["filter_dc"]["filter_dc.txt"])
+    time = table["time"]
+    differential = table["inp"] - table["inn"]
+    zero, plus, minus = step_windows(time, differential)
+    instants = end_of_ph1(table)
+
+    levels, common = [], []
+    for start, stop in (plus, minus):
+        chosen = require_samples(instants[(instants > 0.5 * (start + stop)) & (instants < stop)], "step window")
+        vod = sample(table, "outp", chosen) - sample(table, "outn", chosen)
+        vid = sample(table, "inp", chosen) - sample(table, "inn", chosen)
+        levels.append((np.mean(vod), np.mean(vid)))
+        common.append(0.5 * (sample(table, "outp", chosen) + sample(table, "outn", chosen)))
+    ratio = (levels[0][0] - levels[1][0]) / (levels[0][1] - levels[1][1])
+    if ratio <= 0:
+        raise FigureError(f"output moves against the input (ratio {ratio:.4g})")
+    common = np.concatenate(common)
+    worst = common[np.argmax(np.abs(common - CM_TARGET))]
+
+    edges = instants[(instants > 0.5 * (zero[0] + zero[1])) & (instants < zero[1])] + SAMPLE_LEAD
+    if len(edges) < 3:
+        raise FigureError("zero window holds fewer than two whole clock periods")
+    idd = window_mean(time, table["idd"], edges[0], edges[-1])
+    if idd <= 0:
+        raise FigureError(f"supply current is not positive ({idd:.4g} A)")
+
+    return {"gain_db": 20 * math.log10(ratio), "vocm_v": worst, "idd_ua": idd * 1e6}
+
+
+# FILTER SINE
+def sine_amplitude(instants, values):
+    phase = 2 * math.pi * SINE_FREQUENCY * instants
+    basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+    return math.hypot(coefficients[0], coefficients[1])
+
+
+def filter_sine(folder):
+    table = read_table(folder / "filter_sine.txt", FILES["filter_sine"]["filter_sine.txt"])
+    start = read_parameters(folder / "filter_sine.par", ("tstart",))["tstart"]
+    first = start + SINE_SKIP_PERIODS / SINE_FREQUENCY
+    last = first + SINE_FIT_PERIODS / SINE_FREQUENCY
+    if table["time"][-1] < last - PERIOD:
+        raise FigureError(f"record ends at {table['time'][-1]:.4g} s, before the fit window ends at {last:.4g} s")
+    instants = end_of_ph1(table)
+    chosen = instants[(instants >= first) & (instants <= last)]
+    if len(chosen) < 0.9 * SINE_FIT_PERIODS / (SINE_FREQUENCY * PERIOD):
+        raise FigureError(f"fit window holds only {len(chosen)} end-of-ph1 samples")
+    output = sine_amplitude(chosen, sample(table, "outp", chosen) - sample(table, "outn", chosen))
+    source = sine_amplitude(chosen, sample(table, "inp", chosen) - sample(table, "inn", chosen))
+    if source < 1e-3 or output <= 0:
+        raise FigureError(f"no sine found (input {source:.3g} V, output {output:.3g} V)")
+    return {"gain_100k_db": 20 * math.log10(output / source)}
+
+
+# FILTER START-UP
+def filter_startup(folder):
+    table = read_table(folder / "filter_startup.txt", FILES["filter_startup"]["filter_startup.txt"])
+    time = table["time"]
+    edges = end_of_ph1(table) + SAMPLE_LEAD
+    edges = edges[edges <= STARTUP_TIME]
+    if len(edges) < 2 or STARTUP_TIME - edges[-1] > PERIOD * 1.1:
+        raise FigureError(f"no whole clock period ends near {STARTUP_TIME:.3g} s")
+    start, stop = edges[-2], edges[-1]
+    figures = {}
+    for label, positive, negative in (("vocm1_v", "v1p", "v1n"), ("vocm2_v", "outp", "outn")):
+        figures[label] = window_mean(time, 0.5 * (table[positive] + table[negative]), start, stop)
+    figures["vocm_v"] = max(figures.values(), key=lambda value: abs(value - CM_TARGET))
+    return figures
+
+
+# OTA OFFSET
+def ota_offset(folder):
+    table = read_table(folder / "ota_offset.txt", FILES["ota_offset"]["ota_offset.txt"])
+    instants = require_samples(end_of_ph1(table), "ota_offset")
+    if len(instants) < OFFSET_PERIODS:
+        raise FigureError(f"ota_offset: only {len(instants)} end-of-ph1 samples")
+    chosen = instants[-OFFSET_PERIODS:]
+    return {"vos_mv": 1e3 * np.mean(sample(table, "outp", chosen) - sample(table, "outn", chosen))}
+
+
+# INTEGRATOR SETTLING
+def pulses(table):
+    rises = crossings(table["time"], table["phase"], rising=True)
+    falls = crossings(table["time"], table["phase"], rising=False)
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            found.append((rise, later[0]))
+    if not found:
+        raise FigureError("measured phase has no whole pulse")
+    return np.array(found)
+
+
+def settle(folder):
+    normal = read_table(folder / "settle_normal.txt", FILES["settle"]["settle_normal.txt"])
+    long = read_table(folder / "settle_long.txt", FILES["settle"]["settle_long.txt"])
+
+    long_pulses = pulses(long)
+    rise, fall = long_pulses[np.argmax(long_pulses[:, 1] - long_pulses[:, 0])]
+    if fall - rise < LONG_PHASE_MIN:
+        raise FigureError(f"stretched phase lasts only {1e9 * (fall - rise):.0f} ns")
+    normal_pulses = pulses(normal)
+    match = normal_pulses[np.argmin(np.abs(normal_pulses[:, 0] - rise))]
+    if abs(match[0] - rise) > EDGE_MATCH:
+        raise FigureError("the normal run has no phase starting with the stretched one")
+    if match[1] - match[0] >= LONG_PHASE_MIN:
+        raise FigureError("the normal run's measured phase is stretched too")
+
+    time = long["time"]
+    output = long["outp"] - long["outn"]
+    final = np.interp(fall - SAMPLE_LEAD, time, output)
+    initial = np.interp(rise, time, output)
+    step = final - initial
+    if abs(abs(step) - SETTLE_STEP) > SETTLE_STEP_TOLERANCE * SETTLE_STEP:
+        raise FigureError(f"step is {1e3 * step:.1f} mV, not about {1e3 * SETTLE_STEP:.0f} mV")
+
+    end = match[1] - SAMPLE_LEAD
+    grid = np.union1d(time, normal["time"])
+    grid = np.concatenate(([rise], grid[(grid > rise) & (grid < end)], [end]))
+    apart = np.interp(grid, normal["time"], normal["outp"] - normal["outn"]) - np.interp(grid, time, output)
+    if np.max(np.abs(apart)) > TRACK_TOLERANCE:
+        raise FigureError(f"the normal run leaves the stretched one by {1e3 * np.max(np.abs(apart)):.2f} mV")
+
+    inside = (time > rise) & (time < fall - SAMPLE_LEAD)
+    points = np.concatenate(([rise], time[inside], [fall - SAMPLE_LEAD]))
+    error = np.abs(np.interp(points, time, output) - final)
+    outside = np.nonzero(error > SETTLE_BAND)[0]
+    if not len(outside):
+        raise FigureError("the output never leaves the settling band")
+    last = outside[-1]
+    fraction = (error[last] - SETTLE_BAND) / (error[last] - error[last + 1])
+    exit_time = points[last] + fraction * (points[last + 1] - points[last])
+    return {"settle_ns": 1e9 * (exit_time - rise), "step_mv": 1e3 * step, "final_mv": 1e3 * final}
+
+
+# COMMAND LINE
+BENCHES = {"filter_dc": filter_dc, "filter_sine": filter_sine, "filter_startup": filter_startup,
+           "ota_offset": ota_offset, "settle": settle}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    options = parser.parse_args(arguments)
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("figures.py: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[options.bench](Path(folder))
+    except FigureError as error:
+        print(f"figures.py {options.bench}: {error}", file=sys.stderr)
+        return 1
+    if not all(math.isfinite(value) for value in figures.values()):
+        print(f"figures.py {options.bench}: a figure is not finite", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+FOSSA filter_dc: DC gain, output common mode and supply current
+.include spice/fossa.spice
+.include benches/filter_fixture.spice
+.include benches/filter_ic.spice
+.option rshunt=1e11
+
+* STIMULUS: zero, then +100 mV, then -100 mV differential
+vinp inp_source 0 pwl(0 1.5 10.05u 1.5 10.07u 1.55 25.05u 1.55 25.07u 1.45 40u 1.45)
+vinn inn_source 0 pwl(0 1.5 10.05u 1.5 10.07u 1.45 25.05u 1.45 25.07u 1.55 40u 1.55)
+
+.control
+save v(xdut.ph1) v(inp_source) v(inn_source) v(outp) v(outn) i(vdd) v(xdut.xref) v(xdut.v1p) v(xdut.v1n)
++ v(xdut.xota1.xp) v(xdut.xota1.xn) v(xdut.xota2.xp) v(xdut.xota2.xn)
+tran 1n 40u 0 2n
+.include benches/filter_cmstate.spice
+
+let ph1 = v(xdut.ph1)
+let inp = v(inp_source)
+let inn = v(inn_source)
+let idd = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata filter_dc.txt ph1 inp inn outp outn idd
+.endc
+.end

@@ -1,0 +1,25 @@
+FOSSA filter_sine: gain at 100 kHz, sine through 1 kOhm
+.include spice/fossa.spice
+.include benches/filter_fixture.spice
+.include benches/filter_ic.spice
+.option rshunt=1e11
+
+* STIMULUS: 0.5 Vpp differential at 100 kHz after the pre-roll, five periods
+vinp inp_source 0 sin(1.5 0.125 100k 10u)
+vinn inn_source 0 sin(1.5 -0.125 100k 10u)
+
+.control
+save v(xdut.ph1) v(inp_source) v(inn_source) v(outp) v(outn) v(xdut.xref) v(xdut.v1p) v(xdut.v1n)
++ v(xdut.xota1.xp) v(xdut.xota1.xn) v(xdut.xota2.xp) v(xdut.xota2.xn)
+tran 1n 60.2u 0 2n
+.include benches/filter_cmstate.spice
+
+let ph1 = v(xdut.ph1)
+let inp = v(inp_source)
+let inn = v(inn_source)
+set wr_singlescale
+set wr_vecnames
+wrdata filter_sine.txt ph1 inp inn outp outn
+echo "tstart = 10e-6" > filter_sine.par
+.endc
+.end

@@ -1,0 +1,26 @@
+FOSSA filter_startup: output common mode 20 us after every OTA output starts at a rail
+.include spice/fossa.spice
+.include benches/filter_fixture.spice
+.option rshunt=1e11
+
+* STATE AT START: control nodes nominal, every OTA output at the rail under test
+.ic v(xdut.vg1p)=1.5 v(xdut.vg1n)=1.5 v(xdut.vg2p)=1.5 v(xdut.vg2n)=1.5
+.ic v(xdut.v1p)={rail*vdd} v(xdut.v1n)={rail*vdd} v(outp)={rail*vdd} v(outn)={rail*vdd}
+.ic v(xdut.xota1.pctl)={vdd-1.08} v(xdut.xota2.pctl)={vdd-1.08}
+.ic v(xdut.xota1.nctl)=0.88 v(xdut.xota2.nctl)=0.88
+
+vinp inp_source 0 1.5
+vinn inn_source 0 1.5
+
+.control
+save v(xdut.ph1) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
+tran 1n 20.2u 0 2n
+
+let ph1 = v(xdut.ph1)
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
+set wr_singlescale
+set wr_vecnames
+wrdata filter_startup.txt ph1 v1p v1n outp outn
+.endc
+.end

@@ -1,0 +1,39 @@
+FOSSA ota_offset: OTA input-referred offset as a unity-gain buffer, clocks running
+.option rshunt=1e11
+
+* SUPPLIES, REFERENCES, CLOCK
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 10u
+rref vdd iref 10meg
+vcm vcm_source 0 1.5
+rcm vcm_source vcm 100
+vclk clk_source 0 pulse(0 {vdd} 100n 2n 2n 248n 500n)
+rclk clk_source clk 50
+xbias iref vcm vdd vss nbias pbias xref fossa_bias
+xclk clk vdd vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fossa_clkgen
+
+* OTA AS A BUFFER, each output fed back to the opposite input
+xota outn outp vcm nbias pbias xref ph1 ph1b ph2 ph2b vdd vss outp outn fossa_ota
+xclp outp vss cap_cmim w=25.8u l=25.8u
+xcln outn vss cap_cmim w=25.8u l=25.8u
+
+.ic v(outp)=1.5 v(outn)=1.5 v(xota.xp)={vdd-0.82} v(xota.xn)={vdd-0.82}
+.ic v(xota.pctl)={vdd-1.08} v(xota.nctl)=0.88
+
+.control
+save v(ph1) v(outp) v(outn) v(xota.xp) v(xota.xn) v(xref)
+tran 1n 14u 0 2n
+let xcm = 1e3*((v(xota.xp) + v(xota.xn))/2 - v(xref))
+let ocm = 1e3*((v(outp) + v(outn))/2 - 1.5)
+meas tran preroll_xcm_mv find xcm at=9.95u
+meas tran preroll_ocm_mv find ocm at=9.95u
+echo "preroll_xcm_mv = $&preroll_xcm_mv"
+echo "preroll_ocm_mv = $&preroll_ocm_mv"
+
+let ph1 = v(ph1)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_offset.txt ph1 outp outn
+.endc
+.end

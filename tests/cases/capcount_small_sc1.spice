@@ -1,0 +1,35 @@
+* synthetic fossa_sc1
+.subckt fossa_sc1 inp inn fbp fbn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o1p o1n
+xs0 inn ph1 ph1b vdd vss n0 fossa_tg
+xs1 vcm ph2 ph2b vdd vss n0 fossa_tg
+xs2 n1 ph1e ph1eb vdd vss vcm fossa_tg
+xs3 n1 ph2e ph2eb vdd vss vgn fossa_tg
+xw0 n0 vss cparasitic C=20f
+xc1 n1 n0 cap_cmim w=9.95u l=9.95u m=1
+xs4 inp ph1 ph1b vdd vss n2 fossa_tg
+xs5 vcm ph2 ph2b vdd vss n2 fossa_tg
+xs6 n3 ph1e ph1eb vdd vss vcm fossa_tg
+xs7 n3 ph2e ph2eb vdd vss vgp fossa_tg
+xw1 n2 vss cparasitic C=20f
+xc2 n3 n2 cap_cmim w=9.95u l=9.95u m=1
+xs8 fbp ph1 ph1b vdd vss n4 fossa_tg
+xs9 vcm ph2 ph2b vdd vss n4 fossa_tg
+xs10 n5 ph1e ph1eb vdd vss vcm fossa_tg
+xs11 n5 ph2e ph2eb vdd vss vgn fossa_tg
+xw2 n4 vss cparasitic C=20f
+xc3 n5 n4 cap_cmim w=9.95u l=9.95u m=1
+xs12 fbn ph1 ph1b vdd vss n6 fossa_tg
+xs13 vcm ph2 ph2b vdd vss n6 fossa_tg
+xs14 n7 ph1e ph1eb vdd vss vcm fossa_tg
+xs15 n7 ph2e ph2eb vdd vss vgp fossa_tg
+xw3 n6 vss cparasitic C=20f
+xc4 n7 n6 cap_cmim w=9.95u l=9.95u m=1
+xc5 vgn o1p cap_cmim w=9.95u l=9.95u m=1
+xc6 vgn o1p cap_cmim w=9.95u l=9.95u m=1
+xc7 vgn o1p cap_cmim w=9.95u l=9.95u m=1
+xc8 vgn o1p cap_cmim w=9.95u l=9.95u m=1
+xc9 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+xc10 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+xc11 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+xc12 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+.ends

@@ -1,0 +1,348 @@
+"""Tests of the filter bench figures on synthetic waveforms with known answers."""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import figures  # noqa: E402
+
+PERIOD = 500e-9
+EDGE = 2e-9
+PH1_RISE = 5e-9
+PH1_FALL = 245e-9
+HELD = 0.8  # what the synthetic outputs show in ph2, so a sampler on the wrong edge reads it
+
+
+# SYNTHETIC RECORDS
+def time_grid(stop, step=1e-9):
+    generator = np.random.default_rng(7)
+    time = np.arange(0, stop, step)
+    time[1:-1] += generator.uniform(-0.3, 0.3, len(time) - 2) * step
+    return time
+
+
+def clock(time, rise=PH1_RISE, fall=PH1_FALL, vdd=3.3):
+    phase = np.mod(time, PERIOD)
+    up = np.clip((phase - rise) / EDGE, 0, 1)
+    down = np.clip((phase - fall) / EDGE, 0, 1)
+    return vdd * (up - down)
+
+
+def in_ph1(time):
+    phase = np.mod(time, PERIOD)
+    return (phase > PH1_RISE) & (phase < PH1_FALL + EDGE)
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    data = np.column_stack([columns[key] for key in names])
+    lines = [" " + " ".join(f"{key:<15}" for key in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in data]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def run(bench, folder, capsys):
+    code = figures.main([bench, "--dir", str(folder)])
+    captured = capsys.readouterr()
+    values = {}
+    for line in captured.out.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return code, values, captured.err
+
+
+def expect_failure(bench, folder, capsys):
+    code, values, message = run(bench, folder, capsys)
+    assert code != 0
+    assert values == {}
+    assert message
+    return message
+
+
+# FILTER DC
+def dc_record(folder, gain=1.0, cm_plus=1.51, cm_minus=1.485, swap=False):
+    time = time_grid(40e-6)
+    vid = np.where(time < 16e-6, 0.0, np.where(time < 28e-6, 0.1, -0.1))
+    common = np.where(time < 28e-6, cm_plus, cm_minus)
+    vod = gain * vid
+    valid = in_ph1(time)
+    outp = np.where(valid, common + vod / 2, HELD)
+    outn = np.where(valid, common - vod / 2, HELD)
+    if swap:
+        outp, outn = outn, outp
+    idd = 500e-6 + 100e-6 * np.sin(2 * math.pi * time / PERIOD + 0.4) + 80e-6 * (np.mod(time, PERIOD) < 30e-9)
+    write(folder, "filter_dc.txt", {"time": time, "ph1": clock(time), "inp": 1.5 + vid / 2, "inn": 1.5 - vid / 2,
+                                     "outp": outp, "outn": outn, "idd": idd})
+    return 500e-6 + 80e-6 * 30e-9 / PERIOD
+
+
+def test_dc_unity(tmp_path, capsys):
+    idd = dc_record(tmp_path)
+    code, values, _ = run("filter_dc", tmp_path, capsys)
+    assert code == 0
+    assert values["gain_db"] == pytest.approx(0.0, abs=0.01)
+    assert values["vocm_v"] == pytest.approx(1.485, abs=1e-4)
+    assert values["idd_ua"] == pytest.approx(idd * 1e6, abs=0.5)
+
+
+def test_dc_half_gain_and_other_worst(tmp_path, capsys):
+    dc_record(tmp_path, gain=0.5, cm_plus=1.478, cm_minus=1.51)
+    code, values, _ = run("filter_dc", tmp_path, capsys)
+    assert code == 0
+    assert values["gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert values["vocm_v"] == pytest.approx(1.478, abs=1e-4)
+
+
+def test_dc_inverted_output_fails(tmp_path, capsys):
+    dc_record(tmp_path, swap=True)
+    assert "against" in expect_failure("filter_dc", tmp_path, capsys)
+
+
+def test_dc_negative_current_fails(tmp_path, capsys):
+    dc_record(tmp_path)
+    path = tmp_path / "filter_dc.txt"
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[6] = f"{-float(row[6]):.8e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert "supply current" in expect_failure("filter_dc", tmp_path, capsys)
+
+
+def test_dc_missing_step_fails(tmp_path, capsys):
+    time = time_grid(20e-6)
+    write(tmp_path, "filter_dc.txt", {"time": time, "ph1": clock(time), "inp": 1.5 + 0 * time,
+                                       "inn": 1.5 + 0 * time, "outp": 1.5 + 0 * time, "outn": 1.5 + 0 * time,
+                                       "idd": 5e-4 + 0 * time})
+    expect_failure("filter_dc", tmp_path, capsys)
+
+
+# FILTER SINE
+def sine_record(folder, gain_db, start=10e-6, delay=1.2e-6, write_start=True):
+    time = time_grid(start + 50e-6)
+    omega = 2 * math.pi * 100e3
+    vid = np.where(time > start, 0.2 * np.sin(omega * (time - start)), 0.0)
+    amplitude = 0.2 * 10 ** (gain_db / 20)
+    early = time < start + 20e-6
+    vod = np.where(time > start, amplitude * np.sin(omega * (time - start - delay)), 0.0)
+    vod = np.where(early, 1.7 * vod + 0.05, vod)
+    valid = in_ph1(time)
+    write(folder, "filter_sine.txt", {"time": time, "ph1": clock(time), "inp": 1.5 + vid / 2, "inn": 1.5 - vid / 2,
+                                       "outp": np.where(valid, 1.5 + vod / 2, HELD),
+                                       "outn": np.where(valid, 1.5 - vod / 2, HELD)})
+    if write_start:
+        (folder / "filter_sine.par").write_text(f"tstart = {start:.6e}\n")
+
+
+@pytest.mark.parametrize("gain_db", [0.0, -3.0])
+def test_sine_gain(tmp_path, capsys, gain_db):
+    sine_record(tmp_path, gain_db)
+    code, values, _ = run("filter_sine", tmp_path, capsys)
+    assert code == 0
+    assert values["gain_100k_db"] == pytest.approx(gain_db, abs=0.02)
+
+
+def test_sine_without_start_fails(tmp_path, capsys):
+    sine_record(tmp_path, -3.0, write_start=False)
+    assert "filter_sine.par" in expect_failure("filter_sine", tmp_path, capsys)
+
+
+def test_sine_short_record_fails(tmp_path, capsys):
+    sine_record(tmp_path, -3.0, start=30e-6)
+    (tmp_path / "filter_sine.par").write_text("tstart = 40e-6\n")
+    expect_failure("filter_sine", tmp_path, capsys)
+
+
+def test_sine_garbled_start_fails(tmp_path, capsys):
+    sine_record(tmp_path, -3.0)
+    (tmp_path / "filter_sine.par").write_text("tstart = soon\n")
+    expect_failure("filter_sine", tmp_path, capsys)
+
+
+# FILTER START-UP
+def startup_record(folder, cm1, cm2):
+    time = time_grid(24e-6)
+    settle = np.exp(-time / 2e-6)
+    late = time > 20e-6
+    common1 = np.where(late, 2.5, cm1 + (3.0 - cm1) * settle)
+    common2 = np.where(late, 0.3, cm2 + (0.0 - cm2) * settle)
+    ripple = 0.004 * np.sin(2 * math.pi * time / PERIOD)
+    write(folder, "filter_startup.txt", {"time": time, "ph1": clock(time),
+                                          "v1p": common1 + 0.1 + ripple, "v1n": common1 - 0.1 + ripple,
+                                          "outp": common2 - 0.2, "outn": common2 + 0.2})
+
+
+def test_startup_first_ota_worse(tmp_path, capsys):
+    startup_record(tmp_path, 1.53, 1.49)
+    code, values, _ = run("filter_startup", tmp_path, capsys)
+    assert code == 0
+    assert values["vocm1_v"] == pytest.approx(1.53, abs=1e-3)
+    assert values["vocm2_v"] == pytest.approx(1.49, abs=1e-3)
+    assert values["vocm_v"] == pytest.approx(1.53, abs=1e-3)
+
+
+def test_startup_second_ota_worse(tmp_path, capsys):
+    startup_record(tmp_path, 1.51, 1.47)
+    code, values, _ = run("filter_startup", tmp_path, capsys)
+    assert code == 0
+    assert values["vocm_v"] == pytest.approx(1.47, abs=1e-3)
+
+
+def test_startup_short_record_fails(tmp_path, capsys):
+    time = time_grid(15e-6)
+    write(tmp_path, "filter_startup.txt", {"time": time, "ph1": clock(time), "v1p": 1.5 + 0 * time,
+                                            "v1n": 1.5 + 0 * time, "outp": 1.5 + 0 * time, "outn": 1.5 + 0 * time})
+    expect_failure("filter_startup", tmp_path, capsys)
+
+
+# OTA OFFSET
+@pytest.mark.parametrize("offset", [1.7e-3, -2.3e-3])
+def test_offset_sign(tmp_path, capsys, offset):
+    time = time_grid(12e-6)
+    drift = np.where(time < 6e-6, 0.02, 0.0)
+    difference = np.where(in_ph1(time), offset + drift, -5e-3)
+    write(tmp_path, "ota_offset.txt", {"time": time, "clk": clock(time),
+                                        "outp": 1.5 + difference / 2, "outn": 1.5 - difference / 2})
+    code, values, _ = run("ota_offset", tmp_path, capsys)
+    assert code == 0
+    assert values["vos_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+
+
+def test_offset_from_ngspice(tmp_path, capsys):
+    deck = (ROOT / "tests/cases/figures_offset.spice").read_text()
+    (tmp_path / "deck.spice").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    code, values, _ = run("ota_offset", tmp_path, capsys)
+    assert code == 0
+    assert values["vos_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+# INTEGRATOR SETTLING
+TAU = 20e-9
+TAIL = 1.5e-3
+TAIL_TAU = 2e-6
+START = 2e-6 + PH1_RISE + EDGE / 2
+LONG = 1.2e-6
+
+
+def settle_waveform(time, step=0.4):
+    since = np.clip(time - START, 0, None)
+    return -0.2 + step * (1 - np.exp(-since / TAU)) + TAIL * (1 - np.exp(-since / TAIL_TAU))
+
+
+def settle_phase(time, long):
+    phase = clock(time)
+    if long:
+        stretched = 3.3 * (np.clip((time - START + EDGE / 2) / EDGE, 0, 1)
+                           - np.clip((time - START - LONG + EDGE / 2) / EDGE, 0, 1))
+        phase = np.where(time > START - 100e-9, stretched, phase)
+    return phase
+
+
+def settle_record(folder, step=0.4, drift=0.0, long=True):
+    time = np.arange(0, 3.5e-6, 0.5e-9)
+    for name, stretched in (("settle_normal.txt", False), ("settle_long.txt", long)):
+        output = settle_waveform(time, step)
+        if not stretched:
+            output = output + drift * (time > START + 100e-9)
+            output[time > START + 240e-9] = 0.3
+        write(folder, name, {"time": time, "phase": settle_phase(time, stretched),
+                             "outp": 1.5 + output / 2, "outn": 1.5 - output / 2})
+
+
+def settle_answer(step=0.4):
+    final = settle_waveform(np.array([START + LONG - 1e-9]), step)[0]
+    low, high = START, START + LONG
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if abs(settle_waveform(np.array([middle]), step)[0] - final) > figures.SETTLE_BAND:
+            low = middle
+        else:
+            high = middle
+    return 1e9 * (low - START), final
+
+
+def test_settle_known_answer(tmp_path, capsys):
+    settle_record(tmp_path)
+    expected, final = settle_answer()
+    code, values, _ = run("settle", tmp_path, capsys)
+    assert code == 0
+    assert values["settle_ns"] == pytest.approx(expected, abs=0.3)
+    assert values["final_mv"] == pytest.approx(final * 1e3, abs=0.01)
+    assert values["step_mv"] == pytest.approx(400 + TAIL * 1e3 * (1 - math.exp(-LONG / TAIL_TAU)), abs=0.1)
+    end_of_phase = settle_waveform(np.array([START + 239e-9]))[0]
+    assert abs(end_of_phase - final) > figures.SETTLE_BAND
+    assert expected > 200
+
+
+def test_settle_downward_step(tmp_path, capsys):
+    settle_record(tmp_path, step=-0.4)
+    expected, _ = settle_answer(step=-0.4)
+    code, values, _ = run("settle", tmp_path, capsys)
+    assert code == 0
+    assert values["settle_ns"] == pytest.approx(expected, abs=0.3)
+    assert values["step_mv"] < -390
+
+
+def test_settle_wrong_step_fails(tmp_path, capsys):
+    settle_record(tmp_path, step=0.2)
+    assert "step" in expect_failure("settle", tmp_path, capsys)
+
+
+def test_settle_runs_apart_fails(tmp_path, capsys):
+    settle_record(tmp_path, drift=5e-3)
+    assert "leaves" in expect_failure("settle", tmp_path, capsys)
+
+
+def test_settle_without_stretch_fails(tmp_path, capsys):
+    settle_record(tmp_path, long=False)
+    assert "stretched" in expect_failure("settle", tmp_path, capsys)
+
+
+# MISSING AND GARBLED INPUT
+def test_missing_file_fails(tmp_path, capsys):
+    for bench in figures.BENCHES:
+        assert "missing" in expect_failure(bench, tmp_path, capsys)
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    time = time_grid(12e-6)
+    write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.5 + 0 * time})
+    assert "outn" in expect_failure("ota_offset", tmp_path, capsys)
+
+
+def test_nan_fails(tmp_path, capsys):
+    time = time_grid(12e-6)
+    outn = 1.5 + 0 * time
+    outn[5000] = np.nan
+    write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.5 + 0 * time, "outn": outn})
+    assert "NaN" in expect_failure("ota_offset", tmp_path, capsys)
+
+
+def test_too_few_samples_fails(tmp_path, capsys):
+    time = time_grid(2e-6)
+    write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.5 + 0 * time,
+                                        "outn": 1.5 + 0 * time})
+    expect_failure("ota_offset", tmp_path, capsys)
+
+
+def test_garbled_text_fails(tmp_path, capsys):
+    (tmp_path / "ota_offset.txt").write_text(" time ph1 outp outn\n 0 0 1.5 1.5\n 1e-9 garbage 1.5\n")
+    expect_failure("ota_offset", tmp_path, capsys)
+
+
+def test_stuck_clock_fails(tmp_path, capsys):
+    time = time_grid(12e-6)
+    write(tmp_path, "ota_offset.txt", {"time": time, "ph1": 3.3 + 0 * time, "outp": 1.5 + 0 * time,
+                                        "outn": 1.5 + 0 * time})
+    assert "toggle" in expect_failure("ota_offset", tmp_path, capsys)
+
+
+def test_no_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert figures.main(["ota_offset"]) != 0
