@@ -7,8 +7,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SIGNOFF := signoff
 CONFIG := signoff/fossa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test clean
+.PHONY: all netlist test pytest clean
 
 all: netlist
 	$(SIGNOFF) sim $(CONFIG) filter_dc --corner tt
@@ -23,6 +24,12 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist -N $*.spice $< \
 	  > build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
+
+pytest: netlist
+	python3 -m pytest -q -p no:cacheprovider tests
+
+test: netlist pytest
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:
 	rm -rf build

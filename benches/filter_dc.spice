@@ -21,5 +21,6 @@ let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata filter_dc.txt ph1 inp inn outp outn idd
+rusage totanalysis > cpu_time.txt
 .endc
 .end

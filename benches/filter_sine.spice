@@ -21,5 +21,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata filter_sine.txt ph1 inp inn outp outn
 echo "tstart = 10e-6" > filter_sine.par
+rusage totanalysis > cpu_time.txt
 .endc
 .end

@@ -69,5 +69,6 @@ let phase = v(ph2)
 let outp = v(v1p)
 let outn = v(v1n)
 wrdata settle_long.txt phase outp outn
+rusage totanalysis > cpu_time.txt
 .endc
 .end

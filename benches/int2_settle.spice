@@ -65,5 +65,6 @@ reset
 tran 0.5n 11.9u 0 1n
 let phase = v(ph1)
 wrdata settle_long.txt phase outp outn
+rusage totanalysis > cpu_time.txt
 .endc
 .end

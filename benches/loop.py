@@ -45,22 +45,26 @@ def logical_lines(text):
 
 
 def subckt(text, name):
-    body, ports, inside = [], None, False
+    definitions, inside = [], False
     for line in logical_lines(text):
         tokens = line.lower().split()
         if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == name:
-            if ports is not None:
-                raise LoopError(f"subckt {name} defined twice")
-            ports, inside = [token for token in tokens[2:] if "=" not in token], True
+            if inside:
+                raise LoopError(f"subckt {name} has no .ends")
+            definitions.append(([token for token in tokens[2:] if "=" not in token], []))
+            inside = True
         elif inside and tokens[0] == ".ends":
             inside = False
         elif inside:
-            body.append(line)
-    if ports is None:
+            definitions[-1][1].append(line)
+    if not definitions:
         raise LoopError(f"no subckt {name}")
     if inside:
         raise LoopError(f"subckt {name} has no .ends")
-    return ports, body
+    # a cell netlisted with its parent can appear more than once, which is harmless only if every copy is the same
+    if any(definition != definitions[0] for definition in definitions[1:]):
+        raise LoopError(f"subckt {name} defined twice, differently")
+    return definitions[0]
 
 
 def instance(line):
@@ -165,7 +169,23 @@ def control(breaks, probes):
     return lines + [".endc"]
 
 
-def bench(top_text, netlist_text, ota, phase):
+def sources():
+    return ["vvdd vdd 0 {vdd}", "vvss vss 0 0", "iiref vdd iref dc 10u", "rref vdd iref 10meg",
+            "vvcm vcm_source 0 1.5", "rvcm vcm_source vcm 100"]
+
+
+def bias_circuit(top_text):
+    _, body = subckt(top_text, "fossa")
+    lines = [line for line in body if instance(line)[1][-1].lower() == "fossa_bias"]
+    if len(lines) != 1:
+        raise LoopError("fossa has no single fossa_bias instance")
+    nodes = [node.lower() for node in instance(lines[0])[1][1:-1]]
+    if nodes != ["iref", "vcm", "vdd", "vss", "nbias", "pbias", "xref"]:
+        raise LoopError(f"fossa_bias is connected to {nodes}")
+    return lines + sources() + [".control", "op", "print v(nbias) v(pbias) v(xref) > bias.txt", ".endc"]
+
+
+def bench(top_text, netlist_text, ota, phase, levels):
     ota_ports = subckt(netlist_text, "fossa_ota")[0]
     cut_text, cut_ports = cut_ota(netlist_text)
     connections = cmfb_connections(netlist_text)
@@ -200,26 +220,27 @@ def bench(top_text, netlist_text, ota, phase):
         raise LoopError(f"fossa has no {under_test} or not two fossa_ota instances")
 
     # BENCH SOURCES AND LOADS
-    lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", "iiref vdd iref dc 10u", "rref vdd iref 10meg",
-              "vvcm vcm_source 0 1.5", "rvcm vcm_source vcm 100",
-              "vinput input_source 0 1.5", "rinp input_source inp 1k", "rinn input_source inn 1k",
+    lines += sources() + ["vinput input_source 0 1.5", "rinp input_source inp 1k", "rinn input_source inn 1k",
               "xloadp outp vss cap_cmim w=25.8e-6 l=25.8e-6 m=1", "xloadn outn vss cap_cmim w=25.8e-6 l=25.8e-6 m=1"]
     rails = dict(zip(CLOCK_PORTS, clock))
     for net in CLOCK_PORTS[3:]:
         lines.append(f"vphase_{net} {rails[net]} {rails['vdd'] if net in HIGH_IN_PHASE[phase] else rails['vss']} 0")
 
     # OPERATING POINT FIXTURE
-    count = 0
+    count, guesses = 0, {}
     for name, nodes in otas.items():
         ports = cut_ports if name == under_test else ota_ports
-        for cmfb, connection in connections:
+        for _, connection in connections:
             net = {port: flat(connection[port], name, ports, nodes) for port in ("sp", "sn", "ref", "bias", "ctl")}
+            for port in ("sp", "sn", "ctl"):
+                guesses[net[port]] = levels[net["bias" if port == "ctl" else "ref"]]
             for side in ("sp", "sn"):
                 count += 1
                 lines.append(f"efix{count} {net[side]} fix{count} {net['ref']} {net['bias']} 1")
                 lines.append(f"lfix{count} fix{count} {net['ctl']} {FIXTURE_HENRY}")
         inputs = [nodes[ota_ports.index(port)] for port in ("inp", "inn")]
         returns = outputs if name == under_test else [nodes[ota_ports.index(port)] for port in ("outp", "outn")]
+        guesses.update((node, CM_TARGET) for node in inputs + returns)
         count += 1
         lines.append(f"lfix{count} {returns[0]} {inputs[1]} {FIXTURE_HENRY}")
         count += 1
@@ -230,8 +251,13 @@ def bench(top_text, netlist_text, ota, phase):
               "cmout": ("xinj_cmout", "yinj_cmout")}
     for name, (x, y) in breaks.items():
         lines += injection(name, x, y)
+    guesses["yinj_cmfb"], guesses["yinj_cmout"] = guesses["xinj_cmfb"], guesses["xinj_cmout"]
 
-    first = dict(connections)[next(cmfb for cmfb, connection in connections if connection["ctl"] == "pctl")]
+    # Newton misses the fixture's operating point at ss_cold from a cold start, and its transient fallback cannot
+    # move the fixture inductors, so every floating node starts from its nominal reference
+    lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(guesses.items())))
+
+    first = next(connection for _, connection in connections if connection["ctl"] == "pctl")
     sense = [flat(first[port], under_test, cut_ports, otas[under_test]) for port in ("sp", "sn")]
     probes = {"xcm": f"(v({sense[0]}) + v({sense[1]})) / 2", "xref_v": "v(xref)",
               "outcm": "(v(xinj_diffp) + v(xinj_diffn)) / 2"}
@@ -276,6 +302,7 @@ def loop_gain(folder, name, differential):
         raise LoopError(f"{name}: voltage and current runs differ in frequency")
     if np.any(vy == 0) or np.any(network == 0):
         raise LoopError(f"{name}: injection did not reach the loop")
+    # Middlebrook's voltage and current return ratios from a unit injection, combined after Tian
     voltage_gain = -vx / vy
     current_gain = (1 - network) / network
     return frequency, (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
@@ -317,15 +344,17 @@ def read_operating_point(path, names):
 
 
 # RUN
-def simulate(folder, deck):
-    (folder / "loop.spice").write_text(deck)
-    for stale in list(folder.glob("*_v.txt")) + list(folder.glob("*_i.txt")) + [folder / "op.txt"]:
-        stale.unlink(missing_ok=True)
-    with open(folder / "loop.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "loop.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "loop.log").read_text()
-    if result.returncode or "error" in text.lower():
-        raise LoopError(f"ngspice failed (exit {result.returncode}), see {folder / 'loop.log'}")
+def simulate(folder, name, deck, outputs):
+    (folder / f"{name}.spice").write_text(deck)
+    for stale in outputs:
+        (folder / stale).unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text().lower()
+    if result.returncode or "error" in text:
+        raise LoopError(f"ngspice failed (exit {result.returncode}), see {folder / name}.log")
+    if "transient op" in text:
+        raise LoopError(f"no operating point without the transient fallback, see {folder / name}.log")
 
 
 def environment(name):
@@ -346,12 +375,20 @@ def main(arguments=None):
         phase = int(environment("SIGNOFF_PHASE"))
         if phase not in HIGH_IN_PHASE:
             raise LoopError(f"SIGNOFF_PHASE is {phase}, not 1 or 2")
-        cut_text, lines = bench(TOP.read_text(), netlist.read_text(), options.ota, phase)
+        top = TOP.read_text()
+        includes = [f".include {header}", f".include {netlist}"]
+        simulate(folder, "bias", "\n".join(["* FOSSA bias levels"] + includes + bias_circuit(top) + [".end"]) + "\n",
+                 ["bias.txt"])
+        levels = {name[2:-1]: value for name, value in
+                  read_operating_point(folder / "bias.txt", ("v(nbias)", "v(pbias)", "v(xref)")).items()}
+        levels["vcm"] = CM_TARGET
+
+        cut_text, lines = bench(top, netlist.read_text(), options.ota, phase, levels)
         (folder / "fossa_ota_cut.spice").write_text(cut_text)
-        deck = "\n".join([f"* FOSSA OTA {options.ota} loops, clocks frozen in phase {phase}",
-                          f".include {header}", f".include {netlist}", ".include fossa_ota_cut.spice"]
-                         + lines + [".end"]) + "\n"
-        simulate(folder, deck)
+        deck = "\n".join([f"* FOSSA OTA {options.ota} loops, clocks frozen in phase {phase}"]
+                         + includes + [".include fossa_ota_cut.spice"] + lines + [".end"]) + "\n"
+        outputs = ["op.txt"] + [f"{name}_{kind}.txt" for name in ("diff", "cmfb", "cmout") for kind in "vi"]
+        simulate(folder, "loop", deck, outputs)
 
         point = read_operating_point(folder / "op.txt", ("xcm", "xref_v", "outcm"))
         errors = {"xcm_err_mv": 1e3 * (point["xcm"] - point["xref_v"]),
@@ -361,9 +398,13 @@ def main(arguments=None):
         if max(abs(value) for value in errors.values()) > CM_LIMIT_MV:
             raise LoopError(f"operating point is more than {CM_LIMIT_MV:.0f} mV off, the run is void")
 
-        figures = {}
+        figures, failures = {}, []
         for name, differential in (("diff", True), ("cmfb", False), ("cmout", False)):
-            margin, crossing = phase_margin(*loop_gain(folder, name, differential))
+            try:
+                margin, crossing = phase_margin(*loop_gain(folder, name, differential))
+            except LoopError as error:
+                failures.append(f"{name} loop: {error}")
+                continue
             figures[f"pm_{name}_deg"] = margin
             figures[f"ugf_{name}_mhz"] = crossing / 1e6
     except (LoopError, OSError, ValueError) as error:
@@ -371,6 +412,10 @@ def main(arguments=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    # A loop with no valid margin prints no figure, so its row reads as not
+    # measured; the simulation itself ran, so the other loops still count.
+    for failure in failures:
+        print(f"loop.py: no figure, {failure}", file=sys.stderr)
     return 0
 
 

@@ -31,9 +31,13 @@ meas tran preroll_ocm_mv find ocm at=9.95u
 echo "preroll_xcm_mv = $&preroll_xcm_mv"
 echo "preroll_ocm_mv = $&preroll_ocm_mv"
 
+* OUTPUT COMMON MODE, which mismatch of loads, replicas and sinks moves
+meas tran ocm_mv avg ocm from=10u to=14u
+
 let ph1 = v(ph1)
 set wr_singlescale
 set wr_vecnames
 wrdata ota_offset.txt ph1 outp outn
+rusage totanalysis > cpu_time.txt
 .endc
 .end

@@ -18,6 +18,7 @@ let ron_max = vecmax(ron)
 let ron_min = vecmin(ron)
 echo "ron_max_ohm = $&ron_max"
 echo "ron_min_ohm = $&ron_min"
+rusage totanalysis > cpu_time.txt
 .endc
 
 .end

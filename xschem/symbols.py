@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Write the box symbols of the FOSSA leaf cells; the pin order here is the port order of each subcircuit."""
+import sys
 from pathlib import Path
 
 CELLS = {
@@ -46,6 +47,6 @@ def symbol(left, right):
 
 
 if __name__ == "__main__":
-    here = Path(__file__).resolve().parent
+    here = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     for cell, (left, right) in CELLS.items():
         (here / f"{cell}.sym").write_text(symbol(left, right))

@@ -1,0 +1,38 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix that was kept.
+
+Transmission gate too weak at ss_hot
+    fossa_tg at 4u/8u reached 1807 Ohm at 2.1 V at ss_hot. At 3.0 V and 125 C
+    the NMOS is off near 2.1 V and the small PMOS carried that end alone. The
+    PMOS was widened to 18u (the 2.1 V end) and the NMOS to 5u (the 0.9 V
+    end); ron_max_ohm is now 916 Ohm at ss_hot.
+
+Early-phase lead spread over corners
+    A lead made of inverter delays ran from 2.3 to 5.4 ns over the corners,
+    because MOS delay spreads by more than the 2 to 5 ns window allows. Most
+    of the lead now comes from an rppd resistor into a MIM capacitor between
+    two wider inverters, and the spread fell to 2.25 to 4.49 ns.
+
+Complement lines lagging their phases
+    With equal final inverters each complement line lagged its phase by 1 ns
+    and its edges reached 2.9 ns at ss_hot, because the PMOS gates load a
+    complement line 2.4 times as much as the NMOS gates load a phase line. The
+    complement drivers are twice as wide and get larger always-on gates in
+    their predriver path. Skew is 0.19 ns and edges 2.33 ns at ss_hot.
+
+Non-overlap gap close to its limit
+    The wider first inverter of the lead delay loaded the early node and
+    pushed the ss_hot gap to 11.4 ns, against 12 ns. The gap inverters went
+    from L = 4 um to 3.7 um, giving 4.6 to 10.3 ns over the corners.
+
+Operating point of the whole filter
+    The first filter_dc run stopped with "Transient op failed, timestep too
+    small", also without any .ic. The virtual grounds, the CMFB control nodes
+    and some capacitor plates have no DC path, so the matrix of the operating
+    point is singular. The clocked benches set `.option rshunt=1e11`, a
+    conductance from every node to ground that makes the operating point
+    solvable. On a control node of about 0.35 pF it is a 35 ms time constant,
+    which moves the node by about 20 uV per phase.
