@@ -6,15 +6,16 @@ S {}
 E {}
 T {SWITCHED-CAPACITOR CMFB} -200 -420 0 0 0.4 0.4 {}
 T {ctl settles at cm(sp,sn) + bias - ref; bank a refreshes in ph1 and shares in ph2, bank b the opposite} -200 -380 0 0 0.22 0.22 {}
-T {sense 150 fF, one filter unit} 460 -250 0 0 0.2 0.2 {}
-T {refresh 37.5 fF, a quarter of the sense cap,
+T {sense 300 fF, twice the sink gate
+capacitance it drives through nctl} 460 -250 0 0 0.2 0.2 {}
+T {refresh 75 fF, a quarter of the sense cap,
 so ctl moves a fifth of its error each phase} 660 -250 0 0 0.2 0.2 {}
 T {small TGs: 37.5 fF needs no speed,
 and their charge injection lands on ctl} -200 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -150 0 0 {name=Cs[1:0] model=cap_cmim w=9.95e-6 l=9.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -150 0 0 {name=Cs[1:0] model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -180 0 0 {name=l1 lab=ctl}
 C {lab_pin.sym} 500 -120 0 0 {name=l2 lab=sp,sn}
-C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=Cr[3:0] model=cap_cmim w=4.95e-6 l=4.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=Cr[3:0] model=cap_cmim w=7.05e-6 l=7.05e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -180 0 0 {name=l3 lab=ap_r,an_r,bp_r,bn_r}
 C {lab_pin.sym} 700 -120 0 0 {name=l4 lab=ap_l,an_l,bp_l,bn_l}
 C {sg13g2_pr/cap_cpara.sym} 900 -150 0 0 {name=Cw model=cparasitic C=5f spiceprefix=X}
