@@ -21,6 +21,7 @@ FILES = {
     "ota_offset": {"ota_offset.txt": ("time", "ph1", "outp", "outn")},
     "settle": {"settle_normal.txt": ("time", "phase", "outp", "outn"),
                "settle_long.txt": ("time", "phase", "outp", "outn")},
+    "tg_ron": {"tg_ron.txt": ("v-sweep", "drop", "current")},
 }
 CLOCK_ALIASES = {"ph1": ("ph1", "clk")}
 
@@ -39,6 +40,14 @@ SINE_FIT_PERIODS = 3
 STARTUP_TIME = 20e-6
 OFFSET_PERIODS = 8
 
+# PRE-ROLL STATE: figure, kind, columns; x is against xref, o against 1.5 V
+PREROLL_TIME = 9.95e-6
+PREROLL = {
+    "filter": (("preroll_xcm1_mv", "x", "x1p", "x1n"), ("preroll_xcm2_mv", "x", "x2p", "x2n"),
+               ("preroll_ocm1_mv", "o", "v1p", "v1n"), ("preroll_ocm2_mv", "o", "outp", "outn")),
+    "ota": (("preroll_xcm_mv", "x", "xp", "xn"), ("preroll_ocm_mv", "o", "outp", "outn")),
+}
+
 # SETTLING
 SETTLE_STEP = 0.4
 SETTLE_BAND = 0.4e-3
@@ -53,7 +62,7 @@ class FigureError(Exception):
 
 
 # READING
-def read_table(path, columns):
+def read_table(path, columns, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"{path}: missing")
@@ -76,9 +85,9 @@ def read_table(path, columns):
         table[column] = data[:, names.index(found[0])]
     if not np.all(np.isfinite(data)):
         raise FigureError(f"{path}: NaN or infinite values")
-    time = table["time"]
+    time = table[scale]
     if len(time) < 10 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise FigureError(f"{path}: time column too short or not increasing")
+        raise FigureError(f"{path}: {scale} column too short or not increasing")
     return table
 
 
@@ -138,6 +147,29 @@ def require_samples(instants, what):
     return instants
 
 
+def preroll(table, kind):
+    """Common-mode state at the end of the pre-roll, in mV."""
+    time = table["time"]
+    if not time[0] < PREROLL_TIME < time[-1]:
+        raise FigureError(f"record does not cover the end of the pre-roll at {PREROLL_TIME:.3g} s")
+    figures = {}
+    for name, against, positive, negative in PREROLL[kind]:
+        for column in (positive, negative) + (("xref",) if against == "x" else ()):
+            if column not in table:
+                raise FigureError(f"no column {column} for {name}")
+        reference = np.interp(PREROLL_TIME, time, table["xref"]) if against == "x" else CM_TARGET
+        common = 0.5 * (np.interp(PREROLL_TIME, time, table[positive]) + np.interp(PREROLL_TIME, time, table[negative]))
+        figures[name] = 1e3 * (common - reference)
+    return figures
+
+
+def state_columns(kind):
+    names = []
+    for _, against, positive, negative in PREROLL[kind]:
+        names += [positive, negative] + (["xref"] if against == "x" else [])
+    return tuple(dict.fromkeys(names))
+
+
 # FILTER DC
 def step_windows(time, differential):
     level = np.where(differential > DC_STEP_LIMIT, 1, np.where(differential < -DC_STEP_LIMIT, -1, 9))
@@ -159,7 +191,7 @@ def step_windows(time, differential):
 
 
 def filter_dc(folder):
-    table = read_table(folder / "filter_dc.txt", FILES["filter_dc"]["filter_dc.txt"])
+    table = read_table(folder / "filter_dc.txt", FILES["filter_dc"]["filter_dc.txt"] + state_columns("filter"))
     time = table["time"]
     differential = table["inp"] - table["inn"]
     zero, plus, minus = step_windows(time, differential)
@@ -185,7 +217,7 @@ def filter_dc(folder):
     if idd <= 0:
         raise FigureError(f"supply current is not positive ({idd:.4g} A)")
 
-    return {"gain_db": 20 * math.log10(ratio), "vocm_v": worst, "idd_ua": idd * 1e6}
+    return {**preroll(table, "filter"), "gain_db": 20 * math.log10(ratio), "vocm_v": worst, "idd_ua": idd * 1e6}
 
 
 # FILTER SINE
@@ -197,7 +229,7 @@ def sine_amplitude(instants, values):
 
 
 def filter_sine(folder):
-    table = read_table(folder / "filter_sine.txt", FILES["filter_sine"]["filter_sine.txt"])
+    table = read_table(folder / "filter_sine.txt", FILES["filter_sine"]["filter_sine.txt"] + state_columns("filter"))
     start = read_parameters(folder / "filter_sine.par", ("tstart",))["tstart"]
     first = start + SINE_SKIP_PERIODS / SINE_FREQUENCY
     last = first + SINE_FIT_PERIODS / SINE_FREQUENCY
@@ -211,7 +243,7 @@ def filter_sine(folder):
     source = sine_amplitude(chosen, sample(table, "inp", chosen) - sample(table, "inn", chosen))
     if source < 1e-3 or output <= 0:
         raise FigureError(f"no sine found (input {source:.3g} V, output {output:.3g} V)")
-    return {"gain_100k_db": 20 * math.log10(output / source)}
+    return {**preroll(table, "filter"), "gain_100k_db": 20 * math.log10(output / source)}
 
 
 # FILTER START-UP
@@ -232,12 +264,16 @@ def filter_startup(folder):
 
 # OTA OFFSET
 def ota_offset(folder):
-    table = read_table(folder / "ota_offset.txt", FILES["ota_offset"]["ota_offset.txt"])
+    table = read_table(folder / "ota_offset.txt", FILES["ota_offset"]["ota_offset.txt"] + state_columns("ota"))
     instants = require_samples(end_of_ph1(table), "ota_offset")
     if len(instants) < OFFSET_PERIODS:
         raise FigureError(f"ota_offset: only {len(instants)} end-of-ph1 samples")
     chosen = instants[-OFFSET_PERIODS:]
-    return {"vos_mv": 1e3 * np.mean(sample(table, "outp", chosen) - sample(table, "outn", chosen))}
+    if chosen[0] <= PREROLL_TIME:
+        raise FigureError("ota_offset: the offset samples start before the end of the pre-roll")
+    outp, outn = sample(table, "outp", chosen), sample(table, "outn", chosen)
+    return {**preroll(table, "ota"), "vos_mv": 1e3 * np.mean(outp - outn),
+            "ocm_mv": 1e3 * (np.mean(0.5 * (outp + outn)) - CM_TARGET)}
 
 
 # INTEGRATOR SETTLING
@@ -255,7 +291,7 @@ def pulses(table):
 
 
 def settle(folder):
-    normal = read_table(folder / "settle_normal.txt", FILES["settle"]["settle_normal.txt"])
+    normal = read_table(folder / "settle_normal.txt", FILES["settle"]["settle_normal.txt"] + state_columns("ota"))
     long = read_table(folder / "settle_long.txt", FILES["settle"]["settle_long.txt"])
 
     long_pulses = pulses(long)
@@ -293,12 +329,25 @@ def settle(folder):
     last = outside[-1]
     fraction = (error[last] - SETTLE_BAND) / (error[last] - error[last + 1])
     exit_time = points[last] + fraction * (points[last + 1] - points[last])
-    return {"settle_ns": 1e9 * (exit_time - rise), "step_mv": 1e3 * step, "final_mv": 1e3 * final}
+    return {**preroll(normal, "ota"), "settle_ns": 1e9 * (exit_time - rise), "step_mv": 1e3 * step,
+            "final_mv": 1e3 * final}
+
+
+# SWITCH ON-RESISTANCE
+def tg_ron(folder):
+    table = read_table(folder / "tg_ron.txt", FILES["tg_ron"]["tg_ron.txt"], scale="v-sweep")
+    level, drop, current = table["v-sweep"], table["drop"], np.abs(table["current"])
+    if level[0] > 0.9 + 1e-6 or level[-1] < 2.1 - 1e-6:
+        raise FigureError(f"sweep covers {level[0]:.3g} to {level[-1]:.3g} V, not 0.9 to 2.1 V")
+    if np.any(drop <= 0) or np.any(current <= 0):
+        raise FigureError("no current through the switch, or no drop across it")
+    resistance = drop / current
+    return {"ron_max_ohm": float(np.max(resistance)), "ron_min_ohm": float(np.min(resistance))}
 
 
 # COMMAND LINE
 BENCHES = {"filter_dc": filter_dc, "filter_sine": filter_sine, "filter_startup": filter_startup,
-           "ota_offset": ota_offset, "settle": settle}
+           "ota_offset": ota_offset, "settle": settle, "tg_ron": tg_ron}
 
 
 def main(arguments=None):

@@ -12,15 +12,21 @@ vinn inn_source 0 pwl(0 1.5 10.05u 1.5 10.07u 1.45 25.05u 1.45 25.07u 1.55 40u 1
 save v(xdut.ph1) v(inp_source) v(inn_source) v(outp) v(outn) i(vdd) v(xdut.xref) v(xdut.v1p) v(xdut.v1n)
 + v(xdut.xota1.xp) v(xdut.xota1.xn) v(xdut.xota2.xp) v(xdut.xota2.xn)
 tran 1n 40u 0 2n
-.include benches/filter_cmstate.spice
 
 let ph1 = v(xdut.ph1)
 let inp = v(inp_source)
 let inn = v(inn_source)
+let x1p = v(xdut.xota1.xp)
+let x1n = v(xdut.xota1.xn)
+let x2p = v(xdut.xota2.xp)
+let x2n = v(xdut.xota2.xn)
+let xref = v(xdut.xref)
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
 let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata filter_dc.txt ph1 inp inn outp outn idd
+wrdata filter_dc.txt ph1 inp inn outp outn idd x1p x1n x2p x2n xref v1p v1n
 rusage totanalysis > cpu_time.txt
 .endc
 .end

@@ -12,14 +12,20 @@ vinn inn_source 0 sin(1.5 -0.125 100k 10u)
 save v(xdut.ph1) v(inp_source) v(inn_source) v(outp) v(outn) v(xdut.xref) v(xdut.v1p) v(xdut.v1n)
 + v(xdut.xota1.xp) v(xdut.xota1.xn) v(xdut.xota2.xp) v(xdut.xota2.xn)
 tran 1n 60.2u 0 2n
-.include benches/filter_cmstate.spice
 
 let ph1 = v(xdut.ph1)
 let inp = v(inp_source)
 let inn = v(inn_source)
+let x1p = v(xdut.xota1.xp)
+let x1n = v(xdut.xota1.xn)
+let x2p = v(xdut.xota2.xp)
+let x2n = v(xdut.xota2.xn)
+let xref = v(xdut.xref)
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
 set wr_singlescale
 set wr_vecnames
-wrdata filter_sine.txt ph1 inp inn outp outn
+wrdata filter_sine.txt ph1 inp inn outp outn x1p x1n x2p x2n xref v1p v1n
 echo "tstart = 10e-6" > filter_sine.par
 rusage totanalysis > cpu_time.txt
 .endc

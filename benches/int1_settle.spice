@@ -50,16 +50,13 @@ set wr_vecnames
 
 * NORMAL RUN, 48% phase
 tran 0.5n 11.2u 0 1n
-let xcm = 1e3*((v(xota1.xp) + v(xota1.xn))/2 - v(xref))
-let ocm = 1e3*((v(v1p) + v(v1n))/2 - 1.5)
-meas tran preroll_xcm_mv find xcm at=9.95u
-meas tran preroll_ocm_mv find ocm at=9.95u
-echo "preroll_xcm_mv = $&preroll_xcm_mv"
-echo "preroll_ocm_mv = $&preroll_ocm_mv"
 let phase = v(ph2)
 let outp = v(v1p)
 let outn = v(v1n)
-wrdata settle_normal.txt phase outp outn
+let xp = v(xota1.xp)
+let xn = v(xota1.xn)
+let xref = v(xref)
+wrdata settle_normal.txt phase outp outn xp xn xref
 
 * STRETCHED RUN, same stimulus
 alterparam stretch=1

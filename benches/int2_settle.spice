@@ -50,14 +50,11 @@ set wr_vecnames
 
 * NORMAL RUN, 48% phase
 tran 0.5n 11.2u 0 1n
-let xcm = 1e3*((v(xota2.xp) + v(xota2.xn))/2 - v(xref))
-let ocm = 1e3*((v(outp) + v(outn))/2 - 1.5)
-meas tran preroll_xcm_mv find xcm at=9.95u
-meas tran preroll_ocm_mv find ocm at=9.95u
-echo "preroll_xcm_mv = $&preroll_xcm_mv"
-echo "preroll_ocm_mv = $&preroll_ocm_mv"
 let phase = v(ph1)
-wrdata settle_normal.txt phase outp outn
+let xp = v(xota2.xp)
+let xn = v(xota2.xn)
+let xref = v(xref)
+wrdata settle_normal.txt phase outp outn xp xn xref
 
 * STRETCHED RUN, same stimulus
 alterparam stretch=1

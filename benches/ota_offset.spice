@@ -24,20 +24,13 @@ xcln outn vss cap_cmim w=25.8u l=25.8u
 .control
 save v(ph1) v(outp) v(outn) v(xota.xp) v(xota.xn) v(xref)
 tran 1n 14u 0 2n
-let xcm = 1e3*((v(xota.xp) + v(xota.xn))/2 - v(xref))
-let ocm = 1e3*((v(outp) + v(outn))/2 - 1.5)
-meas tran preroll_xcm_mv find xcm at=9.95u
-meas tran preroll_ocm_mv find ocm at=9.95u
-echo "preroll_xcm_mv = $&preroll_xcm_mv"
-echo "preroll_ocm_mv = $&preroll_ocm_mv"
-
-* OUTPUT COMMON MODE, which mismatch of loads, replicas and sinks moves
-meas tran ocm_mv avg ocm from=10u to=14u
-
 let ph1 = v(ph1)
+let xp = v(xota.xp)
+let xn = v(xota.xn)
+let xref = v(xref)
 set wr_singlescale
 set wr_vecnames
-wrdata ota_offset.txt ph1 outp outn
+wrdata ota_offset.txt ph1 outp outn xp xn xref
 rusage totanalysis > cpu_time.txt
 .endc
 .end

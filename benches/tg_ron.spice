@@ -13,11 +13,11 @@ xsw a en enb vdd vss b fossa_tg
 
 .control
 dc vlevel 0.9 2.1 0.01
-let ron = 1m / abs(i(vdrop))
-let ron_max = vecmax(ron)
-let ron_min = vecmin(ron)
-echo "ron_max_ohm = $&ron_max"
-echo "ron_min_ohm = $&ron_min"
+let drop = v(a) - v(b)
+let current = i(vdrop)
+set wr_singlescale
+set wr_vecnames
+wrdata tg_ron.txt drop current
 rusage totanalysis > cpu_time.txt
 .endc
 

@@ -55,3 +55,42 @@ and -7.0 mV (OTA 2). Both signs agree with a negative loop settling near its
 references, and the remaining errors come from channel-length modulation in
 the replicas (their drains sit at their gates, not at x or at the output) and
 from switch charge injection onto the control nodes.
+
+Loop gain at pctl in the frozen-phase bench
+-------------------------------------------
+
+int1_loop and int2_loop break the first-stage loop at the load gates and read
+its loop gain with Tian's double injection. With the clocks frozen, the loop
+gain comes out negative below about 30 kHz, so the bench prints no
+pm_cmfb_deg and both pm_cmfb rows stay open. At ss_hot, OTA 1, phase 1, it is
+about -50 at 1 kHz, falls as 1/f above 30 kHz and crosses unity near 0.9 MHz
+at -87 degrees.
+
+The cause is a second, positive common-mode path that stays closed while pctl
+is cut. A drop of x_cm raises out_cm (by 2.2 times, with the output CMFB
+closed), CA carries out_cm onto the virtual grounds (0.97 in the holding
+phase, when nothing else touches them), the tail node follows the inputs
+(0.79, body effect included), and the finite output resistance of the tail
+turns that into a tail current that lowers x_cm again (about -0.6 per volt of
+tail node, because the x nodes see 7 MOhm of common-mode resistance with pctl
+fixed). The product is about 1.75. In the clocked filter the K branches reset
+the virtual grounds to vcm every cycle, which shunts this path below roughly
+100 kHz, but a frozen phase has no such reset.
+
+What was tried, each with the int1_loop bench at ss_hot:
+
+- Sense capacitors doubled to 300 fF and refresh banks to 75 fF (kept): the
+  output CMFB loop crosses at 1.3 MHz instead of 0.8 MHz, but the gain at
+  pctl stays negative (-50 at 1 kHz).
+- A wide, short self-cascode on the tail (not kept): the lower tail device
+  left saturation (0.2 V across it), the tail current fell, x_cm moved 48 mV
+  and out_cm 56 mV, and the gain at pctl was still negative (-117 at 1 kHz).
+- A tail cascode biased at nbias + 0.3 V from an ideal source, in a scratch
+  copy of the bench only: the tail resistance rose to only 6 MOhm because the
+  lower device sat at the edge of saturation, and the path gain stayed just
+  above 1. At ss_cold the input common mode of 1.5 V leaves too little room
+  for two saturated tail devices under an NMOS pair, by a hand estimate of
+  the gate-source voltages (not simulated).
+
+The next step will have to lower the common-mode resistance at x or the
+x_cm to out_cm gain, or give the bench a model of the virtual-ground reset.

@@ -38,7 +38,19 @@ def in_ph1(time):
     return (phase > PH1_RISE) & (phase < PH1_FALL + EDGE)
 
 
-def write(folder, name, columns):
+# Pre-roll state columns with known answers: x_cm of OTA 1 and 2 at +10 and -5 mV
+# from xref, OTA 1 output common mode at +7 mV; OTA 2's comes from the record itself.
+STATE = {"x1p": 2.492, "x1n": 2.488, "x2p": 2.470, "x2n": 2.480, "xref": 2.480, "v1p": 1.517, "v1n": 1.497,
+         "xp": 2.500, "xn": 2.484}
+STATE_FILES = {"filter_dc.txt": ("x1p", "x1n", "x2p", "x2n", "xref", "v1p", "v1n"),
+               "filter_sine.txt": ("x1p", "x1n", "x2p", "x2n", "xref", "v1p", "v1n"),
+               "ota_offset.txt": ("xp", "xn", "xref"), "settle_normal.txt": ("xp", "xn", "xref")}
+
+
+def write(folder, name, columns, state=True):
+    if state and name in STATE_FILES:
+        time = columns["time"]
+        columns = {**columns, **{key: STATE[key] + 0 * time for key in STATE_FILES[name] if key not in columns}}
     names = list(columns)
     data = np.column_stack([columns[key] for key in names])
     lines = [" " + " ".join(f"{key:<15}" for key in names)]
@@ -203,7 +215,7 @@ def test_startup_short_record_fails(tmp_path, capsys):
 # OTA OFFSET
 @pytest.mark.parametrize("offset", [1.7e-3, -2.3e-3])
 def test_offset_sign(tmp_path, capsys, offset):
-    time = time_grid(12e-6)
+    time = time_grid(14e-6)
     drift = np.where(time < 6e-6, 0.02, 0.0)
     difference = np.where(in_ph1(time), offset + drift, -5e-3)
     write(tmp_path, "ota_offset.txt", {"time": time, "clk": clock(time),
@@ -226,7 +238,7 @@ def test_offset_from_ngspice(tmp_path, capsys):
 TAU = 20e-9
 TAIL = 1.5e-3
 TAIL_TAU = 2e-6
-START = 2e-6 + PH1_RISE + EDGE / 2
+START = 10e-6 + PH1_RISE + EDGE / 2
 LONG = 1.2e-6
 
 
@@ -245,7 +257,7 @@ def settle_phase(time, long):
 
 
 def settle_record(folder, step=0.4, drift=0.0, long=True):
-    time = np.arange(0, 3.5e-6, 0.5e-9)
+    time = np.arange(0, 11.5e-6, 0.5e-9)
     for name, stretched in (("settle_normal.txt", False), ("settle_long.txt", long)):
         output = settle_waveform(time, step)
         if not stretched:
@@ -311,13 +323,13 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 def test_missing_column_fails(tmp_path, capsys):
-    time = time_grid(12e-6)
+    time = time_grid(14e-6)
     write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.5 + 0 * time})
     assert "outn" in expect_failure("ota_offset", tmp_path, capsys)
 
 
 def test_nan_fails(tmp_path, capsys):
-    time = time_grid(12e-6)
+    time = time_grid(14e-6)
     outn = 1.5 + 0 * time
     outn[5000] = np.nan
     write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.5 + 0 * time, "outn": outn})
@@ -337,7 +349,7 @@ def test_garbled_text_fails(tmp_path, capsys):
 
 
 def test_stuck_clock_fails(tmp_path, capsys):
-    time = time_grid(12e-6)
+    time = time_grid(14e-6)
     write(tmp_path, "ota_offset.txt", {"time": time, "ph1": 3.3 + 0 * time, "outp": 1.5 + 0 * time,
                                         "outn": 1.5 + 0 * time})
     assert "toggle" in expect_failure("ota_offset", tmp_path, capsys)
@@ -346,3 +358,91 @@ def test_stuck_clock_fails(tmp_path, capsys):
 def test_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert figures.main(["ota_offset"]) != 0
+
+
+# PRE-ROLL STATE
+def test_preroll_known_answer(tmp_path, capsys):
+    dc_record(tmp_path)
+    code, values, _ = run("filter_dc", tmp_path, capsys)
+    assert code == 0
+    assert values["preroll_xcm1_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert values["preroll_xcm2_mv"] == pytest.approx(-5.0, abs=1e-6)
+    assert values["preroll_ocm1_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert values["preroll_ocm2_mv"] == pytest.approx(1e3 * (HELD - 1.5), abs=1e-6)
+
+
+def test_preroll_reads_its_own_ota(tmp_path, capsys):
+    time = time_grid(14e-6)
+    difference = np.where(in_ph1(time), 1e-3, -5e-3)
+    write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.512 + difference / 2,
+                                        "outn": 1.512 - difference / 2})
+    code, values, _ = run("ota_offset", tmp_path, capsys)
+    assert code == 0
+    assert values["preroll_xcm_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert values["preroll_ocm_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert values["ocm_mv"] == pytest.approx(12.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("level", [1.48, 1.523])
+def test_offset_common_mode(tmp_path, capsys, level):
+    time = time_grid(14e-6)
+    common = np.where(in_ph1(time), level, 1.2)
+    write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": common + 1e-3, "outn": common})
+    code, values, _ = run("ota_offset", tmp_path, capsys)
+    assert code == 0
+    assert values["ocm_mv"] == pytest.approx(1e3 * (level + 0.5e-3 - 1.5), abs=1e-6)
+    assert values["vos_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_preroll_missing_column_fails(tmp_path, capsys):
+    dc_record(tmp_path)
+    table = (tmp_path / "filter_dc.txt").read_text().splitlines()
+    names = table[0].split()
+    keep = [index for index, name in enumerate(names) if name != "x2n"]
+    rows = [" ".join(line.split()[index] for index in keep) for line in table]
+    (tmp_path / "filter_dc.txt").write_text("\n".join(rows) + "\n")
+    assert "x2n" in expect_failure("filter_dc", tmp_path, capsys)
+
+
+def test_preroll_record_too_short_fails(tmp_path, capsys):
+    time = time_grid(9e-6)
+    write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.5 + 0 * time,
+                                        "outn": 1.5 + 0 * time})
+    expect_failure("ota_offset", tmp_path, capsys)
+
+
+# SWITCH ON-RESISTANCE
+def ron_record(folder, resistance, start=0.9, stop=2.1):
+    level = np.linspace(start, stop, 121)
+    drop = 1e-3 + 0 * level
+    write(folder, "tg_ron.txt", {"v-sweep": level, "drop": drop, "current": -drop / resistance(level)})
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ron_known_answer_both_orders(tmp_path, capsys, rising):
+    if rising:
+        ron_record(tmp_path, lambda v: 400 + 500 * (v - 0.9))
+    else:
+        ron_record(tmp_path, lambda v: 1000 - 500 * (v - 0.9))
+    code, values, _ = run("tg_ron", tmp_path, capsys)
+    assert code == 0
+    assert values["ron_max_ohm"] == pytest.approx(1000, rel=1e-6)
+    assert values["ron_min_ohm"] == pytest.approx(400, rel=1e-6)
+
+
+def test_ron_peak_in_the_middle(tmp_path, capsys):
+    ron_record(tmp_path, lambda v: 700 + 200 * np.exp(-((v - 1.6) / 0.1) ** 2))
+    code, values, _ = run("tg_ron", tmp_path, capsys)
+    assert code == 0
+    assert values["ron_max_ohm"] == pytest.approx(900, rel=1e-3)
+    assert values["ron_min_ohm"] == pytest.approx(700, rel=1e-3)
+
+
+def test_ron_short_sweep_fails(tmp_path, capsys):
+    ron_record(tmp_path, lambda v: 500 + 0 * v, stop=1.8)
+    expect_failure("tg_ron", tmp_path, capsys)
+
+
+def test_ron_garbled_fails(tmp_path, capsys):
+    (tmp_path / "tg_ron.txt").write_text(" v-sweep drop current\n 0.9 1e-3 oops\n")
+    expect_failure("tg_ron", tmp_path, capsys)
