@@ -71,7 +71,7 @@ tran 0.05n 1.6u 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata clkgen_waves.txt v(vdd) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) i(vdd)
-rusage totanalysis > cpu_time.txt
+rusage everything > cpu_time.txt
 .endc
 
 .end

@@ -27,6 +27,6 @@ let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata filter_dc.txt ph1 inp inn outp outn idd x1p x1n x2p x2n xref v1p v1n
-rusage totanalysis > cpu_time.txt
+rusage everything > cpu_time.txt
 .endc
 .end

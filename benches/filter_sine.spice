@@ -27,6 +27,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata filter_sine.txt ph1 inp inn outp outn x1p x1n x2p x2n xref v1p v1n
 echo "tstart = 10e-6" > filter_sine.par
-rusage totanalysis > cpu_time.txt
+rusage everything > cpu_time.txt
 .endc
 .end

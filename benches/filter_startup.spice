@@ -22,6 +22,6 @@ let v1n = v(xdut.v1n)
 set wr_singlescale
 set wr_vecnames
 wrdata filter_startup.txt ph1 v1p v1n outp outn
-rusage totanalysis > cpu_time.txt
+rusage everything > cpu_time.txt
 .endc
 .end

@@ -59,6 +59,7 @@ let xref = v(xref)
 wrdata settle_normal.txt phase outp outn xp xn xref
 
 * STRETCHED RUN, same stimulus
+rusage everything > cpu_time_1.txt
 alterparam stretch=1
 reset
 tran 0.5n 11.7u 0 1n
@@ -66,6 +67,6 @@ let phase = v(ph2)
 let outp = v(v1p)
 let outn = v(v1n)
 wrdata settle_long.txt phase outp outn
-rusage totanalysis > cpu_time.txt
+rusage everything > cpu_time.txt
 .endc
 .end

@@ -57,11 +57,12 @@ let xref = v(xref)
 wrdata settle_normal.txt phase outp outn xp xn xref
 
 * STRETCHED RUN, same stimulus
+rusage everything > cpu_time_1.txt
 alterparam stretch=1
 reset
 tran 0.5n 11.9u 0 1n
 let phase = v(ph1)
 wrdata settle_long.txt phase outp outn
-rusage totanalysis > cpu_time.txt
+rusage everything > cpu_time.txt
 .endc
 .end

@@ -166,7 +166,7 @@ def control(breaks, probes):
             lines.append(f"ac {SWEEP}")
             lines.append(f"wrdata {name}_{kind}.txt " + " ".join(vectors(name, x, y)))
             lines += [f"alter {kind}inj_{source} acmag=0" for source in sources]
-    return lines + ["rusage totanalysis > cpu_time.txt", ".endc"]
+    return lines + ["rusage everything > cpu_time.txt", ".endc"]
 
 
 def sources():

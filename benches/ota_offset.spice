@@ -31,6 +31,6 @@ let xref = v(xref)
 set wr_singlescale
 set wr_vecnames
 wrdata ota_offset.txt ph1 outp outn xp xn xref
-rusage totanalysis > cpu_time.txt
+rusage everything > cpu_time.txt
 .endc
 .end

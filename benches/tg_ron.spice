@@ -18,7 +18,7 @@ let current = i(vdrop)
 set wr_singlescale
 set wr_vecnames
 wrdata tg_ron.txt drop current
-rusage totanalysis > cpu_time.txt
+rusage everything > cpu_time.txt
 .endc
 
 .end
