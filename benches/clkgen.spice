@@ -10,6 +10,9 @@ rclk clksrc clk 50
 
 xdut clk vdd vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fossa_clkgen
 
+* The non-overlap latch is bistable; clk starts low, so guide the operating point to ph2
+.nodeset v(ph1)=0 v(ph1b)={vdd} v(ph1e)=0 v(ph1eb)={vdd} v(ph2)={vdd} v(ph2b)=0 v(ph2e)={vdd} v(ph2eb)=0
+
 * SWITCH LOAD
 .subckt switchbank8 en enb vdd vss mid
 x1 a1 en enb vdd vss b1 fossa_tg

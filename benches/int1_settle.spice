@@ -32,6 +32,16 @@ rfbn sfbn fbn 1k
 * FILTER BLOCKS, the K6 inputs taken from the stimulus instead of OTA 2
 xbias iref vcm vdd vss nbias pbias xref fossa_bias
 xclk clk vdd vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fossa_clkgen
+
+* CLOCK LINES, the wire load estimates of the filter top
+xwph1 ph1 vss cparasitic c=150f
+xwph1b ph1b vss cparasitic c=150f
+xwph2 ph2 vss cparasitic c=150f
+xwph2b ph2b vss cparasitic c=150f
+xwph1e ph1e vss cparasitic c=30f
+xwph1eb ph1eb vss cparasitic c=30f
+xwph2e ph2e vss cparasitic c=30f
+xwph2eb ph2eb vss cparasitic c=30f
 xsc1 inp inn fbp fbn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg1p vg1n v1p v1n fossa_sc1
 xota1 vg1p vg1n vcm nbias pbias xref ph1 ph1b ph2 ph2b vdd vss v1p v1n fossa_ota
 xsc2 v1p v1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg2p vg2n outp outn fossa_sc2

@@ -36,3 +36,25 @@ Operating point of the whole filter
     conductance from every node to ground that makes the operating point
     solvable. On a control node of about 0.35 pF it is a 35 ms time constant,
     which moves the node by about 20 uV per phase.
+
+No phase margin at pctl with the clocks frozen
+    int1_loop and int2_loop found the loop gain at the first-stage load gates
+    negative below about 30 kHz at every corner. A positive common-mode path
+    through CA, the virtual grounds and the tail closes while pctl is cut.
+    Doubling the CMFB capacitors did not remove it. No fix is kept yet, and
+    both pm_cmfb rows are open; doc/cmfb_loops.rst has the numbers.
+
+Self-cascode tail out of saturation
+    A wide, short NMOS stacked on the tail, both gates on nbias, was tried to
+    raise the tail output resistance. At ss_hot the upper device still needed
+    0.7 V of gate drive, which left 0.2 V across the lower one, so the tail
+    current fell and x_cm moved 48 mV (the loop bench voided the run). The
+    change was reverted.
+
+Output common mode under mismatch
+    Over the 30 offset seeds at tt the OTA output common mode spread with a
+    sigma of 8.8 mV and three seeds fell outside 1.5 V +-20 mV (worst
+    -25.5 mV). The single-finger replicas of the load and of the second-stage
+    PMOS and their 10 uA mirrors are small, and each of their threshold
+    errors reaches out_cm almost one for one. The row ota_out_cm_mismatch is
+    open until the replica and mirror areas are budgeted for it.

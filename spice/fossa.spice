@@ -6,6 +6,18 @@
 xbias iref vcm vdd vss nbias pbias xref fossa_bias
 xclk clk vdd vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fossa_clkgen
 
+* CLOCK LINES, wire load estimates
+* Full phases run about 1.5 mm past both SC networks and all four CMFB cells,
+* early phases about 300 um to the virtual-ground switches, at 0.1 fF/um.
+xwph1 ph1 vss cparasitic c=150f
+xwph1b ph1b vss cparasitic c=150f
+xwph2 ph2 vss cparasitic c=150f
+xwph2b ph2b vss cparasitic c=150f
+xwph1e ph1e vss cparasitic c=30f
+xwph1eb ph1eb vss cparasitic c=30f
+xwph2e ph2e vss cparasitic c=30f
+xwph2eb ph2eb vss cparasitic c=30f
+
 * FIRST INTEGRATOR, integrates in ph2
 xsc1 inp inn outp outn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg1p vg1n v1p v1n fossa_sc1
 xota1 vg1p vg1n vcm nbias pbias xref ph1 ph1b ph2 ph2b vdd vss v1p v1n fossa_ota
