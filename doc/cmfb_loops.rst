@@ -48,13 +48,13 @@ reference diode whose fingers form the tail and the sinks.
 Runs
 ----
 
-The filter_dc deck prints the common-mode state at the end of its 10 us
-pre-roll. In `signoff sim signoff/fossa.toml filter_dc --corner tt` (schematic)
-x_cm - xref was +15.0 mV in both OTAs and out_cm - 1.5 V was -8.8 mV (OTA 1)
-and -7.0 mV (OTA 2). Both signs agree with a negative loop settling near its
-references, and the remaining errors come from channel-length modulation in
-the replicas (their drains sit at their gates, not at x or at the output) and
-from switch charge injection onto the control nodes.
+The filter_dc deck records the common-mode state at the end of its 10 us
+pre-roll. In the filter_dc run at tt of `.ci/run` on a clean clone of commit
+0f3a71b (schematic), x_cm - xref was +12.5 mV in both OTAs and out_cm - 1.5 V
+was -5.4 mV (OTA 1) and -4.7 mV (OTA 2). Both signs agree with a negative loop
+settling near its references. The remaining errors come from channel-length
+modulation in the replicas, whose drains sit at their gates rather than at x or
+at the output, and from switch charge injection onto the control nodes.
 
 Loop gain at pctl in the frozen-phase bench
 -------------------------------------------
@@ -63,7 +63,8 @@ int1_loop and int2_loop break the first-stage loop at the load gates and read
 its loop gain with Tian's double injection. With the clocks frozen, the loop
 gain comes out negative below about 30 kHz, so the bench prints no
 pm_cmfb_deg and both pm_cmfb rows stay open. At ss_hot, OTA 1, phase 1, it is
-about -50 at 1 kHz, falls as 1/f above 30 kHz and crosses unity near 0.9 MHz
+about -50 at 1 kHz (schematic, read from the cmfb_v and cmfb_i records of
+`signoff sim signoff/fossa.toml int1_loop --corner ss_hot`), falls as 1/f above 30 kHz and crosses unity near 0.9 MHz
 at -87 degrees.
 
 The cause is a second, positive common-mode path that stays closed while pctl
@@ -77,7 +78,7 @@ fixed). The product is about 1.75. In the clocked filter the K branches reset
 the virtual grounds to vcm every cycle, which shunts this path below roughly
 100 kHz, but a frozen phase has no such reset.
 
-What was tried, each with the int1_loop bench at ss_hot:
+What was tried, each with the int1_loop bench at ss_hot on the schematic:
 
 - Sense capacitors doubled to 300 fF and refresh banks to 75 fF (kept): the
   output CMFB loop crosses at 1.3 MHz instead of 0.8 MHz, but the gain at

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and
-the fix that was kept.
+the fix that was kept. All figures are from the schematic. The switch and clock
+entries come from the tg_ron and clkgen decks run in plain ngspice while the
+cells were sized; the others name their runs.
 
 Transmission gate too weak at ss_hot
     fossa_tg at 4u/8u reached 1807 Ohm at 2.1 V at ss_hot. At 3.0 V and 125 C
@@ -29,8 +31,8 @@ Non-overlap gap close to its limit
     from L = 4 um to 3.7 um, giving 4.6 to 10.3 ns over the corners.
 
 Operating point of the whole filter
-    The first filter_dc run stopped with "Transient op failed, timestep too
-    small", also without any .ic. The virtual grounds, the CMFB control nodes
+    The first `signoff sim signoff/fossa.toml filter_dc --corner tt` stopped
+    with "Transient op failed, timestep too small", also without any .ic. The virtual grounds, the CMFB control nodes
     and some capacitor plates have no DC path, so the matrix of the operating
     point is singular. The clocked benches set `.option rshunt=1e11`, a
     conductance from every node to ground that makes the operating point
@@ -46,14 +48,14 @@ No phase margin at pctl with the clocks frozen
 
 Self-cascode tail out of saturation
     A wide, short NMOS stacked on the tail, both gates on nbias, was tried to
-    raise the tail output resistance. At ss_hot the upper device still needed
+    raise the tail output resistance. In int1_loop at ss_hot the upper device still needed
     0.7 V of gate drive, which left 0.2 V across the lower one, so the tail
     current fell and x_cm moved 48 mV (the loop bench voided the run). The
     change was reverted.
 
 Output common mode under mismatch
-    Over the 30 offset seeds at tt the OTA output common mode spread with a
-    sigma of 8.8 mV and three seeds fell outside 1.5 V +-20 mV (worst
+    Over the 30 offset seeds at tt (ota_offset in `.ci/run`) the OTA output
+    common mode spread with a sigma of 8.8 mV and three seeds fell outside 1.5 V +-20 mV (worst
     -25.5 mV). The single-finger replicas of the load and of the second-stage
     PMOS and their 10 uA mirrors are small, and each of their threshold
     errors reaches out_cm almost one for one. The row ota_out_cm_mismatch is

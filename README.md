@@ -49,17 +49,18 @@ second-stage sinks (node nctl).
 ## Results
 
 All figures below come from the schematic view (transistors with estimated wire
-loads) in one whole `signoff run signoff/fossa.toml` of 2026-12-25, called run A
-here, except where a row names a single-bench run (`signoff sim signoff/fossa.toml
-BENCH --corner tt`, run B, same tree). Rows marked open stand on signoff/pending.
+loads). Run A is `.ci/run` on a clean clone of commit 0f3a71b on 2026-12-25, whose
+`signoff run signoff/fossa.toml` ended SIGNOFF OPEN. Rows whose corners leave out tt
+take their tt figure from run B, `signoff sim signoff/fossa.toml BENCH --corner tt`
+on the same tree. Rows marked open stand on signoff/pending.
 
 | row | limit | figure at tt | worst over its corners | view | run |
 |---|---|---|---|---|---|
-| dc_gain | -0.3 to 0.3 dB | 0.149 dB | 0.150 dB (ss_cold) | schematic | A, filter_dc |
-| out_cm | 1.48 to 1.52 V | 1.4977 V | 1.4951 V (ss_cold) | schematic | A, filter_dc |
-| idd | 650 uA or less | 498.7 uA | tt only | schematic | A, filter_dc |
+| dc_gain | -0.3 to 0.3 dB | 0.149 dB | 0.150 dB (ss_hot) | schematic | A, filter_dc |
+| out_cm | 1.48 to 1.52 V | 1.4974 V | 1.4953 V (ss_cold) | schematic | A, filter_dc |
+| idd | 650 uA or less | 502.9 uA | tt only | schematic | A, filter_dc |
 | gain_100k | -3.5 to -2.5 dB | -3.030 dB | tt only | schematic | A, filter_sine |
-| startup_cm | 1.48 to 1.52 V | 1.4951 V (rail 0 and 1) | 1.4925 V (ss_cold, rail 0) | schematic | A at its corners; B for tt |
+| startup_cm | 1.48 to 1.52 V | 1.4950 V (rail 0 and 1) | 1.4928 V (ss_cold, rail 0 and 1) | schematic | A, filter_startup |
 | ota_offset | sigma 2.5 mV or less, 30 seeds | 1.71 mV | tt only | schematic | A, ota_offset |
 | pm_diff_int1 | 60 deg or more | 79.5 / 83.9 deg (phase 1 / 2) | 79.5 deg (ss_hot, phase 1) | schematic | A at its corners; B for tt |
 | pm_cmfb_int1 | 45 deg or more | no figure | no figure, open | schematic | A, int1_loop |
@@ -67,8 +68,8 @@ BENCH --corner tt`, run B, same tree). Rows marked open stand on signoff/pending
 | pm_diff_int2 | 60 deg or more | 71.4 / 78.9 deg | 71.9 deg (ss_hot, phase 1) | schematic | A; B for tt |
 | pm_cmfb_int2 | 45 deg or more | no figure | no figure, open | schematic | A, int2_loop |
 | pm_cmout_int2 | 45 deg or more | 114.1 / 116.5 deg | 114.3 deg (ss_hot, phase 1) | schematic | A; B for tt |
-| settle_int1 | 200 ns or less | 113.7 ns | 151.2 ns (ss_hot) | schematic | A; B for tt |
-| settle_int2 | 200 ns or less | 90.4 ns | 114.7 ns (ss_hot) | schematic | A; B for tt |
+| settle_int1 | 200 ns or less | 113.7 ns | 151.7 ns (ss_hot) | schematic | A; B for tt |
+| settle_int2 | 200 ns or less | 90.4 ns | 113.5 ns (ss_hot) | schematic | A; B for tt |
 | model_gain_100k (stretch) | -3.5 to -2.5 dB | not built | | model | |
 | model_error_db (goal) | 0.2 dB or less | not built, open | | model | |
 | thd (stretch) | -60 dB or less | not built | | model | |
@@ -79,7 +80,7 @@ review.
 
 | row | limit | figure at tt | worst over its corners | view | run |
 |---|---|---|---|---|---|
-| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | mean -8 mV, sigma 8.8 mV | -25.5 mV (seed 23), 3 of 30 outside, open | schematic | A, ota_offset |
+| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | mean -8.6 mV, sigma 8.8 mV | -25.5 mV (seed 23), 3 of 30 outside, open | schematic | A, ota_offset |
 | tg_ron | 1000 Ohm or less, 0.9 to 2.1 V | 513 Ohm | 916 Ohm (ss_hot) | schematic | A; B for tt |
 | clk_gap_min, clk_gap_max | 4 ns or more, 12 ns or less | 6.59 ns | 4.59 ns (ff_cold), 10.27 ns (ss_hot) | schematic | A, clkgen |
 | clk_lead_min, clk_lead_max | 2 to 5 ns | 3.05 ns | 2.25 ns (ff_cold), 4.49 ns (ss_hot) | schematic | A, clkgen |
@@ -90,6 +91,10 @@ review.
 The loop benches print no pm_cmfb_deg because the loop gain at pctl is negative
 at low frequency with the clocks frozen. The analysis and what was tried are in
 doc/cmfb_loops.rst.
+
+In run A the whole sign-off took 848 s for the rows and 503 s for the planted
+fault on 8 cores. The longest single deck is filter_sine at 542 s of ngspice
+analysis time, and the whole-filter decks take 180 to 383 s each.
 
 ## Building and testing
 
