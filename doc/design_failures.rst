@@ -15,7 +15,7 @@ Transmission gate too weak at ss_hot
 Early-phase lead spread over corners
     A lead made of inverter delays ran from 2.3 to 5.4 ns over the corners,
     because MOS delay spreads by more than the 2 to 5 ns window allows. Most
-    of the lead now comes from an rppd resistor into a MIM capacitor between
+    of the early-phase lead now comes from an rppd resistor into a MIM capacitor between
     two wider inverters, and the spread fell to 2.25 to 4.49 ns.
 
 Complement lines lagging their phases
@@ -26,7 +26,7 @@ Complement lines lagging their phases
     their predriver path. Skew is 0.19 ns and edges 2.33 ns at ss_hot.
 
 Non-overlap gap close to its limit
-    The wider first inverter of the lead delay loaded the early node and
+    The wider first inverter of the early-phase delay loaded the early node and
     pushed the ss_hot gap to 11.4 ns, against 12 ns. The gap inverters went
     from L = 4 um to 3.7 um, giving 4.6 to 10.3 ns over the corners.
 
