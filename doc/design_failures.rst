@@ -60,3 +60,17 @@ Output common mode under mismatch
     PMOS and their 10 uA mirrors are small, and each of their threshold
     errors reaches out_cm almost one for one. The row ota_out_cm_mismatch is
     open until the replica and mirror areas are budgeted for it.
+
+Loop bench operating point at ss_cold
+    The first loop bench solved its operating point at ss_cold only through
+    ngspice's transient fallback, which cannot move the 1e18 H fixture
+    inductors, and out_cm came out 1.2 V off (schematic, loop.py run in a
+    scratch folder). loop.py now takes nbias, pbias and xref from a bias-only
+    operating point, nodesets every floating node to its nominal reference,
+    and fails a run whose log shows the transient fallback.
+
+Clock bench operating point
+    The first whole `signoff run` noted that the clkgen operating point had
+    converged only by the transient fallback, because the non-overlap latch is
+    bistable. The deck now nodesets the phases to the state clk = 0 gives
+    (ph2 high), and the operating point converges by gmin stepping.

@@ -336,10 +336,14 @@ def test_nan_fails(tmp_path, capsys):
     assert "NaN" in expect_failure("ota_offset", tmp_path, capsys)
 
 
+def flat_offset_record(folder, stop):
+    time = time_grid(stop)
+    write(folder, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.5 + 0 * time,
+                                      "outn": 1.5 + 0 * time})
+
+
 def test_too_few_samples_fails(tmp_path, capsys):
-    time = time_grid(2e-6)
-    write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.5 + 0 * time,
-                                        "outn": 1.5 + 0 * time})
+    flat_offset_record(tmp_path, 2e-6)
     expect_failure("ota_offset", tmp_path, capsys)
 
 
@@ -405,10 +409,8 @@ def test_preroll_missing_column_fails(tmp_path, capsys):
 
 
 def test_preroll_record_too_short_fails(tmp_path, capsys):
-    time = time_grid(9e-6)
-    write(tmp_path, "ota_offset.txt", {"time": time, "ph1": clock(time), "outp": 1.5 + 0 * time,
-                                        "outn": 1.5 + 0 * time})
-    expect_failure("ota_offset", tmp_path, capsys)
+    flat_offset_record(tmp_path, 9e-6)
+    assert "pre-roll" in expect_failure("ota_offset", tmp_path, capsys)
 
 
 # SWITCH ON-RESISTANCE

@@ -90,15 +90,13 @@ for note, devs in stages:
     for j, d in enumerate(devs):
         x = x0 + j * 200
         y = y0
-        if d["kind"] == "r":
-            out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={d['name']} w={um(d['w'])} l={um(d['l'])} model=rppd body=vss "
-                       "spiceprefix=X b=0 m=1}")
-            out.append(label(x, y - 30, d["p"], True))
-            out.append(label(x, y + 30, d["m"], True))
-            continue
-        if d["kind"] == "c":
-            out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={d['name']} model=cap_cmim w={um(d['w'])} l={um(d['l'])} m=1 "
-                       "spiceprefix=X}")
+        if d["kind"] in ("r", "c"):
+            if d["kind"] == "r":
+                out.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={d['name']} w={um(d['w'])} l={um(d['l'])} model=rppd body=vss "
+                           "spiceprefix=X b=0 m=1}")
+            else:
+                out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={d['name']} model=cap_cmim w={um(d['w'])} l={um(d['l'])} m=1 "
+                           "spiceprefix=X}")
             out.append(label(x, y - 30, d["p"], True))
             out.append(label(x, y + 30, d["m"], True))
             continue
