@@ -22,6 +22,7 @@ FILES = {
     "settle": {"settle_normal.txt": ("time", "phase", "outp", "outn"),
                "settle_long.txt": ("time", "phase", "outp", "outn")},
     "tg_ron": {"tg_ron.txt": ("v-sweep", "drop", "current")},
+    "cm_step": {"cm_step.txt": ("time", "ph1", "ph2", "v1p", "v1n", "outp", "outn", "x1p", "x1n", "x2p", "x2n")},
 }
 CLOCK_ALIASES = {"ph1": ("ph1", "clk")}
 
@@ -40,12 +41,12 @@ SINE_FIT_PERIODS = 3
 STARTUP_TIME = 20e-6
 OFFSET_PERIODS = 8
 
-# PRE-ROLL STATE: figure, kind, columns; x is against xref, o against 1.5 V
+# PRE-ROLL STATE: figure, columns, reference column (none: against 1.5 V)
 PREROLL_TIME = 9.95e-6
 PREROLL = {
-    "filter": (("preroll_xcm1_mv", "x", "x1p", "x1n"), ("preroll_xcm2_mv", "x", "x2p", "x2n"),
-               ("preroll_ocm1_mv", "o", "v1p", "v1n"), ("preroll_ocm2_mv", "o", "outp", "outn")),
-    "ota": (("preroll_xcm_mv", "x", "xp", "xn"), ("preroll_ocm_mv", "o", "outp", "outn")),
+    "filter": (("preroll_xcm1_mv", "x1p", "x1n", "xref1"), ("preroll_xcm2_mv", "x2p", "x2n", "xref2"),
+               ("preroll_ocm1_mv", "v1p", "v1n", None), ("preroll_ocm2_mv", "outp", "outn", None)),
+    "ota": (("preroll_xcm_mv", "xp", "xn", "xref"), ("preroll_ocm_mv", "outp", "outn", None)),
 }
 
 # SETTLING
@@ -55,6 +56,15 @@ SETTLE_STEP_TOLERANCE = 0.05
 LONG_PHASE_MIN = 1e-6
 EDGE_MATCH = 5e-9
 TRACK_TOLERANCE = 2e-3
+
+# COMMON-MODE STEPS: site, then (step time, control node, sensed columns) for each step
+STEP_PHASES = 40
+STEP_WIDTH = 10e-9
+STEP_MIN_ERROR = 5e-3
+STEP_SITES = {
+    1: (("first", "pctl", ("x1p", "x1n")), ("second", "nctl", ("outp", "outn"))),
+    2: (("first", "nctl", ("v1p", "v1n")), ("second", "pctl", ("x2p", "x2n"))),
+}
 
 
 class FigureError(Exception):
@@ -153,11 +163,11 @@ def preroll(table, kind):
     if not time[0] < PREROLL_TIME < time[-1]:
         raise FigureError(f"record does not cover the end of the pre-roll at {PREROLL_TIME:.3g} s")
     figures = {}
-    for name, against, positive, negative in PREROLL[kind]:
-        for column in (positive, negative) + (("xref",) if against == "x" else ()):
+    for name, positive, negative, against in PREROLL[kind]:
+        for column in (positive, negative) + ((against,) if against else ()):
             if column not in table:
                 raise FigureError(f"no column {column} for {name}")
-        reference = np.interp(PREROLL_TIME, time, table["xref"]) if against == "x" else CM_TARGET
+        reference = np.interp(PREROLL_TIME, time, table[against]) if against else CM_TARGET
         common = 0.5 * (np.interp(PREROLL_TIME, time, table[positive]) + np.interp(PREROLL_TIME, time, table[negative]))
         figures[name] = 1e3 * (common - reference)
     return figures
@@ -165,8 +175,8 @@ def preroll(table, kind):
 
 def state_columns(kind):
     names = []
-    for _, against, positive, negative in PREROLL[kind]:
-        names += [positive, negative] + (["xref"] if against == "x" else [])
+    for _, positive, negative, against in PREROLL[kind]:
+        names += [positive, negative] + ([against] if against else [])
     return tuple(dict.fromkeys(names))
 
 
@@ -333,6 +343,54 @@ def settle(folder):
             "final_mv": 1e3 * final}
 
 
+# COMMON-MODE STEPS
+def phase_ends(table):
+    ends = [(instant, name) for name in ("ph1", "ph2")
+            for instant in crossings(table["time"], table[name], rising=False) - SAMPLE_LEAD]
+    return sorted(ends)
+
+
+def cm_step(folder, site=None):
+    table = read_table(folder / "cm_step.txt", FILES["cm_step"]["cm_step.txt"])
+    times = read_parameters(folder / "cm_step.par", ("first", "second"))
+    site = site if site is not None else os.environ.get("SIGNOFF_SITE")
+    try:
+        number = float(site)
+    except (TypeError, ValueError):
+        number = math.nan
+    if number not in (1, 2):
+        raise FigureError(f"site is {site!r}, not 1 or 2 (SIGNOFF_SITE)")
+    site = int(number)
+    if not times["first"] < times["second"]:
+        raise FigureError("the second step does not come after the first")
+    ends = phase_ends(table)
+
+    figures = {}
+    for key, node, (positive, negative) in STEP_SITES[site]:
+        start = times[key]
+        common = 0.5 * (table[positive] + table[negative])
+        reference = {}
+        for instant, phase in ends:
+            if instant < start:
+                reference[phase] = np.interp(instant, table["time"], common)
+        if len(reference) != 2:
+            raise FigureError(f"{node} step at {start:.4g} s has no phase end of each kind before it")
+        after = [(instant, phase) for instant, phase in ends if instant > start + STEP_WIDTH][:STEP_PHASES]
+        if len(after) < STEP_PHASES:
+            raise FigureError(f"{node} step at {start:.4g} s is followed by only {len(after)} phase ends")
+        later = [value for value in times.values() if value > start]
+        if later and after[-1][0] > min(later):
+            raise FigureError(f"the next step comes within {STEP_PHASES} phases of the {node} step")
+        error = np.array([np.interp(instant, table["time"], common) - reference[phase] for instant, phase in after])
+        initial = error[0]
+        if abs(initial) < STEP_MIN_ERROR:
+            raise FigureError(f"{node} step moved the common mode by only {1e3 * initial:.3g} mV")
+        figures[f"{node}_initial_mv"] = 1e3 * initial
+        figures[f"{node}_rest_pct"] = 100 * abs(error[-1]) / abs(initial)
+        figures[f"{node}_overshoot_pct"] = 100 * max(0.0, float(np.max(-error * np.sign(initial)))) / abs(initial)
+    return figures
+
+
 # SWITCH ON-RESISTANCE
 def tg_ron(folder):
     table = read_table(folder / "tg_ron.txt", FILES["tg_ron"]["tg_ron.txt"], scale="v-sweep")
@@ -347,7 +405,7 @@ def tg_ron(folder):
 
 # COMMAND LINE
 BENCHES = {"filter_dc": filter_dc, "filter_sine": filter_sine, "filter_startup": filter_startup,
-           "ota_offset": ota_offset, "settle": settle, "tg_ron": tg_ron}
+           "ota_offset": ota_offset, "settle": settle, "tg_ron": tg_ron, "cm_step": cm_step}
 
 
 def main(arguments=None):

@@ -9,7 +9,7 @@ vinp inp_source 0 pwl(0 1.5 10.05u 1.5 10.07u 1.55 25.05u 1.55 25.07u 1.45 40u 1
 vinn inn_source 0 pwl(0 1.5 10.05u 1.5 10.07u 1.45 25.05u 1.45 25.07u 1.55 40u 1.55)
 
 .control
-save v(xdut.ph1) v(inp_source) v(inn_source) v(outp) v(outn) i(vdd) v(xdut.xref) v(xdut.v1p) v(xdut.v1n)
+save v(xdut.ph1) v(inp_source) v(inn_source) v(outp) v(outn) i(vdd) v(xdut.xota1.xref) v(xdut.xota2.xref) v(xdut.v1p) v(xdut.v1n)
 + v(xdut.xota1.xp) v(xdut.xota1.xn) v(xdut.xota2.xp) v(xdut.xota2.xn)
 tran 1n 40u 0 2n
 
@@ -20,13 +20,14 @@ let x1p = v(xdut.xota1.xp)
 let x1n = v(xdut.xota1.xn)
 let x2p = v(xdut.xota2.xp)
 let x2n = v(xdut.xota2.xn)
-let xref = v(xdut.xref)
+let xref1 = v(xdut.xota1.xref)
+let xref2 = v(xdut.xota2.xref)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata filter_dc.txt ph1 inp inn outp outn idd x1p x1n x2p x2n xref v1p v1n
+wrdata filter_dc.txt ph1 inp inn outp outn idd x1p x1n x2p x2n xref1 xref2 v1p v1n
 rusage everything > cpu_time.txt
 .endc
 .end

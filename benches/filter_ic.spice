@@ -6,5 +6,5 @@
 .ic v(xdut.v1p)=1.5 v(xdut.v1n)=1.5 v(outp)=1.5 v(outn)=1.5
 .ic v(xdut.xota1.xp)={vdd-0.82} v(xdut.xota1.xn)={vdd-0.82}
 .ic v(xdut.xota2.xp)={vdd-0.82} v(xdut.xota2.xn)={vdd-0.82}
-.ic v(xdut.xota1.pctl)={vdd-1.08} v(xdut.xota2.pctl)={vdd-1.08}
-.ic v(xdut.xota1.nctl)=0.88 v(xdut.xota2.nctl)=0.88
+.ic v(xdut.xota1.pctl)={vdd-0.91} v(xdut.xota2.pctl)={vdd-0.91}
+.ic v(xdut.xota1.nctl)=0.79 v(xdut.xota2.nctl)=0.79

@@ -9,7 +9,7 @@ vinp inp_source 0 sin(1.5 0.125 100k 10u)
 vinn inn_source 0 sin(1.5 -0.125 100k 10u)
 
 .control
-save v(xdut.ph1) v(inp_source) v(inn_source) v(outp) v(outn) v(xdut.xref) v(xdut.v1p) v(xdut.v1n)
+save v(xdut.ph1) v(inp_source) v(inn_source) v(outp) v(outn) v(xdut.xota1.xref) v(xdut.xota2.xref) v(xdut.v1p) v(xdut.v1n)
 + v(xdut.xota1.xp) v(xdut.xota1.xn) v(xdut.xota2.xp) v(xdut.xota2.xn)
 tran 1n 60.2u 0 2n
 
@@ -20,12 +20,13 @@ let x1p = v(xdut.xota1.xp)
 let x1n = v(xdut.xota1.xn)
 let x2p = v(xdut.xota2.xp)
 let x2n = v(xdut.xota2.xn)
-let xref = v(xdut.xref)
+let xref1 = v(xdut.xota1.xref)
+let xref2 = v(xdut.xota2.xref)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 set wr_singlescale
 set wr_vecnames
-wrdata filter_sine.txt ph1 inp inn outp outn x1p x1n x2p x2n xref v1p v1n
+wrdata filter_sine.txt ph1 inp inn outp outn x1p x1n x2p x2n xref1 xref2 v1p v1n
 echo "tstart = 10e-6" > filter_sine.par
 rusage everything > cpu_time.txt
 .endc

@@ -6,8 +6,8 @@ FOSSA filter_startup: output common mode 20 us after every OTA output starts at 
 * STATE AT START: control nodes nominal, every OTA output at the rail under test
 .ic v(xdut.vg1p)=1.5 v(xdut.vg1n)=1.5 v(xdut.vg2p)=1.5 v(xdut.vg2n)=1.5
 .ic v(xdut.v1p)={rail*vdd} v(xdut.v1n)={rail*vdd} v(outp)={rail*vdd} v(outn)={rail*vdd}
-.ic v(xdut.xota1.pctl)={vdd-1.08} v(xdut.xota2.pctl)={vdd-1.08}
-.ic v(xdut.xota1.nctl)=0.88 v(xdut.xota2.nctl)=0.88
+.ic v(xdut.xota1.pctl)={vdd-0.91} v(xdut.xota2.pctl)={vdd-0.91}
+.ic v(xdut.xota1.nctl)=0.79 v(xdut.xota2.nctl)=0.79
 
 vinp inp_source 0 1.5
 vinn inn_source 0 1.5

@@ -30,7 +30,7 @@ rfbp sfbp fbp 1k
 rfbn sfbn fbn 1k
 
 * FILTER BLOCKS, the K6 inputs taken from the stimulus instead of OTA 2
-xbias iref vcm vdd vss nbias pbias xref fossa_bias
+xbias iref vcm vdd vss nbias fossa_bias
 xclk clk vdd vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fossa_clkgen
 
 * CLOCK LINES, the wire load estimates of the filter top
@@ -43,18 +43,18 @@ xwph1eb ph1eb vss cparasitic c=30f
 xwph2e ph2e vss cparasitic c=30f
 xwph2eb ph2eb vss cparasitic c=30f
 xsc1 inp inn fbp fbn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg1p vg1n v1p v1n fossa_sc1
-xota1 vg1p vg1n vcm nbias pbias xref ph1 ph1b ph2 ph2b vdd vss v1p v1n fossa_ota
+xota1 vg1p vg1n vcm nbias ph1 ph1b ph2 ph2b vdd vss v1p v1n fossa_ota
 xsc2 v1p v1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg2p vg2n outp outn fossa_sc2
-xota2 vg2p vg2n vcm nbias pbias xref ph1 ph1b ph2 ph2b vdd vss outp outn fossa_ota
+xota2 vg2p vg2n vcm nbias ph1 ph1b ph2 ph2b vdd vss outp outn fossa_ota
 xclp outp vss cap_cmim w=25.8u l=25.8u
 xcln outn vss cap_cmim w=25.8u l=25.8u
 
 .ic v(vg1p)=1.5 v(vg1n)=1.5 v(vg2p)=1.5 v(vg2n)=1.5 v(v1p)=1.5 v(v1n)=1.5 v(outp)=1.5 v(outn)=1.5
 .ic v(xota1.xp)={vdd-0.82} v(xota1.xn)={vdd-0.82} v(xota2.xp)={vdd-0.82} v(xota2.xn)={vdd-0.82}
-.ic v(xota1.pctl)={vdd-1.08} v(xota2.pctl)={vdd-1.08} v(xota1.nctl)=0.88 v(xota2.nctl)=0.88
+.ic v(xota1.pctl)={vdd-0.91} v(xota2.pctl)={vdd-0.91} v(xota1.nctl)=0.79 v(xota2.nctl)=0.79
 
 .control
-save v(ph2) v(v1p) v(v1n) v(xota1.xp) v(xota1.xn) v(xref)
+save v(ph2) v(v1p) v(v1n) v(xota1.xp) v(xota1.xn) v(xota1.xref)
 set wr_singlescale
 set wr_vecnames
 
@@ -65,7 +65,7 @@ let outp = v(v1p)
 let outn = v(v1n)
 let xp = v(xota1.xp)
 let xn = v(xota1.xn)
-let xref = v(xref)
+let xref = v(xota1.xref)
 wrdata settle_normal.txt phase outp outn xp xn xref
 
 * STRETCHED RUN, same stimulus

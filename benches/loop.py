@@ -1,9 +1,11 @@
-"""Phase margins of one FOSSA OTA inside the filter with its clocks frozen, by Tian's double injection."""
+"""Loop margins of one FOSSA OTA inside the filter with its clocks frozen, read by the Nyquist criterion."""
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
@@ -13,15 +15,29 @@ TOP = Path("spice/fossa.spice")
 OTA_INSTANCES = {1: "xota1", 2: "xota2"}
 CLOCK_PORTS = ("clk", "vdd", "vss", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb")
 HIGH_IN_PHASE = {1: {"ph1", "ph1e", "ph2b", "ph2eb"}, 2: {"ph2", "ph2e", "ph1b", "ph1eb"}}
+SWITCH_PHASE = {"ph1": 1, "ph1e": 1, "ph2": 2, "ph2e": 2}
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+SC_CELLS = ("fossa_sc1", "fossa_sc2")
 CUT_NETS = ("pctl", "nctl")
+LOOPS = (("diff", True), ("cmfb", False), ("cmout", False))
+LABELS = {"rhp_poles": "rhp_poles_{}", "encirclements": "encirclements_{}", "pm_deg": "pm_{}_deg",
+          "ugf_mhz": "ugf_{}_mhz", "gm_low_db": "gm_low_{}_db"}
 
-# FIXTURE AND SWEEP
-FIXTURE_HENRY = "1e18"  # resonates with 1 fF below 1 mHz, so the fixture only sets the operating point
-SWEEP = "dec 40 10 10g"
+# SWITCHED NETWORK AVERAGE
+CLOCK_HZ = 2e6
+CMIM_AREA = 1.5e-3  # F/m2, the kit's typical cap_cmim
+CMIM_PERIMETER = 40e-12  # F/m
+FEEDBACK_OHM = "1e10"
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# SWEEP AND READING
+SWEEP = "dec 40 1m 10g"
+FLAT_DEGREES = 2.0
+FLAT_RATIO = 0.02
+REAL_AXIS_DEGREES = 5.0
+MAX_STEP_DEGREES = 90.0
 CM_LIMIT_MV = 50.0
 CM_TARGET = 1.5
-MIN_LOW_GAIN = 10.0
 
 
 class LoopError(Exception):
@@ -73,6 +89,18 @@ def instance(line):
     return tokens, positional
 
 
+def parameters(line):
+    pairs = (token.partition("=") for token in line.split()[1:] if "=" in token)
+    return {key.lower(): value for key, _, value in pairs}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise LoopError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
 def mos_gate_index(line):
     tokens, positional = instance(line)
     kind = tokens[0][0].lower()
@@ -90,6 +118,16 @@ def subckt_instances(body, cell):
         if tokens[0][0].lower() == "x" and positional[-1].lower() == cell:
             found.append((tokens[0].lower(), [node.lower() for node in positional[1:-1]]))
     return found
+
+
+def cmim(line):
+    values = parameters(line)
+    try:
+        width, length = spice_number(values["w"]), spice_number(values["l"])
+        multiplier = spice_number(values.get("m", "1"))
+    except KeyError:
+        raise LoopError(f"cap_cmim without w or l: {line}") from None
+    return multiplier * (CMIM_AREA * width * length + CMIM_PERIMETER * 2 * (width + length))
 
 
 # OTA CUT
@@ -135,6 +173,56 @@ def cmfb_connections(netlist_text):
     return connections
 
 
+# SWITCHED NETWORK AVERAGE
+def refresh_resistance(netlist_text):
+    ports, body = subckt(netlist_text, "fossa_cmfb")
+    banks = []
+    for line in body:
+        tokens, positional = instance(line)
+        if positional[-1].lower() == "cap_cmim" and not {node.lower() for node in positional[1:3]} & set(ports):
+            banks.append(cmim(line))
+    if len(banks) != 4 or max(banks) > 1.001 * min(banks):
+        raise LoopError(f"fossa_cmfb should hold four equal refresh capacitors, found {banks}")
+    # two banks serve each side, one in each phase
+    return 1 / (2 * banks[0] * CLOCK_HZ)
+
+
+def switched_branches(netlist_text, cell, grounds):
+    ports, body = subckt(netlist_text, cell)
+    switches, capacitors = defaultdict(list), defaultdict(float)
+    for line in body:
+        tokens, positional = instance(line)
+        model, nodes = positional[-1].lower(), [node.lower() for node in positional[1:-1]]
+        if model == "fossa_tg":
+            if len(nodes) != 6 or nodes[1] not in SWITCH_PHASE:
+                raise LoopError(f"{cell}: switch {tokens[0]} is not clocked by a phase: {line}")
+            a, b, phase = nodes[0], nodes[5], SWITCH_PHASE[nodes[1]]
+            switches[a].append((phase, b))
+            switches[b].append((phase, a))
+        elif model == "cap_cmim":
+            capacitors[tuple(sorted(nodes[:2]))] += cmim(line)
+
+    # Averaged over a clock period, a branch is C fs from its virtual ground toward the node that its far plate
+    # holds while the near plate is on that ground. That is vcm for a branch that samples an input in the other
+    # phase (its signal is left out), and the output that it reads for a branch wired straight across (K4, K5).
+    branches = []
+    for plates, capacitance in capacitors.items():
+        for near, far in (plates, plates[::-1]):
+            phases = [phase for phase, node in switches[near] if node in grounds]
+            if not phases:
+                continue
+            if len(phases) != 1:
+                raise LoopError(f"{cell}: plate {near} reaches a virtual ground in both phases")
+            seen = [node for phase, node in switches[far] if phase == phases[0]]
+            if len(seen) != 1 or seen[0] not in ports:
+                raise LoopError(f"{cell}: far plate {far} of {near} sees {seen} while {near} is on a virtual ground")
+            ground = next(node for phase, node in switches[near] if node in grounds)
+            branches.append((ground, seen[0], capacitance))
+    if not branches:
+        raise LoopError(f"{cell}: no switched branch reaches a virtual ground")
+    return ports, branches
+
+
 # BENCH CIRCUIT
 def flat(net, instance_name, ota_ports, nodes):
     if net in ota_ports:
@@ -174,50 +262,79 @@ def sources():
             "vvcm vcm_source 0 1.5", "rvcm vcm_source vcm 100"]
 
 
-def bias_circuit(top_text):
+def top_instances(top_text):
     _, body = subckt(top_text, "fossa")
-    lines = [line for line in body if instance(line)[1][-1].lower() == "fossa_bias"]
-    if len(lines) != 1:
-        raise LoopError("fossa has no single fossa_bias instance")
-    nodes = [node.lower() for node in instance(lines[0])[1][1:-1]]
-    if nodes != ["iref", "vcm", "vdd", "vss", "nbias", "pbias", "xref"]:
-        raise LoopError(f"fossa_bias is connected to {nodes}")
-    return lines + sources() + [".control", "op", "print v(nbias) v(pbias) v(xref) > bias.txt", ".endc"]
+    found = []
+    for line in body:
+        tokens, positional = instance(line)
+        cell = positional[-1].lower() if tokens[0][0].lower() == "x" else ""
+        found.append((line, tokens[0].lower(), cell, [node.lower() for node in positional[1:-1]]))
+    return found
+
+
+def level_circuit(top_text, netlist_text):
+    """A lone OTA beside the bias cell, with each CMFB control held at its bias, for the replica levels."""
+    ota_ports = subckt(netlist_text, "fossa_ota")[0]
+    connections = cmfb_connections(netlist_text)
+    found = top_instances(top_text)
+    lines = [line for line, _, cell, _ in found if cell == "fossa_bias"]
+    otas = [nodes for _, _, cell, nodes in found if cell == "fossa_ota"]
+    if len(lines) != 1 or not otas:
+        raise LoopError("fossa has no single fossa_bias instance or no fossa_ota")
+    nodes = []
+    for port, node in zip(ota_ports, otas[0]):
+        if port in ("inp", "inn", "outp", "outn"):
+            node = "level_cm"
+        elif port in ("ph1", "ph2"):
+            node = "vss"
+        elif port in ("ph1b", "ph2b"):
+            node = "vdd"
+        nodes.append(node)
+    lines.append(" ".join(["xlevel"] + nodes + ["fossa_ota"]))
+    levels = {}
+    for index, (_, connection) in enumerate(connections):
+        net = {port: flat(connection[port], "xlevel", ota_ports, nodes) for port in ("ref", "bias", "ctl")}
+        lines.append(f"rlevel{index} {net['ctl']} {net['bias']} 1k")
+        levels.update({connection["ref"]: net["ref"], connection["bias"]: net["bias"]})
+    names = sorted(levels)
+    probes = " ".join(f"v({levels[name]})" for name in names)
+    lines += sources() + [f"vlevel_cm level_cm 0 {CM_TARGET}"]
+    return lines + [".control", "op", f"print {probes} > levels.txt", ".endc"], names, levels
 
 
 def bench(top_text, netlist_text, ota, phase, levels):
     ota_ports = subckt(netlist_text, "fossa_ota")[0]
     cut_text, cut_ports = cut_ota(netlist_text)
     connections = cmfb_connections(netlist_text)
-    _, body = subckt(top_text, "fossa")
+    refresh = refresh_resistance(netlist_text)
     under_test = OTA_INSTANCES[ota]
 
-    lines, otas, clock = [], {}, None
-    for line in body:
-        tokens, positional = instance(line)
-        cell = positional[-1].lower() if tokens[0][0].lower() == "x" else ""
+    lines, otas, clock, networks = [], {}, None, []
+    for line, name, cell, nodes in top_instances(top_text):
         if cell == "fossa_clkgen":
-            clock = [node.lower() for node in positional[1:-1]]
+            clock = nodes
             continue
+        if cell in SC_CELLS:
+            networks.append((cell, nodes))
         if cell == "fossa_ota":
-            nodes = [node.lower() for node in positional[1:-1]]
             if len(nodes) != len(ota_ports):
-                raise LoopError(f"{tokens[0]} has {len(nodes)} nodes, fossa_ota has {len(ota_ports)} ports")
-            otas[tokens[0].lower()] = nodes
-            if tokens[0].lower() == under_test:
+                raise LoopError(f"{name} has {len(nodes)} nodes, fossa_ota has {len(ota_ports)} ports")
+            otas[name] = nodes
+            if name == under_test:
                 network = nodes[:]
-                for index, port in enumerate(ota_ports):
-                    if port in ("outp", "outn"):
-                        nodes[index] = f"xinj_diff{port[-1]}"
+                nodes = [f"xinj_diff{port[-1]}" if port in ("outp", "outn") else node
+                         for port, node in zip(ota_ports, nodes)]
                 nodes += ["xinj_cmfb", "yinj_cmfb", "xinj_cmout", "yinj_cmout"]
-                line = " ".join([tokens[0]] + nodes + ["fossa_ota_cut"])
-                otas[tokens[0].lower()] = nodes
+                line = " ".join([name] + nodes + ["fossa_ota_cut"])
+                otas[name] = nodes
                 outputs = [network[ota_ports.index(port)] for port in ("outp", "outn")]
         lines.append(line)
     if clock is None or len(clock) != len(CLOCK_PORTS):
         raise LoopError("fossa has no fossa_clkgen instance with the expected ports")
     if under_test not in otas or len(otas) != 2:
         raise LoopError(f"fossa has no {under_test} or not two fossa_ota instances")
+    if sorted(cell for cell, _ in networks) != sorted(SC_CELLS):
+        raise LoopError(f"fossa should hold one each of {SC_CELLS}")
 
     # BENCH SOURCES AND LOADS
     lines += sources() + ["vinput input_source 0 1.5", "rinp input_source inp 1k", "rinn input_source inn 1k",
@@ -226,25 +343,45 @@ def bench(top_text, netlist_text, ota, phase, levels):
     for net in CLOCK_PORTS[3:]:
         lines.append(f"vphase_{net} {rails[net]} {rails['vdd'] if net in HIGH_IN_PHASE[phase] else rails['vss']} 0")
 
-    # OPERATING POINT FIXTURE
+    # REFRESH BANKS
     count, guesses = 0, {}
     for name, nodes in otas.items():
         ports = cut_ports if name == under_test else ota_ports
         for _, connection in connections:
             net = {port: flat(connection[port], name, ports, nodes) for port in ("sp", "sn", "ref", "bias", "ctl")}
             for port in ("sp", "sn", "ctl"):
-                guesses[net[port]] = levels[net["bias" if port == "ctl" else "ref"]]
+                guesses[net[port]] = levels[name][connection["bias" if port == "ctl" else "ref"]]
             for side in ("sp", "sn"):
                 count += 1
                 lines.append(f"efix{count} {net[side]} fix{count} {net['ref']} {net['bias']} 1")
-                lines.append(f"lfix{count} fix{count} {net['ctl']} {FIXTURE_HENRY}")
-        inputs = [nodes[ota_ports.index(port)] for port in ("inp", "inn")]
-        returns = outputs if name == under_test else [nodes[ota_ports.index(port)] for port in ("outp", "outn")]
-        guesses.update((node, CM_TARGET) for node in inputs + returns)
-        count += 1
-        lines.append(f"lfix{count} {returns[0]} {inputs[1]} {FIXTURE_HENRY}")
-        count += 1
-        lines.append(f"lfix{count} {returns[1]} {inputs[0]} {FIXTURE_HENRY}")
+                lines.append(f"rfix{count} fix{count} {net['ctl']} {refresh:.6g}")
+
+    # SWITCHED BRANCHES ON THE VIRTUAL GROUNDS
+    inputs = {name: [nodes[ota_ports.index(port)] for port in ("inp", "inn")] for name, nodes in otas.items()}
+    returns = {name: outputs if name == under_test else [nodes[ota_ports.index(port)] for port in ("outp", "outn")]
+               for name, nodes in otas.items()}
+    grounds = {node for pair in inputs.values() for node in pair}
+    fed_back = set()
+    for cell, nodes in networks:
+        cell_ports = subckt(netlist_text, cell)[0]
+        if len(nodes) != len(cell_ports):
+            raise LoopError(f"{cell} has {len(cell_ports)} ports, its instance {len(nodes)} nodes")
+        top = dict(zip(cell_ports, nodes))
+        local_grounds = {port for port in cell_ports if top[port] in grounds}
+        for ground, target, capacitance in switched_branches(netlist_text, cell, local_grounds)[1]:
+            count += 1
+            lines.append(f"rfix{count} {top[ground]} {top[target]} {1 / (capacitance * CLOCK_HZ):.6g}")
+            fed_back.update(name for name in otas if top[ground] in inputs[name] and top[target] in returns[name])
+
+    # DIFFERENTIAL OPERATING POINT
+    # OTA 1 reaches its own inputs only through OTA 2 and K6, whose signal the fixture leaves out, so its outputs
+    # return to the opposite inputs through 10 GOhm. That sets the operating point and, unlike an inductor, keeps
+    # the lowest decade flat, because it outweighs CA below 5 Hz while staying 3e-5 of the switched conductance.
+    for name in otas:
+        guesses.update((node, CM_TARGET) for node in inputs[name] + returns[name])
+        if name not in fed_back:
+            lines.append(f"rfeedback_{name}p {returns[name][0]} {inputs[name][1]} {FEEDBACK_OHM}")
+            lines.append(f"rfeedback_{name}n {returns[name][1]} {inputs[name][0]} {FEEDBACK_OHM}")
 
     # INJECTION
     breaks = {"diff": (("xinj_diffp", "xinj_diffn"), tuple(outputs)), "cmfb": ("xinj_cmfb", "yinj_cmfb"),
@@ -253,13 +390,13 @@ def bench(top_text, netlist_text, ota, phase, levels):
         lines += injection(name, x, y)
     guesses["yinj_cmfb"], guesses["yinj_cmout"] = guesses["xinj_cmfb"], guesses["xinj_cmout"]
 
-    # Newton misses the fixture's operating point at ss_cold from a cold start, and its transient fallback cannot
-    # move the fixture inductors, so every floating node starts from its nominal reference
+    # Newton misses the operating point at ss_cold from a cold start, so every floating node starts from its
+    # nominal reference
     lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(guesses.items())))
 
     first = next(connection for _, connection in connections if connection["ctl"] == "pctl")
-    sense = [flat(first[port], under_test, cut_ports, otas[under_test]) for port in ("sp", "sn")]
-    probes = {"xcm": f"(v({sense[0]}) + v({sense[1]})) / 2", "xref_v": "v(xref)",
+    sense = [flat(first[port], under_test, cut_ports, otas[under_test]) for port in ("sp", "sn", "ref")]
+    probes = {"xcm": f"(v({sense[0]}) + v({sense[1]})) / 2", "xref_v": f"v({sense[2]})",
               "outcm": "(v(xinj_diffp) + v(xinj_diffn)) / 2"}
     return cut_text, lines + control(breaks, probes)
 
@@ -308,20 +445,94 @@ def loop_gain(folder, name, differential):
     return frequency, (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
+# NYQUIST READING
+def checked(frequency, gain):
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or len(frequency) < 20:
+        raise LoopError("loop gain and frequency are not two equal vectors of 20 points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise LoopError("NaN or infinite values in the loop gain")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise LoopError("frequency not increasing")
+    return frequency, gain
+
+
+def right_half_plane_poles(frequency, gain):
+    """P of a negative-feedback loop from the sign of its flat low end."""
+    decade = frequency <= 10 * frequency[0] * (1 + 1e-9)
+    if frequency[-1] < 10 * frequency[0] * (1 - 1e-9) or decade.sum() < 2:
+        raise LoopError("the sweep holds less than a decade")
+    phase = np.degrees(np.unwrap(np.angle(gain[decade])))
+    ratio = np.abs(gain[decade]) / abs(gain[0])
+    if np.ptp(phase) > FLAT_DEGREES or np.max(np.abs(ratio - 1)) > FLAT_RATIO:
+        raise LoopError(f"lowest decade not flat (phase moves {np.ptp(phase):.2f} deg, "
+                        f"magnitude {100 * np.max(np.abs(ratio - 1)):.2f}%)")
+    angle = abs(math.degrees(math.atan2(gain[0].imag, abs(gain[0].real))))
+    if angle > REAL_AXIS_DEGREES:
+        raise LoopError(f"low end is {angle:.1f} deg off the real axis, so its sign is not defined")
+    return 0 if gain[0].real > 0 else 1
+
+
+def encirclements(gain):
+    """Counterclockwise turns of T and its mirror about -1, from the low end up and back down the mirror."""
+    if abs(gain[-1]) >= 1:
+        raise LoopError(f"loop gain is {abs(gain[-1]):.3g} at the top of the sweep, not below unity")
+    path = np.concatenate([gain, np.conj(gain[::-1])]) + 1
+    steps = np.angle(path[1:] / path[:-1])
+    if np.max(np.abs(steps)) > math.radians(MAX_STEP_DEGREES):
+        raise LoopError("sweep too coarse where the loop gain passes near -1")
+    # The mirror returns to the low end across the real axis at T(0), which lies on it, so the closing step is short
+    closing = np.angle(path[0] / path[-1])
+    return int(round((steps.sum() + closing) / (2 * math.pi)))
+
+
 def phase_margin(frequency, gain):
     magnitude = np.abs(gain)
-    if gain[0].real <= 0 or magnitude[0] < MIN_LOW_GAIN:
-        raise LoopError(f"loop gain at {frequency[0]:.3g} Hz is {gain[0]:.3g}, not positive and large")
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    down = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if not len(down):
+    crossings = np.nonzero((magnitude[:-1] >= 1) != (magnitude[1:] >= 1))[0]
+    if not len(crossings):
         raise LoopError("loop gain never crosses unity")
     margins = []
-    for k in down:
+    for k in crossings:
         fraction = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
         crossing = math.exp(math.log(frequency[k]) + fraction * math.log(frequency[k + 1] / frequency[k]))
-        margins.append((180 + phase[k] + fraction * (phase[k + 1] - phase[k]), crossing))
+        point = gain[k] * (gain[k + 1] / gain[k]) ** fraction
+        # angle from -1, which is 180 deg plus the phase of a lagging T
+        margins.append((180 - abs(math.degrees(np.angle(point))), crossing))
     return min(margins)
+
+
+def low_gain_margin(frequency, gain):
+    """dB by which |T| may fall before the curve, crossing the negative real axis, no longer encloses -1."""
+    radii = [-gain[0].real] if gain[0].real < 0 else []
+    for k in np.nonzero(np.sign(gain[:-1].imag) * np.sign(gain[1:].imag) < 0)[0]:
+        fraction = gain[k].imag / (gain[k].imag - gain[k + 1].imag)
+        real = gain[k].real + fraction * (gain[k + 1].real - gain[k].real)
+        if real < 0:
+            radii.append(-real)
+    enclosing = [radius for radius in radii if radius > 1]
+    if not enclosing:
+        raise LoopError("no crossing of the negative real axis beyond -1")
+    return 20 * math.log10(min(enclosing))
+
+
+def read_loop(frequency, gain):
+    """Figures of one loop and, where it gets no margin, the reason."""
+    frequency, gain = checked(frequency, gain)
+    figures = {}
+    try:
+        poles = right_half_plane_poles(frequency, gain)
+        figures["rhp_poles"] = poles
+        turns = encirclements(gain)
+        figures["encirclements"] = turns
+        if turns != poles:
+            raise LoopError(f"T encircles -1 {turns} times counterclockwise, P is {poles}, the loop is unstable")
+        margin, crossing = phase_margin(frequency, gain)
+        figures["pm_deg"], figures["ugf_mhz"] = margin, crossing / 1e6
+        if poles == 1:
+            figures["gm_low_db"] = low_gain_margin(frequency, gain)
+    except LoopError as error:
+        return figures, str(error)
+    return figures, None
 
 
 # OPERATING POINT
@@ -344,7 +555,7 @@ def read_operating_point(path, names):
 
 
 # RUN
-def simulate(folder, name, deck, outputs):
+def simulate(folder, name, deck, outputs, transient_op=False):
     (folder / f"{name}.spice").write_text(deck)
     for stale in outputs:
         (folder / stale).unlink(missing_ok=True)
@@ -353,7 +564,7 @@ def simulate(folder, name, deck, outputs):
     text = (folder / f"{name}.log").read_text().lower()
     if result.returncode or "error" in text:
         raise LoopError(f"ngspice failed (exit {result.returncode}), see {folder / name}.log")
-    if "transient op" in text:
+    if "transient op" in text and not transient_op:
         raise LoopError(f"no operating point without the transient fallback, see {folder / name}.log")
 
 
@@ -364,6 +575,47 @@ def environment(name):
     return value
 
 
+def clock_phase(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LoopError(f"SIGNOFF_PHASE is {text}, not 1 or 2") from None
+    if value not in HIGH_IN_PHASE:
+        raise LoopError(f"SIGNOFF_PHASE is {text}, not 1 or 2")
+    return int(value)
+
+
+def replica_levels(folder, includes, top, netlist_text):
+    lines, names, probes = level_circuit(top, netlist_text)
+    # The levels only seed the loop deck's operating point, and this deck has no latch and no fixture, so the
+    # transient fallback that it needs at ss_cold is accepted here
+    simulate(folder, "levels", "\n".join(["* FOSSA bias and replica levels"] + includes + lines + [".end"]) + "\n",
+             ["levels.txt"], transient_op=True)
+    values = read_operating_point(folder / "levels.txt", [f"v({probes[name]})" for name in names])
+    local = {name: values[f"v({probes[name]})"] for name in names}
+    local["vcm"] = CM_TARGET
+    return {name: local for name in OTA_INSTANCES.values()}
+
+
+def common_mode(point):
+    """Lines of the common-mode errors, and whether they void the margins."""
+    errors = {"xcm_err_mv": 1e3 * (point["xcm"] - point["xref_v"]), "outcm_err_mv": 1e3 * (point["outcm"] - CM_TARGET)}
+    lines = [f"{name} = {value:.4g}" for name, value in errors.items()]
+    return lines, max(abs(value) for value in errors.values()) > CM_LIMIT_MV
+
+
+def margins(loops):
+    lines, messages = [], []
+    for name, (frequency, gain) in loops.items():
+        figures, failure = read_loop(frequency, gain)
+        for key, value in figures.items():
+            label = LABELS[key].format(name)
+            lines.append(f"{label} = {value:.4g}" if isinstance(value, float) else f"{label} = {value}")
+        if failure:
+            messages.append(f"no margin for the {name} loop, {failure}")
+    return lines, messages
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("ota", type=int, choices=sorted(OTA_INSTANCES))
@@ -372,50 +624,32 @@ def main(arguments=None):
         folder = Path(environment("SIGNOFF_DIR")).resolve()
         header = Path(environment("SIGNOFF_HEADER")).resolve()
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        phase = int(environment("SIGNOFF_PHASE"))
-        if phase not in HIGH_IN_PHASE:
-            raise LoopError(f"SIGNOFF_PHASE is {phase}, not 1 or 2")
-        top = TOP.read_text()
+        phase = clock_phase(environment("SIGNOFF_PHASE"))
+        top, netlist_text = TOP.read_text(), netlist.read_text()
         includes = [f".include {header}", f".include {netlist}"]
-        simulate(folder, "bias", "\n".join(["* FOSSA bias levels"] + includes + bias_circuit(top) + [".end"]) + "\n",
-                 ["bias.txt"])
-        levels = {name[2:-1]: value for name, value in
-                  read_operating_point(folder / "bias.txt", ("v(nbias)", "v(pbias)", "v(xref)")).items()}
-        levels["vcm"] = CM_TARGET
+        levels = replica_levels(folder, includes, top, netlist_text)
 
-        cut_text, lines = bench(top, netlist.read_text(), options.ota, phase, levels)
+        cut_text, lines = bench(top, netlist_text, options.ota, phase, levels)
         (folder / "fossa_ota_cut.spice").write_text(cut_text)
         deck = "\n".join([f"* FOSSA OTA {options.ota} loops, clocks frozen in phase {phase}"]
                          + includes + [".include fossa_ota_cut.spice"] + lines + [".end"]) + "\n"
-        outputs = ["op.txt"] + [f"{name}_{kind}.txt" for name in ("diff", "cmfb", "cmout") for kind in "vi"]
+        outputs = ["op.txt"] + [f"{name}_{kind}.txt" for name, _ in LOOPS for kind in "vi"]
         simulate(folder, "loop", deck, outputs)
-
-        point = read_operating_point(folder / "op.txt", ("xcm", "xref_v", "outcm"))
-        errors = {"xcm_err_mv": 1e3 * (point["xcm"] - point["xref_v"]),
-                  "outcm_err_mv": 1e3 * (point["outcm"] - CM_TARGET)}
-        for name, value in errors.items():
-            print(f"{name} = {value:.4g}")
-        if max(abs(value) for value in errors.values()) > CM_LIMIT_MV:
-            raise LoopError(f"operating point is more than {CM_LIMIT_MV:.0f} mV off, the run is void")
-
-        figures, failures = {}, []
-        for name, differential in (("diff", True), ("cmfb", False), ("cmout", False)):
-            try:
-                margin, crossing = phase_margin(*loop_gain(folder, name, differential))
-            except LoopError as error:
-                failures.append(f"{name} loop: {error}")
-                continue
-            figures[f"pm_{name}_deg"] = margin
-            figures[f"ugf_{name}_mhz"] = crossing / 1e6
+        lines, void = common_mode(read_operating_point(folder / "op.txt", ("xcm", "xref_v", "outcm")))
+        print("\n".join(lines), flush=True)
+        # A broken operating point is a result that a row catches, not a failure of the bench, so it exits 0
+        if void:
+            print(f"loop.py: no margins, the operating point is more than {CM_LIMIT_MV:.0f} mV off", file=sys.stderr)
+            return 0
+        loops = {name: loop_gain(folder, name, differential) for name, differential in LOOPS}
     except (LoopError, OSError, ValueError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    # A loop with no valid margin prints no figure, so its row reads as not
-    # measured; the simulation itself ran, so the other loops still count.
-    for failure in failures:
-        print(f"loop.py: no figure, {failure}", file=sys.stderr)
+
+    lines, messages = margins(loops)
+    print("\n".join(lines))
+    for message in messages:
+        print(f"loop.py: {message}", file=sys.stderr)
     return 0
 
 

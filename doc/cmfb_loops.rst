@@ -56,29 +56,143 @@ settling near its references. The remaining errors come from channel-length
 modulation in the replicas, whose drains sit at their gates rather than at x or
 at the output, and from switch charge injection onto the control nodes.
 
-Loop gain at pctl in the frozen-phase bench
--------------------------------------------
+Loop margins in a frozen phase
+------------------------------
 
-int1_loop and int2_loop break the first-stage loop at the load gates and read
-its loop gain with Tian's double injection. With the clocks frozen, the loop
-gain comes out negative below about 30 kHz, so the bench prints no
-pm_cmfb_deg and both pm_cmfb rows stay open. At ss_hot, OTA 1, phase 1, it is
-about -50 at 1 kHz (schematic, read from the cmfb_v and cmfb_i records of
-`signoff sim signoff/fossa.toml int1_loop --corner ss_hot`), falls as 1/f above 30 kHz and crosses unity near 0.9 MHz
-at -87 degrees.
+int1_loop and int2_loop hold the clocks in one phase (phase 1 or 2), cut one
+OTA at its load gates (pctl), its sink gates (nctl) and its outputs, and read
+three return ratios with Tian's double injection: the differential loop
+(diff), the first-stage CMFB (cmfb) and the output CMFB (cmout). The sweep
+runs from 1 mHz to 10 GHz at 40 points a decade.
 
-The cause is a second, positive common-mode path that stays closed while pctl
-is cut. A drop of x_cm raises out_cm (by 2.2 times, with the output CMFB
-closed), CA carries out_cm onto the virtual grounds (0.97 in the holding
-phase, when nothing else touches them), the tail node follows the inputs
-(0.79, body effect included), and the finite output resistance of the tail
-turns that into a tail current that lowers x_cm again (about -0.6 per volt of
-tail node, because the x nodes see 7 MOhm of common-mode resistance with pctl
-fixed). The product is about 1.75. In the clocked filter the K branches reset
-the virtual grounds to vcm every cycle, which shunts this path below roughly
-100 kHz, but a frozen phase has no such reset.
+Fixture
+~~~~~~~
 
-What was tried, each with the int1_loop bench at ss_hot on the schematic:
+A frozen phase holds the control nodes and the virtual grounds by leakage
+alone, a few pS, while the clocked circuit holds them with switched
+capacitors. The bench therefore adds the switched network's average
+conductances. They are computed from the netlists with the kit's typical
+cap_cmim (1.5 fF/um2 and 40 aF/um of perimeter) at fs = 2 MHz, so they are the
+same at every corner. The values below are for the present netlists.
+
+============  =============================================  ============================
+element       placed                                         value
+============  =============================================  ============================
+refresh       each side of each CMFB, from the sense node    1/(2 Cr fs) = 3.30 MOhm,
+              to the control node, in series with the DC     Cr = 75.7 fF
+              law ctl - sense = bias - ref
+K1, K6        each virtual ground of OTA 1 to vcm            C fs, 0.555 MOhm each
+                                                             (6 units, 0.90 pF)
+K5            each virtual ground of OTA 2 to the OTA 1      C fs, 0.416 MOhm
+              output that the branch reads                   (8 units, 1.20 pF)
+K4            each virtual ground of OTA 2 to the opposite   C fs, 0.303 MOhm
+              OTA 2 output                                   (11 units, 1.65 pF)
+DC feedback   each OTA 1 output to the opposite input        10 GOhm
+============  =============================================  ============================
+
+A branch averages to C fs from its virtual ground toward the node that its far
+plate holds while the near plate is on that ground. K1 and K6 sample an input
+in the other phase, and the fixture leaves that signal out, so they go to vcm.
+K4 and K5 are wired straight across in phase 1, so they go to the output that
+they read. With K5 toward vcm instead, every int2_loop figure at ss_hot moved
+by less than 0.1 deg.
+
+OTA 1 reaches its own inputs only through OTA 2 and K6, so its outputs return
+to the opposite inputs through 10 GOhm, which sets its differential operating
+point. OTA 2 needs nothing more, because K4 closes its DC feedback. We first
+kept the 1e18 H inductors of the earlier fixture here. They set the same
+operating point, but OTA 1's differential return ratio then rose as f through
+the lowest decade (5.5e-5 at 1 mHz, phase +90 deg, ss_hot), so that loop got no
+margin. The 10 GOhm outweighs CA below 5 Hz and is 3e-5 of the 3.6 uS on each
+virtual ground, so the low end is flat at 0.27 (ss_hot) and is otherwise
+left alone.
+
+The operating point starts from levels of a lone OTA beside fossa_bias, with
+each CMFB control tied to its bias. That deck needs the transient fallback at
+ss_cold, which is accepted there because its levels only seed the loop deck.
+
+Reading
+~~~~~~~
+
+- The lowest decade must be flat, with the phase within 2 deg and the
+  magnitude within 2 %, and within 5 deg of the real axis. Otherwise the loop
+  gets no figure.
+- P, the right-half-plane poles of the cut loop, is 0 if the flat low end is
+  positive, which is the sign of each loop without its inner path, and 1 if it
+  is negative.
+- T and its mirror, from 1 mHz up and back down, must encircle -1
+  counterclockwise exactly P times, and the sweep must end below unity.
+  Otherwise the loop is unstable and gets no margin.
+- The phase margin is the angle between T and -1 at each unity crossing,
+  rising or falling, which is 180 deg plus the phase of a lagging T. The
+  smallest counts.
+- With P = 1 the low-frequency gain margin is the factor by which T may fall
+  before the nearest crossing of the negative real axis left of -1 reaches -1.
+
+loop.py prints xcm_err_mv and outcm_err_mv first. Beyond 50 mV it prints no
+margins and exits 0, so a broken operating point fails the rows that hold
+those errors. It exits non-zero only when a simulation or a file fails.
+
+=======================  ==========================================
+figure                   meaning
+=======================  ==========================================
+xcm_err_mv               x_cm - xref of the cut OTA
+outcm_err_mv             out_cm - 1.5 V of the cut OTA
+rhp_poles_LOOP           P
+encirclements_LOOP       counterclockwise encirclements of -1
+pm_LOOP_deg              phase margin
+ugf_LOOP_mhz             unity crossing of the phase margin
+gm_low_LOOP_db           low-frequency gain margin, P = 1 only
+=======================  ==========================================
+
+LOOP is diff, cmfb or cmout.
+
+Results
+~~~~~~~
+
+Each run is `signoff sim signoff/fossa.toml BENCH --corner CORNER --at
+phase=N` on the schematic, with the bias replicas inside fossa_ota.
+
+=========  =======  =====  =======  ========  ========  =========  ==========  ======  ========
+bench      corner   phase  diff     cmfb      cmfb      cmout      gm_low      xcm     out_cm
+                           pm deg   P, turns  pm deg    pm deg     cmfb dB     err mV  err mV
+=========  =======  =====  =======  ========  ========  =========  ==========  ======  ========
+int1_loop  ss_hot   1      81.1     0, 0      92.3      114.7                  -0.23   1.80
+int1_loop  ss_hot   2      85.5     0, 0      92.8      114.8                  -0.23   1.80
+int1_loop  ss_cold  1      83.9     0, 0      93.7      115.6                  -0.08   -0.21
+int1_loop  ss_cold  2      87.3     0, 0      94.3      115.8                  -0.08   -0.21
+int2_loop  ss_hot   1      72.9     1, 1      94.7      111.0      52.7        -0.24   1.82
+int2_loop  ss_hot   2      79.7     1, 1      92.3      114.3      52.7        -0.24   1.81
+int2_loop  ss_cold  1      74.9     1, 1      96.3      111.9      50.0        -0.08   -0.22
+int2_loop  ss_cold  2      82.8     1, 1      93.6      115.3      50.0        -0.08   -0.22
+=========  =======  =====  =======  ========  ========  =========  ==========  ======  ========
+
+The differential and output loops have P = 0 and no encirclement in every run.
+Every lowest decade was flat.
+
+Inner common-mode path
+~~~~~~~~~~~~~~~~~~~~~~
+
+With pctl cut, the first stage has no common-mode control of its own, and a
+second, positive path stays closed. A drop of x_cm raises out_cm (by 2.2 times,
+with the output CMFB closed), CA carries out_cm onto the virtual grounds, the
+tail node follows the inputs (0.79, body effect included), and the finite
+output resistance of the tail turns that into a tail current that lowers x_cm
+again (about -0.6 per volt of tail node). With the virtual grounds held by
+nothing but leakage the product was about 1.75, and the old fixture gave a
+first-stage return ratio near -50 from 100 Hz to 3 kHz.
+
+With the average conductances, K1 and K6 tie the virtual grounds of OTA 1 to
+vcm, which shunts the path, and its first-stage return ratio is +567 at the
+low end (ss_hot). On OTA 2, K4 still returns out_cm to the virtual grounds at
+DC (3.3 uS against 2.4 uS from K5 toward the OTA 1 output, which OTA 1's output
+CMFB holds), so the path stays just above 1. The return ratio at pctl is then
+-434 (ss_hot) and -315 (ss_cold) at the low end, which gives P = 1, and T
+encircles -1 once counterclockwise, so the loop is stable with 50 dB or more to
+spare in gain.
+
+The sizing steps below were taken while the margin was still read on the old
+fixture, each with int1_loop at ss_hot on the schematic:
 
 - Sense capacitors doubled to 300 fF and refresh banks to 75 fF (kept): the
   output CMFB loop crosses at 1.3 MHz instead of 0.8 MHz, but the gain at
@@ -92,6 +206,3 @@ What was tried, each with the int1_loop bench at ss_hot on the schematic:
   above 1. At ss_cold the input common mode of 1.5 V leaves too little room
   for two saturated tail devices under an NMOS pair, by a hand estimate of
   the gate-source voltages (not simulated).
-
-The next step will have to lower the common-mode resistance at x or the
-x_cm to out_cm gain, or give the bench a model of the virtual-ground reset.

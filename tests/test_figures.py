@@ -38,12 +38,12 @@ def in_ph1(time):
     return (phase > PH1_RISE) & (phase < PH1_FALL + EDGE)
 
 
-# Pre-roll state columns with known answers: x_cm of OTA 1 and 2 at +10 and -5 mV
-# from xref, OTA 1 output common mode at +7 mV; OTA 2's comes from the record itself.
-STATE = {"x1p": 2.492, "x1n": 2.488, "x2p": 2.470, "x2n": 2.480, "xref": 2.480, "v1p": 1.517, "v1n": 1.497,
-         "xp": 2.500, "xn": 2.484}
-STATE_FILES = {"filter_dc.txt": ("x1p", "x1n", "x2p", "x2n", "xref", "v1p", "v1n"),
-               "filter_sine.txt": ("x1p", "x1n", "x2p", "x2n", "xref", "v1p", "v1n"),
+# Pre-roll state columns with known answers: x_cm of OTA 1 and 2 at +10 and -10 mV
+# from their own xref, OTA 1 output common mode at +7 mV; OTA 2's comes from the record itself.
+STATE = {"x1p": 2.492, "x1n": 2.488, "x2p": 2.470, "x2n": 2.480, "xref1": 2.480, "xref2": 2.485,
+         "xref": 2.480, "v1p": 1.517, "v1n": 1.497, "xp": 2.500, "xn": 2.484}
+STATE_FILES = {"filter_dc.txt": ("x1p", "x1n", "x2p", "x2n", "xref1", "xref2", "v1p", "v1n"),
+               "filter_sine.txt": ("x1p", "x1n", "x2p", "x2n", "xref1", "xref2", "v1p", "v1n"),
                "ota_offset.txt": ("xp", "xn", "xref"), "settle_normal.txt": ("xp", "xn", "xref")}
 
 
@@ -370,7 +370,7 @@ def test_preroll_known_answer(tmp_path, capsys):
     code, values, _ = run("filter_dc", tmp_path, capsys)
     assert code == 0
     assert values["preroll_xcm1_mv"] == pytest.approx(10.0, abs=1e-6)
-    assert values["preroll_xcm2_mv"] == pytest.approx(-5.0, abs=1e-6)
+    assert values["preroll_xcm2_mv"] == pytest.approx(-10.0, abs=1e-6)
     assert values["preroll_ocm1_mv"] == pytest.approx(7.0, abs=1e-6)
     assert values["preroll_ocm2_mv"] == pytest.approx(1e3 * (HELD - 1.5), abs=1e-6)
 

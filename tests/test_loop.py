@@ -1,4 +1,5 @@
-"""Tests of the loop bench: Tian's double injection on toy loops with known margins, and the OTA cut."""
+"""Tests of the loop bench: toy loops, the Nyquist reading on known loops, the fixture and the OTA cut."""
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ import loop  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 BREAKS = {"se": ("x", "y"), "dm": (("xp", "xn"), ("yp", "yn"))}
+SWEEP = np.logspace(-3, 10, 521)
 
 
 # TOY LOOPS
@@ -56,11 +58,13 @@ def toy(tmp_path_factory):
 
 @pytest.mark.parametrize("name,differential", [("se", False), ("dm", True)])
 def test_toy_margin(toy, name, differential):
-    margin, crossing = loop.phase_margin(*loop.loop_gain(toy, name, differential))
+    figures, failure = loop.read_loop(*loop.loop_gain(toy, name, differential))
     expected, expected_crossing = toy_margin(differential)
+    assert failure is None
     assert 30 < expected < 80
-    assert margin == pytest.approx(expected, abs=1.0)
-    assert crossing == pytest.approx(expected_crossing, rel=0.02)
+    assert figures["rhp_poles"] == 0 and figures["encirclements"] == 0
+    assert figures["pm_deg"] == pytest.approx(expected, abs=1.0)
+    assert figures["ugf_mhz"] * 1e6 == pytest.approx(expected_crossing, rel=0.02)
 
 
 def test_toy_margins_differ(toy):
@@ -69,6 +73,7 @@ def test_toy_margins_differ(toy):
 
 def test_toy_gain_matches_return_ratio(toy):
     frequency, gain = loop.loop_gain(toy, "se", False)
+    assert frequency[0] == pytest.approx(1e-3)
     assert np.allclose(gain, toy_gain(frequency, False), rtol=1e-3)
 
 
@@ -81,25 +86,71 @@ def test_swapped_current_injection_is_caught(tmp_path):
     assert not np.allclose(gain, toy_gain(frequency, False), rtol=0.05)
 
 
-def test_positive_loop_fails(tmp_path):
+def test_positive_loop_gets_no_margin(tmp_path):
     run_toy(tmp_path, (CASES / "loop_toy.spice").read_text().replace("g2 x 0 n1 0 2m", "g2 0 x n1 0 2m"))
-    with pytest.raises(loop.LoopError, match="not positive"):
-        loop.phase_margin(*loop.loop_gain(tmp_path, "se", False))
+    figures, failure = loop.read_loop(*loop.loop_gain(tmp_path, "se", False))
+    assert figures == {"rhp_poles": 1, "encirclements": -1}
+    assert "unstable" in failure
 
 
-# MARGIN ARITHMETIC
+# KNOWN LOOPS
 def two_pole(frequency, low=1e4, first=1e3, second=2e6):
     return low / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
 
 
-def test_two_pole_margin():
-    frequency = np.logspace(1, 9, 321)
-    margin, crossing = loop.phase_margin(frequency, two_pole(frequency))
-    dense = np.logspace(6, 8, 200001)
-    k = np.nonzero(np.abs(two_pole(dense)) < 1)[0][0]
-    assert crossing == pytest.approx(dense[k], rel=0.01)
-    assert margin == pytest.approx(180 + np.degrees(np.angle(two_pole(dense[k]))), abs=0.3)
-    assert 180 + np.degrees(np.angle(two_pole(2 * dense[k]))) < margin - 10
+def right_half_plane(frequency, low=50.0, pole=1e3, second=1e5):
+    """T(0) = -low with one right-half-plane pole, the shape of a CMFB loop cut inside a positive inner path."""
+    s = 1j * frequency
+    return low / ((s / pole - 1) * (1 + s / second))
+
+
+def dense_crossing(function, start, stop):
+    frequency = np.logspace(math.log10(start), math.log10(stop), 400001)
+    gain = function(frequency)
+    k = np.nonzero(np.abs(gain) < 1)[0][0]
+    return frequency[k], gain[k]
+
+
+def test_plain_stable_loop():
+    figures, failure = loop.read_loop(SWEEP, two_pole(SWEEP))
+    crossing, gain = dense_crossing(two_pole, 1e6, 1e8)
+    assert failure is None
+    assert figures["rhp_poles"] == 0 and figures["encirclements"] == 0
+    assert figures["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(gain)), abs=0.3)
+    assert figures["ugf_mhz"] * 1e6 == pytest.approx(crossing, rel=0.01)
+    assert 20 < figures["pm_deg"] < 40
+    assert "gm_low_db" not in figures
+
+
+def test_right_half_plane_pole_and_stable():
+    figures, failure = loop.read_loop(SWEEP, right_half_plane(SWEEP))
+    crossing, gain = dense_crossing(right_half_plane, 1e4, 1e6)
+    assert failure is None
+    assert figures["rhp_poles"] == 1 and figures["encirclements"] == 1
+    assert figures["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(gain)), abs=0.3)
+    assert figures["ugf_mhz"] * 1e6 == pytest.approx(crossing, rel=0.01)
+    assert 55 < figures["pm_deg"] < 75
+    assert figures["gm_low_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
+
+
+def test_low_gain_margin_follows_the_low_end():
+    figures, _ = loop.read_loop(SWEEP, right_half_plane(SWEEP, low=200))
+    assert figures["gm_low_db"] == pytest.approx(20 * math.log10(200), abs=0.05)
+
+
+def test_right_half_plane_pole_below_unity_is_unstable():
+    figures, failure = loop.read_loop(SWEEP, right_half_plane(SWEEP, low=0.5))
+    assert figures == {"rhp_poles": 1, "encirclements": 0}
+    assert "unstable" in failure
+
+
+def test_unstable_plain_loop():
+    # three coincident poles at a gain of 1e3 wrap past -1 before unity
+    def three_pole(frequency):
+        return 1e3 / (1 + 1j * frequency / 1e4) ** 3
+    figures, failure = loop.read_loop(SWEEP, three_pole(SWEEP))
+    assert figures == {"rhp_poles": 0, "encirclements": -2}
+    assert "unstable" in failure
 
 
 def shaped(frequency, corners, decibels, degrees):
@@ -108,8 +159,22 @@ def shaped(frequency, corners, decibels, degrees):
     return magnitude * np.exp(1j * np.radians(np.interp(position, corners, degrees)))
 
 
-@pytest.mark.parametrize("first,second,expected", [(80, 30, 42.5), (30, 80, 50.0)])
-def test_worst_of_two_crossings(first, second, expected):
+@pytest.mark.parametrize("rising,falling,expected,low", [(150, -120, 30, True), (120, -150, 30, False),
+                                                         (100, -135, 45, False)])
+def test_smaller_of_two_crossings(rising, falling, expected, low):
+    # flat at 0.3, up through unity near 10 Hz, down through it near 10 MHz
+    corners = [-3, -1, 1, 4, 7, 9]
+    gain = shaped(SWEEP, corners, [-10.5, -10.5, 0, 60, 0, -60], [0, 0, rising, 0, falling, falling - 60])
+    figures, failure = loop.read_loop(SWEEP, gain)
+    assert failure is None
+    assert figures["rhp_poles"] == 0 and figures["encirclements"] == 0
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert (figures["ugf_mhz"] < 1) == low
+
+
+@pytest.mark.parametrize("first,second,expected", [(80, 30, 42.5), (30, 80, 42.5)])
+def test_every_crossing_counts(first, second, expected):
+    # down, up and down again; the rising crossing in between counts as much as the others
     frequency = np.logspace(1, 9, 801)
     corners = [1, 5, 6, 6.5, 7, 9]
     gain = shaped(frequency, corners, [60, 20, -10, 10, -10, -40],
@@ -120,18 +185,70 @@ def test_worst_of_two_crossings(first, second, expected):
 
 
 def test_no_crossing_fails():
-    frequency = np.logspace(1, 9, 321)
-    with pytest.raises(loop.LoopError, match="never crosses"):
-        loop.phase_margin(frequency, two_pole(frequency, second=1e12) * 0 + 50)
+    figures, failure = loop.read_loop(SWEEP, np.full(len(SWEEP), 0.5 + 0j))
+    assert figures == {"rhp_poles": 0, "encirclements": 0}
+    assert "never crosses" in failure
 
 
-def test_low_gain_fails():
-    frequency = np.logspace(1, 9, 321)
-    with pytest.raises(loop.LoopError, match="not positive"):
-        loop.phase_margin(frequency, two_pole(frequency, low=3))
+def test_sweep_ending_above_unity_fails():
+    figures, failure = loop.read_loop(SWEEP, two_pole(SWEEP, low=1e10, second=1e12))
+    assert "pm_deg" not in figures and "top of the sweep" in failure
+
+
+# LOW END
+@pytest.mark.parametrize("pole,flat", [(1.0, True), (0.2, False), (5e-3, False)])
+def test_lowest_decade_phase(pole, flat):
+    # a pole at 1 Hz moves the lowest decade by 0.6 deg, one at 0.2 Hz by 2.9 deg
+    gain = two_pole(SWEEP, first=pole)
+    figures, failure = loop.read_loop(SWEEP, gain)
+    assert ("pm_deg" in figures) == flat
+    if not flat:
+        assert figures == {} and "not flat" in failure
+
+
+@pytest.mark.parametrize("slope,flat", [(0.01, True), (0.04, False)])
+def test_lowest_decade_magnitude(slope, flat):
+    gain = two_pole(SWEEP) * (1 + slope * np.clip(1 - np.log10(SWEEP / 1e-3), 0, 1))
+    figures, failure = loop.read_loop(SWEEP, gain)
+    assert ("pm_deg" in figures) == flat
+    assert flat or "not flat" in failure
+
+
+def test_falling_low_end_with_lagging_phase_gets_no_margin():
+    # the shape that a right-half-plane zero near the bottom of the sweep gives
+    s = 1j * SWEEP
+    gain = two_pole(SWEEP, low=50) * (1 - s / 2e-3) / (1 + s / 1e-3) / (1 + s / 4e-3) * 2
+    figures, failure = loop.read_loop(SWEEP, gain)
+    assert figures == {} and "not flat" in failure
+
+
+def test_low_end_off_the_real_axis_fails():
+    gain = two_pole(SWEEP) * np.exp(1j * np.radians(20)) * (SWEEP < 1e4) + two_pole(SWEEP) * (SWEEP >= 1e4)
+    figures, failure = loop.read_loop(SWEEP, gain)
+    assert figures == {} and "real axis" in failure
+
+
+def test_short_sweep_fails():
+    frequency = np.logspace(0, 0.9, 40)
+    figures, failure = loop.read_loop(frequency, two_pole(frequency))
+    assert "less than a decade" in failure
 
 
 # MISSING AND GARBLED DATA
+def test_nan_gain_fails():
+    gain = two_pole(SWEEP)
+    gain[100] = np.nan
+    with pytest.raises(loop.LoopError, match="NaN"):
+        loop.read_loop(SWEEP, gain)
+
+
+@pytest.mark.parametrize("frequency,gain", [(SWEEP[:-1], two_pole(SWEEP)), (SWEEP[:10], two_pole(SWEEP[:10])),
+                                            (SWEEP[::-1], two_pole(SWEEP))])
+def test_misshapen_sweep_fails(frequency, gain):
+    with pytest.raises(loop.LoopError):
+        loop.read_loop(frequency, gain)
+
+
 def test_missing_run_fails(toy, tmp_path):
     (tmp_path / "se_v.txt").write_text((toy / "se_v.txt").read_text())
     with pytest.raises(loop.LoopError, match="missing"):
@@ -169,6 +286,91 @@ def test_operating_point_missing_value_fails(tmp_path):
     (tmp_path / "op.txt").write_text("xcm = 1.2\nxref_v = 1.25\n")
     with pytest.raises(loop.LoopError, match="outcm"):
         loop.read_operating_point(tmp_path / "op.txt", ("xcm", "xref_v", "outcm"))
+
+
+@pytest.mark.parametrize("text", ["1.5", "3", "phase1", ""])
+def test_bad_phase_fails(text):
+    with pytest.raises(loop.LoopError):
+        loop.clock_phase(text)
+
+
+def test_phase_as_signoff_writes_it():
+    assert loop.clock_phase("2.0") == 2 and loop.clock_phase("1") == 1
+
+
+# COMMON MODE AND PRINTED FIGURES
+@pytest.mark.parametrize("xcm,outcm,void", [(2.21, 1.52, False), (2.27, 1.5, True), (2.2, 1.44, True),
+                                            (2.2, 1.549, False), (2.149, 1.5, True)])
+def test_common_mode_errors_always_print(xcm, outcm, void):
+    lines, voided = loop.common_mode({"xcm": xcm, "xref_v": 2.2, "outcm": outcm})
+    assert voided == void
+    assert lines[0] == f"xcm_err_mv = {1e3 * (xcm - 2.2):.4g}"
+    assert lines[1] == f"outcm_err_mv = {1e3 * (outcm - 1.5):.4g}"
+
+
+def test_margin_lines():
+    lines, messages = loop.margins({"cmfb": (SWEEP, right_half_plane(SWEEP)),
+                                    "cmout": (SWEEP, right_half_plane(SWEEP, low=0.5))})
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == ["rhp_poles_cmfb", "encirclements_cmfb", "pm_cmfb_deg", "ugf_cmfb_mhz", "gm_low_cmfb_db",
+                     "rhp_poles_cmout", "encirclements_cmout"]
+    assert lines[0] == "rhp_poles_cmfb = 1"
+    assert len(messages) == 1 and messages[0].startswith("no margin for the cmout loop")
+
+
+# FIXTURE
+def test_refresh_resistance():
+    capacitance = 1.5e-3 * 1e-10 + 40e-12 * 4e-5
+    assert loop.refresh_resistance((CASES / "loop_sc.spice").read_text()) == pytest.approx(1 / (2 * capacitance * 2e6))
+
+
+def test_refresh_banks_must_match():
+    text = (CASES / "loop_sc.spice").read_text().replace("bn_r bn_l cap_cmim w=10e-6", "bn_r bn_l cap_cmim w=12e-6")
+    with pytest.raises(loop.LoopError, match="four equal"):
+        loop.refresh_resistance(text)
+
+
+def test_switched_branches():
+    unit = 1.5e-3 * 1e-10 + 40e-12 * 4e-5
+    _, branches = loop.switched_branches((CASES / "loop_sc.spice").read_text(), "fossa_sc_test", {"vgn"})
+    found = {target: capacitance for ground, target, capacitance in branches if ground == "vgn"}
+    assert len(branches) == 2
+    assert found["vcm"] == pytest.approx(2 * unit)
+    assert found["outp"] == pytest.approx(3 * unit)
+
+
+def test_branch_on_both_phases_raises():
+    text = (CASES / "loop_sc.spice").read_text().replace("xin_right_cm in_r ph1e", "xin_right_cm in_r ph2e")
+    text = text.replace("vdd vss vcm fossa_tg\nxin_right_vg", "vdd vss vgn fossa_tg\nxin_right_vg")
+    with pytest.raises(loop.LoopError, match="both phases"):
+        loop.switched_branches(text, "fossa_sc_test", {"vgn"})
+
+
+def test_unclocked_switch_raises():
+    text = (CASES / "loop_sc.spice").read_text().replace("xin_left_in inn ph1 ", "xin_left_in inn vdd ")
+    with pytest.raises(loop.LoopError, match="not clocked"):
+        loop.switched_branches(text, "fossa_sc_test", {"vgn"})
+
+
+def filter_netlist():
+    folder = ROOT / "build/netlist"
+    return "\n".join((folder / f"{cell}.spice").read_text() for cell in ("fossa_ota", "fossa_sc1", "fossa_sc2"))
+
+
+def test_filter_fixture():
+    top, netlist = (ROOT / "spice/fossa.spice").read_text(), filter_netlist()
+    levels = {name: {net: 1.0 for net in ("vcm", "nbias", "pbias", "xref")} for name in loop.OTA_INSTANCES.values()}
+    _, lines = loop.bench(top, netlist, 2, 1, levels)
+    fixture = [line.split() for line in lines if line.startswith(("rfix", "rfeedback", "lfix"))]
+    unit = 1.5e-3 * 9.95e-6 ** 2 + 40e-12 * 4 * 9.95e-6
+    branches = {(words[1], words[2]): float(words[3]) for words in fixture if words[1].startswith("vg")}
+    assert branches[("vg1n", "vcm")] == pytest.approx(1 / (6 * unit * 2e6), rel=1e-4)
+    assert branches[("vg2n", "v1p")] == pytest.approx(1 / (8 * unit * 2e6), rel=1e-4)
+    assert branches[("vg2p", "outn")] == pytest.approx(1 / (11 * unit * 2e6), rel=1e-4)
+    assert len([words for words in fixture if words[1].startswith("vg")]) == 8
+    assert len([words for words in fixture if words[0].startswith("rfix") and words[1].startswith("fix")]) == 8
+    assert sorted(words[0] for words in fixture if words[0].startswith(("rfeedback", "lfix"))) == [
+        "rfeedback_xota1n", "rfeedback_xota1p"]
 
 
 # OTA CUT

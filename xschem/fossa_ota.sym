@@ -8,51 +8,45 @@ generator="xschem/symbols.py"
 V {}
 S {}
 E {}
-L 4 -60 -130 60 -130 {}
-L 4 -60 130 60 130 {}
-L 4 -60 -130 -60 130 {}
-L 4 60 -130 60 130 {}
-B 5 -82.5 -112.5 -77.5 -107.5 {name=inp dir=in}
-B 5 -82.5 -92.5 -77.5 -87.5 {name=inn dir=in}
-B 5 -82.5 -72.5 -77.5 -67.5 {name=vcm dir=in}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=nbias dir=in}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=pbias dir=in}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=xref dir=in}
-B 5 -82.5 7.5 -77.5 12.5 {name=ph1 dir=in}
-B 5 -82.5 27.5 -77.5 32.5 {name=ph1b dir=in}
-B 5 -82.5 47.5 -77.5 52.5 {name=ph2 dir=in}
-B 5 -82.5 67.5 -77.5 72.5 {name=ph2b dir=in}
-B 5 -82.5 87.5 -77.5 92.5 {name=vdd dir=inout}
-B 5 -82.5 107.5 -77.5 112.5 {name=vss dir=inout}
-B 5 77.5 -112.5 82.5 -107.5 {name=outp dir=out}
-B 5 77.5 -92.5 82.5 -87.5 {name=outn dir=out}
-L 7 -60 -110 -80 -110 {}
-T {inp} -55 -116 0 0 0.2 0.2 {}
+L 4 -60 -110 60 -110 {}
+L 4 -60 110 60 110 {}
+L 4 -60 -110 -60 110 {}
+L 4 60 -110 60 110 {}
+B 5 -82.5 -92.5 -77.5 -87.5 {name=inp dir=in}
+B 5 -82.5 -72.5 -77.5 -67.5 {name=inn dir=in}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=vcm dir=in}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=nbias dir=in}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=ph1 dir=in}
+B 5 -82.5 7.5 -77.5 12.5 {name=ph1b dir=in}
+B 5 -82.5 27.5 -77.5 32.5 {name=ph2 dir=in}
+B 5 -82.5 47.5 -77.5 52.5 {name=ph2b dir=in}
+B 5 -82.5 67.5 -77.5 72.5 {name=vdd dir=inout}
+B 5 -82.5 87.5 -77.5 92.5 {name=vss dir=inout}
+B 5 77.5 -92.5 82.5 -87.5 {name=outp dir=out}
+B 5 77.5 -72.5 82.5 -67.5 {name=outn dir=out}
 L 7 -60 -90 -80 -90 {}
-T {inn} -55 -96 0 0 0.2 0.2 {}
+T {inp} -55 -96 0 0 0.2 0.2 {}
 L 7 -60 -70 -80 -70 {}
-T {vcm} -55 -76 0 0 0.2 0.2 {}
+T {inn} -55 -76 0 0 0.2 0.2 {}
 L 7 -60 -50 -80 -50 {}
-T {nbias} -55 -56 0 0 0.2 0.2 {}
+T {vcm} -55 -56 0 0 0.2 0.2 {}
 L 7 -60 -30 -80 -30 {}
-T {pbias} -55 -36 0 0 0.2 0.2 {}
+T {nbias} -55 -36 0 0 0.2 0.2 {}
 L 7 -60 -10 -80 -10 {}
-T {xref} -55 -16 0 0 0.2 0.2 {}
+T {ph1} -55 -16 0 0 0.2 0.2 {}
 L 7 -60 10 -80 10 {}
-T {ph1} -55 4 0 0 0.2 0.2 {}
+T {ph1b} -55 4 0 0 0.2 0.2 {}
 L 7 -60 30 -80 30 {}
-T {ph1b} -55 24 0 0 0.2 0.2 {}
+T {ph2} -55 24 0 0 0.2 0.2 {}
 L 7 -60 50 -80 50 {}
-T {ph2} -55 44 0 0 0.2 0.2 {}
+T {ph2b} -55 44 0 0 0.2 0.2 {}
 L 7 -60 70 -80 70 {}
-T {ph2b} -55 64 0 0 0.2 0.2 {}
+T {vdd} -55 64 0 0 0.2 0.2 {}
 L 7 -60 90 -80 90 {}
-T {vdd} -55 84 0 0 0.2 0.2 {}
-L 7 -60 110 -80 110 {}
-T {vss} -55 104 0 0 0.2 0.2 {}
-L 7 60 -110 80 -110 {}
-T {outp} 55 -116 0 1 0.2 0.2 {}
+T {vss} -55 84 0 0 0.2 0.2 {}
 L 7 60 -90 80 -90 {}
-T {outn} 55 -96 0 1 0.2 0.2 {}
-T {@symname} 0 -150 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 135 0 0 0.2 0.2 {hcenter=true}
+T {outp} 55 -96 0 1 0.2 0.2 {}
+L 7 60 -70 80 -70 {}
+T {outn} 55 -76 0 1 0.2 0.2 {}
+T {@symname} 0 -130 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 115 0 0 0.2 0.2 {hcenter=true}
