@@ -7,9 +7,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SIGNOFF := signoff
 CONFIG := signoff/fossa.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the whole filter's configuration runs last, so its verdict closes the log
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 
-.PHONY: all netlist test pytest clean
+.PHONY: all netlist test pytest clean layout mismatch
 
 all: netlist
 	$(SIGNOFF) sim $(CONFIG) filter_dc --corner tt
@@ -25,11 +26,24 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 	  > build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@: no .subckt $*"; exit 1)
 
+# Magic can stop on a script error and still exit 0, so the GDS is removed first
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/fossa_ota.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/fossa_ota.tcl < /dev/null > build/gds/fossa_ota.log 2>&1
+	@test -s build/gds/fossa_ota.gds || (tail -20 build/gds/fossa_ota.log; exit 1)
+	$${PYTHON_EXE:-python3} layout/fix_gds.py build/gds/fossa_ota.gds
+
 pytest: netlist
 	python3 -m pytest -q -p no:cacheprovider tests
 
-test: netlist pytest
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+test: netlist layout pytest
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# the filter on five fixed seeds at tt, outside CI; its table is kept in build/mismatch/spec
+mismatch: netlist layout
+	$(SIGNOFF) sim $(CONFIG) filter_dc --corner tt --samples 5 -j 5 --out build/mismatch
 
 clean:
 	rm -rf build

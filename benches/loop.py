@@ -12,6 +12,7 @@ import numpy as np
 
 # FILTER AND CELLS
 TOP = Path("spice/fossa.spice")
+SCHEMATIC_OTA = Path("build/netlist/fossa_ota.spice")
 OTA_INSTANCES = {1: "xota1", 2: "xota2"}
 CLOCK_PORTS = ("clk", "vdd", "vss", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb")
 HIGH_IN_PHASE = {1: {"ph1", "ph1e", "ph2b", "ph2eb"}, 2: {"ph2", "ph2e", "ph1b", "ph1eb"}}
@@ -156,7 +157,21 @@ def cut_ota(text):
     return text + "\n", ports + extra
 
 
+def cmfb_topology(netlist_text):
+    """The netlist that shows the OTA's CMFB cells and their refresh capacitors."""
+    if any(line.lower().split()[:2] == [".subckt", "fossa_cmfb"] for line in logical_lines(netlist_text)):
+        return netlist_text
+    # An extracted OTA is flat, so the CMFB wiring comes from the schematic that it was matched to.
+    if not SCHEMATIC_OTA.is_file():
+        raise LoopError(f"the OTA netlist has no fossa_cmfb and {SCHEMATIC_OTA} is missing")
+    schematic = SCHEMATIC_OTA.read_text()
+    if subckt(schematic, "fossa_ota")[0] != subckt(netlist_text, "fossa_ota")[0]:
+        raise LoopError(f"fossa_ota in {SCHEMATIC_OTA} has other ports than the simulated one")
+    return schematic
+
+
 def cmfb_connections(netlist_text):
+    netlist_text = cmfb_topology(netlist_text)
     cmfb_ports, _ = subckt(netlist_text, "fossa_cmfb")
     for port in ("sp", "sn", "ref", "bias", "ctl"):
         if port not in cmfb_ports:
@@ -175,7 +190,7 @@ def cmfb_connections(netlist_text):
 
 # SWITCHED NETWORK AVERAGE
 def refresh_resistance(netlist_text):
-    ports, body = subckt(netlist_text, "fossa_cmfb")
+    ports, body = subckt(cmfb_topology(netlist_text), "fossa_cmfb")
     banks = []
     for line in body:
         tokens, positional = instance(line)
@@ -626,7 +641,9 @@ def main(arguments=None):
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         phase = clock_phase(environment("SIGNOFF_PHASE"))
         top, netlist_text = TOP.read_text(), netlist.read_text()
-        includes = [f".include {header}", f".include {netlist}"]
+        # The extracted OTA holds floating wire pieces and dummies, and its operating point needs a small
+        # shunt on every node to converge without the transient fallback; 1e11 Ohm is negligible beside the fixture.
+        includes = [f".include {header}", f".include {netlist}", ".option rshunt=1e11"]
         levels = replica_levels(folder, includes, top, netlist_text)
 
         cut_text, lines = bench(top, netlist_text, options.ota, phase, levels)

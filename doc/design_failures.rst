@@ -43,8 +43,14 @@ No phase margin at pctl with the clocks frozen
     int1_loop and int2_loop found the loop gain at the first-stage load gates
     negative below about 30 kHz at every corner. A positive common-mode path
     through CA, the virtual grounds and the tail closes while pctl is cut.
-    Doubling the CMFB capacitors did not remove it. No fix is kept yet, and
-    both pm_cmfb rows are open; doc/cmfb_loops.rst has the numbers.
+    Doubling the CMFB capacitors did not remove it. The low end of a
+    frozen-phase return ratio was set by leakage and the fixture, not by the
+    switched capacitors that hold these nodes in the clocked circuit. The
+    fixture now carries the switched network's average conductances, and
+    every loop is read by the Nyquist criterion: OTA 1's pctl loop is then
+    positive at the low end, and OTA 2's has one right-half-plane pole and
+    encircles -1 once, which is stable. The cm_step bench shows both loops
+    settling in the clocked filter. doc/cmfb_loops.rst has the numbers.
 
 Self-cascode tail out of saturation
     A wide, short NMOS stacked on the tail, both gates on nbias, was tried to
@@ -58,16 +64,20 @@ Output common mode under mismatch
     common mode spread with a sigma of 8.8 mV and three seeds fell outside 1.5 V +-20 mV (worst
     -25.5 mV). The single-finger replicas of the load and of the second-stage
     PMOS and their 10 uA mirrors are small, and each of their threshold
-    errors reaches out_cm almost one for one. The row ota_out_cm_mismatch is
-    open until the replica and mirror areas are budgeted for it.
+    errors reaches out_cm almost one for one. Each term was weighted by its
+    gain and the NMOS family, the loads and the xref replica were resized, with
+    one set of replicas inside each OTA (doc/mismatch.rst). Over the same 30
+    seeds the sigma is now 2.60 mV, from -4.9 to 8.3 mV.
 
 Loop bench operating point at ss_cold
     The first loop bench solved its operating point at ss_cold only through
     ngspice's transient fallback, which cannot move the 1e18 H fixture
     inductors, and out_cm came out 1.2 V off (schematic, loop.py run in a
-    scratch folder). loop.py now takes nbias, pbias and xref from a bias-only
-    operating point, nodesets every floating node to its nominal reference,
-    and fails a run whose log shows the transient fallback.
+    scratch folder). loop.py now takes its starting levels from a lone OTA
+    beside fossa_bias, nodesets every floating node to them, and fails a loop
+    run whose log shows the transient fallback. The starting-level deck
+    itself converges at ss_cold only through the fallback, which is accepted
+    there because it supplies guesses only.
 
 Clock bench operating point
     The first whole `signoff run` noted that the clkgen operating point had

@@ -125,3 +125,78 @@ Nothing was simulated for them at the time.
        measured phase stretched to 1.24 us. The final value comes from that
        run, and settle_ns is the last exit from the 0.4 mV band around it.
      - int1_settle and int2_settle; tests/test_figures.py.
+
+Review of the first filter
+--------------------------
+
+The first filter at transistor level was reviewed in the same way, with its
+schematic runs. The plan was revised for each case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR8
+     - The pctl return ratio had a negative imaginary part from 10 Hz to
+       10 GHz, so the Nyquist count rested on whether T(0) lay left of -1,
+       and T(0) lay outside the sweep (at 10 Hz T was -37.5 - j21.3 and still
+       moving). In a frozen phase the floating nodes were held by leakage and
+       the 1e18 H fixture, where the clocked circuit holds them with switched
+       capacitors.
+     - serious
+     - The loop fixture carries the switched network's average conductances
+       (a refresh bank as 1/(2 Cr fs) in series with its DC-law source, a
+       branch to a virtual ground as C fs toward its far plate's node). The
+       sweep starts at 1 mHz, a loop gets no margin unless its lowest decade
+       is flat, and every loop is read by the Nyquist criterion.
+     - int1_loop and int2_loop at ss_hot and ss_cold in both phases;
+       tests/test_loop.py on loops with known answers.
+   * - DR9
+     - A short frozen-phase transient with a charge step on pctl decays
+       through the fast pole while a slow right-half-plane mode of about
+       1.4 s grows by only 1.4e-5 in 20 us, so it reports decay for a loop
+       that is unstable.
+     - serious
+     - The loops are shown working in the clocked filter: a 30 fC charge step
+       on pctl and on nctl of each OTA after the pre-roll, with the common
+       mode read at each phase end for 40 phases.
+     - cm_step at ss_hot and ss_cold, sites 1 and 2; rows cm_step_pctl and
+       cm_step_nctl (1% left after 40 phases at most);
+       tests/test_cm_step.py.
+   * - DR10
+     - pm_cmout_int1 was counted as met at 116.8 deg, but its return ratio at
+       nctl fell from 48.8 at 400 Hz to 45.3 at 10 Hz while its phase lagged
+       from -1.5 to -22.7 deg, which only a right-half-plane pole or zero
+       explains.
+     - serious
+     - All three loops of each OTA are read with the new fixture and the
+       flat-low-end test.
+     - int1_loop and int2_loop, every loop.
+   * - DR11
+     - The output common-mode budget named the replicas and the reference
+       diode. Followed through both DC laws, the reference diode drops out and
+       the largest terms were the pbias replica's NMOS source, the xref
+       replica, the tail and the xref replica's source (6.6 mV rms against
+       8.8 mV measured). Replica current alone would have taken idd to about
+       700 uA.
+     - serious
+     - Each term weighted by its gain. The NMOS family moved to a 10u/2u
+       finger, the loads to gm/Id 6.8, the xref replica to 30 uA, and the
+       replicas with their sources into fossa_ota, one set for each OTA. A
+       cascode on vcm and a level shift bring the replica sources' drains
+       near those of the tail and sinks.
+     - Rows ota_out_cm_mismatch and ota_out_cm_sigma (ota_offset, 30 seeds,
+       tt); idd; the budget in the mismatch note; `make mismatch`.
+   * - DR12
+     - The first circuit fault, aimed at a loop row to save CI time, breaks
+       the operating point, and loop.py then voided the run and exited 1,
+       which signoff records as an error and not as a caught fault.
+     - moderate
+     - The loop benches print xcm_err_mv and outcm_err_mv always and exit 0
+       with no margins beyond 50 mV. Project rows hold both within 50 mV.
+     - The fault cmfb_senses_outputs, caught by loop_outcm_int1.

@@ -18,10 +18,6 @@ C {lab_pin.sym} 500 -120 0 0 {name=l2 lab=sp,sn}
 C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=Cr[3:0] model=cap_cmim w=7.05e-6 l=7.05e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -180 0 0 {name=l3 lab=ap_r,an_r,bp_r,bn_r}
 C {lab_pin.sym} 700 -120 0 0 {name=l4 lab=ap_l,an_l,bp_l,bn_l}
-C {sg13g2_pr/cap_cpara.sym} 900 -150 0 0 {name=Cw model=cparasitic C=5f spiceprefix=X}
-T {wire load estimate, ctl routing} 920 -190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -180 0 0 {name=l5 lab=ctl}
-C {lab_pin.sym} 900 -120 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mnr[3:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

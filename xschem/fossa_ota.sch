@@ -60,14 +60,6 @@ C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=Cc[1:0] model=cap_cmim w=31.6e-6 l
 T {Cc 1.5 pF: GBW near 14 MHz at tt, 10.6 MHz at ss_hot} 830 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -130 0 0 {name=l23 lab=zp,zn}
 C {lab_pin.sym} 800 -70 0 0 {name=l24 lab=outp,outn}
-C {sg13g2_pr/cap_cpara.sym} 1200 -100 0 0 {name=Cwo[1:0] model=cparasitic C=20f spiceprefix=X}
-T {wire load estimate, outputs to the SC network} 1220 -140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 -130 0 0 {name=l25 lab=outp,outn}
-C {lab_pin.sym} 1200 -70 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 100 0 0 {name=Cwx[1:0] model=cparasitic C=5f spiceprefix=X}
-T {wire load estimate, first-stage outputs} 1220 60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 70 0 0 {name=l27 lab=xn,xp}
-C {lab_pin.sym} 1200 130 0 0 {name=l28 lab=vss}
 C {fossa_cmfb.sym} 0 500 0 0 {name=xcmx}
 T {first-stage CMFB: pctl = x_cm + pbias - xref} -80 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 410 0 0 {name=l30 lab=xp}

@@ -1,0 +1,165 @@
+Output common mode under mismatch
+=================================
+
+Each SC-CMFB holds its control node minus its sensed common mode at bias
+minus reference, so in steady state out_cm - vcm = nctl - nbias, whatever the
+loop gain. Every threshold difference between a device and the replica that
+sets its bias therefore reaches the OTA output common mode. Following each
+current through both DC laws gives
+
+    out_cm - vcm = (dVsink - dVxsrc) + w1 (dVxref - dVm2 + dVpbias - dVload)
+                   + w2 (dVtail - dVpsrc)
+
+with w1 = (gm/Id of the second stage) / (gm/Id of the NMOS family) and
+w2 = (gm/Id of the second stage) / (gm/Id of the loads). The reference diode
+drops out, because every branch current is a ratio to it. The input pair
+moves the differential output only.
+
+Sizing
+------
+
+The weights were taken down before any area was added:
+
+- The NMOS family (reference diode, tail, both replica sources, sinks) moved
+  from a 5u/2u to a 10u/2u finger for each 10 uA. That doubles its area at
+  the same current and raises its gm/Id from 6.6 to 8.6, so w1 falls from
+  1.28 to 0.98.
+- The loads went from 8u/2u to 14u/1.5u, raising their gm/Id from 4.6 to 6.8,
+  so w2 falls from 1.83 to 1.23. The loads add about 0.5 mV to the input
+  offset this way, which the offset limit allows.
+- The xref replica runs at 30 uA (three second-stage fingers) and the pbias
+  replica at 20 uA (two loads), and their sources are copies of the tail.
+- Each OTA holds its own replicas beside the devices they stand for. The
+  bias cell hands each OTA only nbias.
+
+The replica sources' drains were moved near those of the devices they copy,
+to avoid a systematic error from channel-length modulation. The pbias
+source sits under a cascode made of two input devices on vcm, which holds
+its drain at the tail's level. The xref source sits under a diode-connected
+NMOS level shift from xref, which puts its drain near 1.6 V where the sinks
+sit at 1.5 V. The xref replica itself still sees 0.8 V across it where the
+second stage sees 1.8 V. By a DC run of one finger this leaves the second
+stage 3.8% above its share, about +4 mV at out_cm.
+
+Budget
+------
+
+gm/Id comes from the gm_id deck, `signoff sim signoff/sweeps/fossa_sweeps.toml
+gm_id --corner tt` (schematic devices at their design current density):
+8.61 for the NMOS finger, 6.85 for the loads and 8.41 for the second stage.
+The kit's threshold mismatch is 7 mV um for sg13_hv_nmos and 4.5 mV um for
+sg13_hv_pmos.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - device
+     - W/L (um)
+     - area (um2)
+     - Vt sigma (mV)
+     - weight
+     - at out_cm (mV)
+   * - sinks, mean of two
+     - Ms[1:0]
+     - 100/2
+     - 200 each
+     - 0.49 each
+     - 1.00
+     - 0.35
+   * - xref source
+     - Mxs
+     - 30/2
+     - 60
+     - 0.90
+     - 1.00
+     - 0.90
+   * - xref replica
+     - Mx
+     - 21/0.5
+     - 10.5
+     - 1.39
+     - 0.98
+     - 1.36
+   * - second stage, mean of two
+     - M2[1:0]
+     - 70/0.5
+     - 35 each
+     - 0.76 each
+     - 0.98
+     - 0.53
+   * - pbias replica
+     - Mpb
+     - 28/1.5
+     - 42
+     - 0.69
+     - 0.98
+     - 0.68
+   * - loads, mean of two
+     - Ml[1:0]
+     - 14/1.5
+     - 21 each
+     - 0.98 each
+     - 0.98
+     - 0.68
+   * - tail
+     - Mt
+     - 20/2
+     - 40
+     - 1.11
+     - 1.23
+     - 1.36
+   * - pbias source
+     - Mps
+     - 20/2
+     - 40
+     - 1.11
+     - 1.23
+     - 1.36
+   * - total (root sum of squares)
+     -
+     -
+     -
+     -
+     -
+     - 2.77
+
+The budget allows a sigma of 4 mV with a systematic part under 8 mV, so that
+the mean plus three sigma stays within 20 mV.
+
+Results
+-------
+
+All results are from the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - figure
+     - result
+   * - ota_offset, 30 seeds
+     - ocm_mv
+     - mean 1.97 mV, sigma 2.60 mV, from -4.93 to 8.28 mV
+   * - ota_offset, 30 seeds
+     - vos_mv
+     - sigma 1.20 mV
+   * - ota_offset, no mismatch
+     - ocm_mv
+     - 2.30 mV
+   * - filter_dc, no mismatch
+     - vocm_v, idd_ua
+     - 1.5062 V, 615.8 uA
+
+The 30-seed run is `signoff sim signoff/fossa.toml ota_offset --corner tt
+--samples 30 -j 3`, the runs without mismatch are the same command with
+`--samples 0` and `signoff sim signoff/fossa.toml filter_dc --corner tt`.
+The measured sigma of 2.60 mV agrees with the 2.77 mV of the budget. The
+first filter, with the replicas shared in the bias cell, had a sigma of
+8.8 mV against a budget of 6.6 mV, and 3 of 30 seeds outside 20 mV.
+
+The filter on five seeds
+------------------------
+
+`make mismatch` runs filter_dc at tt on seeds 1 to 5 and leaves its table in
+build/mismatch/spec/table.md.
