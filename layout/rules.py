@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -119,10 +120,35 @@ RULES = [
 ]
 
 
+# PORTS AGAINST THE SIMULATED NETLIST
+def netlist_ports(path, cell):
+    if not os.path.isfile(path):
+        fail(f"{path}: no such netlist")
+    for line in Path(path).read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) > 2 and tokens[0].lower() == ".subckt" and tokens[1] == cell:
+            return [token for token in tokens[2:] if "=" not in token]
+    fail(f"{path}: no .subckt {cell}")
+
+
+def check_ports(design, path):
+    """The measured GDS must be the cell that the sign-off simulates: every port labelled in its top cell."""
+    labels = set()
+    for index in design.layout.layer_indexes():
+        for shape in design.top.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+    missing = [port for port in netlist_ports(path, design.top.name) if port not in labels]
+    if missing:
+        fail(f"{design.top.name} has no label for the ports {' '.join(missing)} of {path}")
+
+
 def main(arguments):
     if len(arguments) not in (1, 2):
         fail("usage: rules.py LAYOUT.gds [TOPCELL]")
     design = Design(arguments[0], arguments[1] if len(arguments) == 2 else None)
+    if os.environ.get("SIGNOFF_NETLIST"):
+        check_ports(design, os.environ["SIGNOFF_NETLIST"])
     for name, rule in RULES:
         try:
             found = rule(design)

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -40,9 +41,12 @@ def cases(tmp_path_factory):
     return folder
 
 
-def run(path, top=None):
+def run(path, top=None, netlist=None):
     command = [sys.executable, str(SCRIPT), str(path)] + ([top] if top else [])
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
+    if netlist:
+        environment["SIGNOFF_NETLIST"] = str(netlist)
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment)
 
 
 def counts(result):
@@ -118,3 +122,44 @@ def test_rule_off_the_grid_is_not_printed(cases):
     result = run(cases / "coarse_grid.gds")
     assert result.returncode != 0
     assert set(counts(result)) == {"lu_b", "metal1_wide_space"}
+
+
+# PORTS AGAINST THE SIMULATED NETLIST
+def labelled_layout(folder):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ports")
+    metal = layout.layer(8, 0)
+    cell.shapes(metal).insert(db.DBox(0, 0, 2, 2))
+    for name, x in (("a", 0.5), ("b", 1.5)):
+        cell.shapes(layout.layer(8, 25)).insert(db.DText(name, x, 1.0))
+    path = folder / "ports.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("ports, passes", [("a b", True), ("b a", True), ("a b c", False), ("c", False)])
+def test_ports_against_netlist(tmp_path, ports, passes):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* cells\n.subckt other x\n.ends\n.subckt ports {ports}\n.ends ports\n")
+    result = run(labelled_layout(tmp_path), "ports", netlist)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert counts(result) == dict(zip(RULES, (0, 0, 0, 0, 0)))
+    else:
+        assert result.returncode != 0 and counts(result) == {}
+        assert "c" in result.stderr.split("ports")[-1]
+
+
+def test_ports_without_subckt_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt other a b\n.ends\n")
+    result = run(labelled_layout(tmp_path), "ports", netlist)
+    assert result.returncode != 0 and counts(result) == {} and "no .subckt ports" in result.stderr
+
+
+def test_ports_missing_netlist_fails(tmp_path):
+    result = run(labelled_layout(tmp_path), "ports", tmp_path / "absent.spice")
+    assert result.returncode != 0 and counts(result) == {}
+
