@@ -641,9 +641,10 @@ def main(arguments=None):
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         phase = clock_phase(environment("SIGNOFF_PHASE"))
         top, netlist_text = TOP.read_text(), netlist.read_text()
-        # The extracted OTA holds floating wire pieces and dummies, and its operating point needs a small
-        # shunt on every node to converge without the transient fallback; 1e11 Ohm is negligible beside the fixture.
-        includes = [f".include {header}", f".include {netlist}", ".option rshunt=1e11"]
+        # The extracted OTA holds floating wire pieces and dummies. Its operating point needs a small shunt on
+        # every node (1e11 Ohm, negligible beside the fixture) and more Newton iterations than ngspice's 100
+        # to converge without the transient fallback.
+        includes = [f".include {header}", f".include {netlist}", ".option rshunt=1e11 itl1=1000"]
         levels = replica_levels(folder, includes, top, netlist_text)
 
         cut_text, lines = bench(top, netlist_text, options.ota, phase, levels)
