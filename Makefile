@@ -10,7 +10,7 @@ CONFIG := signoff/fossa.toml
 # the whole filter's configuration runs last, so its verdict closes the log
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 
-.PHONY: all netlist test pytest clean layout mismatch
+.PHONY: all netlist test pytest clean layout pex mismatch
 
 all: netlist
 	$(SIGNOFF) sim $(CONFIG) filter_dc --corner tt
@@ -35,14 +35,24 @@ layout:
 	@test -s build/gds/fossa_ota.gds || (tail -20 build/gds/fossa_ota.log; exit 1)
 	$${PYTHON_EXE:-python3} layout/fix_gds.py build/gds/fossa_ota.gds
 
+# the netlist that the filter benches simulate, with parallel fingers merged
+pex: layout build/netlist/fossa_ota.spice
+	@mkdir -p build/extracted
+	rm -f build/extracted/fossa_ota.raw.spice build/extracted/fossa_ota.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/extract.tcl < /dev/null > build/extracted/fossa_ota.log 2>&1
+	@test -s build/extracted/fossa_ota.raw.spice || (tail -20 build/extracted/fossa_ota.log; exit 1)
+	python3 layout/pex_ports.py build/extracted/fossa_ota.raw.spice build/netlist/fossa_ota.spice fossa_ota \
+	  build/extracted/fossa_ota.spice
+
 pytest: netlist
 	python3 -m pytest -q -p no:cacheprovider tests
 
-test: netlist layout pytest
+test: netlist layout pex pytest
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the filter on five fixed seeds at tt, outside CI; its table is kept in build/mismatch/spec
-mismatch: netlist layout
+mismatch: netlist pex
 	$(SIGNOFF) sim $(CONFIG) filter_dc --corner tt --samples 5 -j 5 --out build/mismatch
 
 clean:

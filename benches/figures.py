@@ -23,6 +23,7 @@ FILES = {
                "settle_long.txt": ("time", "phase", "outp", "outn")},
     "tg_ron": {"tg_ron.txt": ("v-sweep", "drop", "current")},
     "cm_step": {"cm_step.txt": ("time", "ph1", "ph2", "v1p", "v1n", "outp", "outn", "x1p", "x1n", "x2p", "x2n")},
+    "power_up": {"power_up.txt": ("time", "ph1", "v1p", "v1n", "outp", "outn", "x1p", "x1n", "x2p", "x2n")},
 }
 CLOCK_ALIASES = {"ph1": ("ph1", "clk")}
 
@@ -39,6 +40,7 @@ SINE_FIT_PERIODS = 3
 
 # START-UP AND OFFSET
 STARTUP_TIME = 20e-6
+POWER_UP_TIME = 30e-6
 OFFSET_PERIODS = 8
 
 # PRE-ROLL STATE: figure, columns, reference column (none: against 1.5 V)
@@ -272,6 +274,25 @@ def filter_startup(folder):
     return figures
 
 
+# POWER-UP
+def power_up(folder):
+    table = read_table(folder / "power_up.txt", FILES["power_up"]["power_up.txt"])
+    time = table["time"]
+    if time[-1] < POWER_UP_TIME:
+        raise FigureError(f"record ends at {time[-1]:.4g} s, before {POWER_UP_TIME:.3g} s")
+    edges = end_of_ph1(table) + SAMPLE_LEAD
+    edges = edges[edges <= POWER_UP_TIME]
+    if len(edges) < 2 or POWER_UP_TIME - edges[-1] > PERIOD * 1.1 or edges[-1] - edges[-2] > PERIOD * 1.1:
+        raise FigureError(f"no whole clock period ends near {POWER_UP_TIME:.3g} s")
+    start, stop = edges[-2], edges[-1]
+    figures = {}
+    for label, positive, negative in (("ocm1_v", "v1p", "v1n"), ("ocm2_v", "outp", "outn"),
+                                      ("xcm1_v", "x1p", "x1n"), ("xcm2_v", "x2p", "x2n")):
+        figures[label] = window_mean(time, 0.5 * (table[positive] + table[negative]), start, stop)
+    figures["vocm_v"] = max((figures["ocm1_v"], figures["ocm2_v"]), key=lambda value: abs(value - CM_TARGET))
+    return figures
+
+
 # OTA OFFSET
 def ota_offset(folder):
     table = read_table(folder / "ota_offset.txt", FILES["ota_offset"]["ota_offset.txt"] + state_columns("ota"))
@@ -405,7 +426,8 @@ def tg_ron(folder):
 
 # COMMAND LINE
 BENCHES = {"filter_dc": filter_dc, "filter_sine": filter_sine, "filter_startup": filter_startup,
-           "ota_offset": ota_offset, "settle": settle, "tg_ron": tg_ron, "cm_step": cm_step}
+           "ota_offset": ota_offset, "settle": settle, "tg_ron": tg_ron, "cm_step": cm_step,
+           "power_up": power_up}
 
 
 def main(arguments=None):

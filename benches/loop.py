@@ -405,8 +405,8 @@ def bench(top_text, netlist_text, ota, phase, levels):
         lines += injection(name, x, y)
     guesses["yinj_cmfb"], guesses["yinj_cmout"] = guesses["xinj_cmfb"], guesses["xinj_cmout"]
 
-    # Newton misses the operating point at ss_cold from a cold start, so every floating node starts from its
-    # nominal reference
+    # Newton missed the schematic's operating point at ss_cold from a cold start, so every floating node starts
+    # from its nominal reference. The merged extracted OTA converges from a cold start and can miss from these.
     lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(guesses.items())))
 
     first = next(connection for _, connection in connections if connection["ctl"] == "pctl")
@@ -570,6 +570,10 @@ def read_operating_point(path, names):
 
 
 # RUN
+class FallbackError(LoopError):
+    pass
+
+
 def simulate(folder, name, deck, outputs, transient_op=False):
     (folder / f"{name}.spice").write_text(deck)
     for stale in outputs:
@@ -580,7 +584,16 @@ def simulate(folder, name, deck, outputs, transient_op=False):
     if result.returncode or "error" in text:
         raise LoopError(f"ngspice failed (exit {result.returncode}), see {folder / name}.log")
     if "transient op" in text and not transient_op:
-        raise LoopError(f"no operating point without the transient fallback, see {folder / name}.log")
+        raise FallbackError(f"no operating point without the transient fallback, see {folder / name}.log")
+
+
+def simulate_loop(folder, deck, outputs):
+    """The loop deck from its node guesses, and from a cold start where Newton misses from the guesses."""
+    try:
+        simulate(folder, "loop", deck, outputs)
+    except FallbackError:
+        cold = "\n".join(line for line in deck.splitlines() if not line.lower().startswith(".nodeset")) + "\n"
+        simulate(folder, "loop_cold", cold, outputs)
 
 
 def environment(name):
@@ -652,7 +665,7 @@ def main(arguments=None):
         deck = "\n".join([f"* FOSSA OTA {options.ota} loops, clocks frozen in phase {phase}"]
                          + includes + [".include fossa_ota_cut.spice"] + lines + [".end"]) + "\n"
         outputs = ["op.txt"] + [f"{name}_{kind}.txt" for name, _ in LOOPS for kind in "vi"]
-        simulate(folder, "loop", deck, outputs)
+        simulate_loop(folder, deck, outputs)
         lines, void = common_mode(read_operating_point(folder / "op.txt", ("xcm", "xref_v", "outcm")))
         print("\n".join(lines), flush=True)
         # A broken operating point is a result that a row catches, not a failure of the bench, so it exits 0

@@ -20,8 +20,11 @@ We checked the sign of each loop by following a common-mode step once around it.
 - A first-stage CMFB that sensed outp and outn instead of x would close a
   positive loop: out_cm rises, pctl rises, x falls, the common-source PMOS
   conducts more and out_cm rises further. This slip is kept as the planted
-  fault tests/faults/cmfb_senses_outputs.patch, which must fail the filter gain
-  at 100 kHz.
+  fault tests/faults/cmfb_senses_outputs.patch, which must fail the row
+  loop_outcm_int1. The loop bench takes the refresh banks' DC law from the
+  schematic's CMFB wiring, so the slip in the schematic sets the operating
+  point there. The benches that simulate the drawn OTA alone do not see a
+  slip made in the schematic only.
 
 Each loop contains only one gain stage of the OTA between its sense and drive
 nodes, so the two loops do not nest in sign. The first-stage loop sets x_cm and
@@ -78,9 +81,10 @@ same at every corner. The values below are for the present netlists.
 ============  =============================================  ============================
 element       placed                                         value
 ============  =============================================  ============================
-refresh       each side of each CMFB, from the sense node    1/(2 Cr fs) = 3.30 MOhm,
-              to the control node, in series with the DC     Cr = 75.7 fF
-              law ctl - sense = bias - ref
+refresh       each side of each CMFB, from the sense node    1/(2 Cr fs) = 1.66 MOhm,
+              to the control node, in series with the DC     Cr = 150.8 fF
+              law ctl - sense = bias - ref                   (3.30 MOhm with the first
+                                                             75.7 fF)
 K1, K6        each virtual ground of OTA 1 to vcm            C fs, 0.555 MOhm each
                                                              (6 units, 0.90 pF)
 K5            each virtual ground of OTA 2 to the OTA 1      C fs, 0.416 MOhm
@@ -151,7 +155,27 @@ Results
 ~~~~~~~
 
 Each run is `signoff sim signoff/fossa.toml BENCH --corner CORNER --at
-phase=N` on the schematic, with the bias replicas inside fossa_ota.
+phase=N`. The first table is on the extracted fossa_ota (merged fingers,
+refresh capacitors of 151 fF), the view that every row now uses. Two of the
+eight decks (both at ss_cold in phase 2) missed the operating point from the
+node guesses and converged from a cold start.
+
+=========  =======  =====  =======  ========  ========  =========  ==========  ======  ========
+bench      corner   phase  diff     cmfb      cmfb      cmout      gm_low      xcm     out_cm
+                           pm deg   P, turns  pm deg    pm deg     cmfb dB     err mV  err mV
+=========  =======  =====  =======  ========  ========  =========  ==========  ======  ========
+int1_loop  ss_hot   1      77.4     0, 0      89.9      114.6                  -0.03   1.72
+int1_loop  ss_hot   2      82.8     0, 0      90.5      114.8                  -0.03   1.72
+int1_loop  ss_cold  1      79.9     0, 0      91.5      115.9                  0.08    -0.30
+int1_loop  ss_cold  2      84.5     0, 0      92.2      116.2                  0.08    -0.30
+int2_loop  ss_hot   1      69.5     1, 1      92.1      110.8      52.8        -0.04   1.74
+int2_loop  ss_hot   2      75.7     1, 1      89.9      114.3      52.8        -0.04   1.73
+int2_loop  ss_cold  1      71.3     1, 1      93.9      112.0      50.0        0.08    -0.30
+int2_loop  ss_cold  2      78.6     1, 1      91.6      115.6      50.0        0.08    -0.30
+=========  =======  =====  =======  ========  ========  =========  ==========  ======  ========
+
+The second table is on the schematic, with the bias replicas inside
+fossa_ota and refresh capacitors of 75.7 fF, before the drawing.
 
 =========  =======  =====  =======  ========  ========  =========  ==========  ======  ========
 bench      corner   phase  diff     cmfb      cmfb      cmout      gm_low      xcm     out_cm
@@ -206,3 +230,73 @@ fixture, each with int1_loop at ss_hot on the schematic:
   above 1. At ss_cold the input common mode of 1.5 V leaves too little room
   for two saturated tail devices under an NMOS pair, by a hand estimate of
   the gate-source voltages (not simulated).
+
+Cascoded tail
+-------------
+
+A cascode in the tail raises its output resistance, so the common mode of the
+virtual grounds should no longer move the first-stage current enough to close
+the inner path. The drawn fossa_ota has no cascode, so the change was tried on
+the schematic only, in a copy of the tree whose signoff/fossa.toml has no
+layout key for fossa_ota. The comparison runs come from a second copy with
+the same configuration and the unchanged schematic. Both copies still had
+refresh capacitors of 75.7 fF.
+
+The change to fossa_ota in the copy:
+
+- Mtc, an sg13_hv_nmos of 40u/1u in four 10 um fingers, is placed between the
+  pair's common source (tail) and the 20u/2u tail device, whose drain moves
+  to a new node (tailc).
+- The cascode gate (casg) sits on a diode-connected sg13_hv_nmos of 2u/3u,
+  fed with 10 uA by a copy of one load (14u/1.5u on pbias). This costs 10 uA
+  in each OTA.
+
+At ss_cold and 3.0 V the tail node sits at 0.58 V, and the models give a
+saturation voltage of 0.18 V for the tail device and 0.12 V for the cascode.
+With an ideal source stepped on the cascode gate, both devices stayed
+saturated for gate voltages from 1.05 to 1.33 V. No node of the OTA falls in
+that window. nbias (0.88 V) and xcas (0.92 V) would push the tail device into
+triode, and vcm (1.5 V) and pbias (1.99 V) would leave the cascode too little
+drain-source voltage. The long diode puts casg at 1.21 V, which leaves the
+tail device 0.15 V and the cascode 0.12 V above saturation. The hand estimate
+in the previous section was therefore pessimistic. At ss_hot the cascode keeps
+only 0.05 V (tail node at 0.67 V, saturation voltage 0.18 V), and at tt and
+ff_cold both devices keep 0.14 V or more. These levels are operating points
+of OTA 2 in the phase 1 int2_loop deck, run in plain ngspice with the deck's
+control block replaced by op and print, on the schematic.
+
+Each run is `signoff sim signoff/fossa.toml int2_loop --corner ss_cold --at
+phase=N` in its copy, on the schematic of fossa_ota.
+
+=========  =====  =======  ========  ========  =========  ==========  ======  ========
+tail       phase  diff     cmfb      cmfb      cmout      gm_low      xcm     out_cm
+                  pm deg   P, turns  pm deg    pm deg     cmfb dB     err mV  err mV
+=========  =====  =======  ========  ========  =========  ==========  ======  ========
+plain      1      75.0     1, 1      96.4      111.9      50.0        0.25    -0.39
+plain      2      83.0     1, 1      93.7      115.3      50.0        0.25    -0.39
+cascoded   1      74.7     0, 0      97.3      112.8      none        3.21    -3.27
+cascoded   2      82.7     0, 0      94.9      116.4      none        3.23    -3.29
+=========  =====  =======  ========  ========  =========  ==========  ======  ========
+
+The differential and output loops have P = 0 and no encirclement in all four
+runs, and every lowest decade was flat.
+
+With the cascode the return ratio at pctl is +1090 at the low end, against
+-315 with the plain tail. P becomes 0 at int2, T no longer encircles -1, and
+the first-stage loop of OTA 2 is stable without counting on a right-half-plane
+pole, so the inner path's gain has fallen well below 1. The unity crossing and
+its margin hardly move (1.85 MHz and 97.3 deg in phase 1, against 1.87 MHz
+and 96.4 deg). loop.py prints gm_low_cmfb_db only when P = 1, so the row
+gm_low_cmfb_int2 gets no figure, and both cascoded runs exited 1 for that row
+alone. Every other row was met.
+
+The cascode costs common-mode accuracy. x_cm - xref rises from 0.25 to 3.2 mV
+and out_cm - 1.5 V from -0.4 to -3.3 mV, because the tail device's drain now
+sits at 0.34 V while the pbias replica's source still sees 0.58 V, so the tail
+carries 19.6 uA against the replica's 20.0 uA. The same cascode in the
+replica branch would remove this error.
+
+The change exists only in the copy. Every CI figure comes from the drawn
+fossa_ota without a cascode, in which the first-stage loop of OTA 2 has P = 1
+and at least 50 dB of low-frequency gain margin. Taking the cascode in would
+need a new drawing, and gm_low_cmfb_int2 would have no figure to judge.

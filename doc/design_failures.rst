@@ -84,3 +84,56 @@ Clock bench operating point
     converged only by the transient fallback, because the non-overlap latch is
     bistable. The deck now nodesets the phases to the state clk = 0 gives
     (ph2 high), and the operating point converges by gmin stepping.
+
+Wire-load estimates low
+    The schematic carried 20 fF on each OTA output, 5 fF on each first-stage
+    output and 5 fF on each CMFB control node. The extracted fossa_ota
+    (`signoff run signoff/fossa_ota.toml`, 1124 fF of wiring in all) has
+    about 130 fF on each output, 95 fF on each first-stage output, 60 fF on
+    pctl and 150 fF on nctl. The estimates were removed from the schematic,
+    and every filter bench now simulates the extracted OTA. pm_diff_int2 at
+    ss_hot in phase 1 fell from 72.9 to 71.2 deg (int2_loop, schematic
+    against extracted), still above its 60 deg.
+
+Loop bench operating point with the extracted OTA
+    With the extracted OTA the frozen-phase loop decks found no operating
+    point without the transient fallback, which loop.py refuses. The
+    extracted netlist holds floating wire pieces and many more nodes. The
+    loop decks now set rshunt to 1e11 Ohm and allow 1000 Newton iterations,
+    and converge at every corner and phase.
+
+Extracted benches over their time limits
+    The first `signoff run signoff/fossa.toml` on signoff's own extraction of
+    fossa_ota (five cores, beside three other runs) took 3034 s for the rows,
+    and filter_dc at tt, ss_cold and ff_cold and filter_sine at tt did not
+    finish within their 12 and 15 minutes. That extraction keeps every finger
+    and dummy as a device of its own (152 MOS in each OTA against 83 after
+    merging), and the model evaluation of the devices takes most of the
+    analysis time. The filter configuration now simulates the netlist of
+    `make pex` (layout/extract.tcl), in which Magic merges parallel fingers of
+    equal size into one device with M. That cut the ota_offset deck of seed
+    1 from 106 s to 70 s of analysis time. In a nominal ota_offset run on the
+    merged netlist (78 s) the transistor clock generator took 68 s, so that
+    deck now drives the OTA with ideal phases at the timing that the clkgen
+    bench measures at tt (10 s a run). The whole-filter benches keep the
+    transistor clock generator.
+
+Common-mode step inside the pre-roll
+    The first extracted run of cm_step missed cm_step_nctl at ss_cold
+    (5.1 %, OTA 1). The first charge step came at 6.2 us, while the filter was
+    still settling from its initial state, about 2 mV short of its final
+    common mode at ss_cold, and that drift was read as the remaining error. The
+    loop itself had settled to within 0.1 mV within 8 us of the step. The
+    steps now come at 10.2 and 20.7 us, after the 10 us pre-roll.
+
+Output common-mode spread on the extracted OTA
+    On the extracted fossa_ota the spread of the OTA output common mode over
+    the 30 seeds rose to 4.27 to 4.95 mV against the row's 4 mV (4.27 mV with
+    ideal phases and merged fingers, 4.40 mV on signoff's own extraction, 4.95
+    mV with the transistor clock), where the schematic gave 2.60 and 3.44 mV.
+    The wiring on the control-side plate of each refresh capacitor, about
+    17 fF against a Cr of 75.7 fF, scales the CMFB's DC law by Cr/(Cr + Cp),
+    so every threshold difference that a control node absorbs reached the
+    output 1.2 to 1.44 times as strongly. Cr was doubled to 151 fF (7.05 by
+    14.1 um), which brought the spread to 3.69 mV and the mean from -3.8 to
+    about 0 mV. The analysis and runs are in the mismatch note.

@@ -189,7 +189,9 @@ schematic runs. The plan was revised for each case below.
        finger, the loads to gm/Id 6.8, the xref replica to 30 uA, and the
        replicas with their sources into fossa_ota, one set for each OTA. A
        cascode on vcm and a level shift bring the replica sources' drains
-       near those of the tail and sinks.
+       near those of the tail and sinks. On the drawn OTA the refresh
+       capacitors were doubled to 151 fF, because the wiring on their plates
+       scales the DC law and with it every term.
      - Rows ota_out_cm_mismatch and ota_out_cm_sigma (ota_offset, 30 seeds,
        tt); idd; the budget in the mismatch note; `make mismatch`.
    * - DR12

@@ -127,10 +127,61 @@ sg13_hv_pmos.
 The budget allows a sigma of 4 mV with a systematic part under 8 mV, so that
 the mean plus three sigma stays within 20 mV.
 
+Refresh capacitors and their wiring
+-----------------------------------
+
+The DC law above assumes that each refresh capacitor Cr carries all the
+charge that its plates exchange with the control node. The plate on the
+control side also has a parasitic Cp to ground, which is charged to bias in
+one phase and to ctl in the other. In steady state that gives
+
+    ctl - bias = Cr / (Cr + Cp) * (sense - ref)
+
+so a device offset that the control node must absorb reaches the sensed
+common mode multiplied by (Cr + Cp) / Cr, once for the output CMFB and twice
+for a term that passes through both.
+
+The schematic carries only the switches' junctions on these plates. The
+extracted fossa_ota has 14 to 18 fF on each plate of each refresh bank, most
+of it the wiring between the switch columns and the capacitors, against a Cr
+of 75.7 fF at first. We measured the weights on the nominal ota_offset deck
+at tt by moving one gate by 5 mV:
+
+============  ==============  ===================  ==========
+device        term            schematic weight     extracted
+============  ==============  ===================  ==========
+Mt            tail            1.31                 1.89
+Mps           pbias source    1.31                 1.89
+Mxs           xref source     1.01                 1.22
+Mx            xref replica    0.99                 1.20
+============  ==============  ===================  ==========
+
+The extracted weights are 1.2 times the schematic's for the output CMFB
+terms and 1.44 = 1.2 squared for the first-stage terms, as the law above
+predicts with Cp of about 17 fF. These runs are copies of the run folders of
+`signoff sim signoff/fossa.toml ota_offset --corner tt --samples 0`, and of
+the same command on a copy of the configuration without the layout key, with
+one gate fed through a 5 mV source and run again in ngspice. The same 30 seeds were then run with the
+refresh capacitors of the extracted netlist scaled in copies of the 30 run
+folders of the full sign-off run:
+
+=====================  ============  ===========
+Cr                     ocm mean      ocm sigma
+=====================  ============  ===========
+75.7 fF (7.05 x 7.05)  -3.78 mV      4.27 mV
+151 fF (10 x 10)       0.07 mV       3.64 mV
+303 fF (14.1 x 14.1)   1.89 mV       3.36 mV
+=====================  ============  ===========
+
+Cr is now 7.05 by 14.1 um (151 fF), drawn at the old width so that the four
+banks keep their pitch, with the sense capacitors moved up by 7 um. The
+refresh conductance doubles, and the loop benches and the common-mode step
+bench were run again with it.
+
 Results
 -------
 
-All results are from the schematic at tt.
+The first table is from the schematic at tt, before the drawing existed.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +208,36 @@ The 30-seed run is `signoff sim signoff/fossa.toml ota_offset --corner tt
 The measured sigma of 2.60 mV agrees with the 2.77 mV of the budget. The
 first filter, with the replicas shared in the bias cell, had a sigma of
 8.8 mV against a budget of 6.6 mV, and 3 of 30 seeds outside 20 mV.
+
+The second table is from the extracted fossa_ota with refresh capacitors of
+151 fF, and from ota_offset with ideal phases. The 30-seed figures are from
+the full `signoff run signoff/fossa.toml` of the README's run A, and the
+nominal ones from `signoff sim signoff/fossa.toml ota_offset --corner tt
+--samples 0` on the same tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - figure
+     - result
+   * - ota_offset, 30 seeds
+     - ocm_mv
+     - mean -0.02 mV, sigma 3.69 mV, from -6.58 to 6.83 mV
+   * - ota_offset, 30 seeds
+     - vos_mv
+     - sigma 1.61 mV
+   * - ota_offset, no mismatch
+     - ocm_mv
+     - -0.52 mV
+   * - filter_dc, no mismatch
+     - vocm_v, idd_ua
+     - 1.5038 V, 608.4 uA
+
+The extracted sigma of 3.69 mV is above the budget's 2.77 mV. The budget
+leaves out the wiring on the refresh plates, a factor of 1.1 to 1.2 on its
+terms with 151 fF, and the kit's length and mobility mismatch, which we have
+not estimated.
 
 The filter on five seeds
 ------------------------

@@ -299,14 +299,14 @@ set tg_columns {
     {ctl ap_r 2} {ctl an_r 2} {ctl bp_r 1} {ctl bn_r 1}
 }
 set channel_nets {ap_l sp ref ctl bias sn an_l bp_l bn_l ap_r an_r bp_r bn_r}
-# name, top, bottom, plate corner (u, y), size, top plate tab u, bottom plate spine u
+# name, top, bottom, plate corner (u, y), width, height, top plate tab u, bottom plate spine u
 set cmfb_caps {
-    {Cr3 ap_r ap_l 4.0 92.8 7.05 10.5 5.5}
-    {Cr1 bp_r bp_l 13.5 92.8 7.05 20.0 15.0}
-    {Cr2 an_r an_l 23.0 92.8 7.05 29.5 24.5}
-    {Cr0 bn_r bn_l 32.5 92.8 7.05 39.0 34.0}
-    {Cs1 ctl sp 4.0 102.3 14.1 12.5 8.0}
-    {Cs0 ctl sn 21.0 102.3 14.1 30.0 27.0}
+    {Cr3 ap_r ap_l 4.0 92.8 7.05 14.1 10.5 5.5}
+    {Cr1 bp_r bp_l 13.5 92.8 7.05 14.1 20.0 15.0}
+    {Cr2 an_r an_l 23.0 92.8 7.05 14.1 29.5 24.5}
+    {Cr0 bn_r bn_l 32.5 92.8 7.05 14.1 39.0 34.0}
+    {Cs1 ctl sp 4.0 109.35 14.1 14.1 12.5 8.0}
+    {Cs0 ctl sn 21.0 109.35 14.1 14.1 30.0 27.0}
 }
 
 proc cmfb {inst side netmap} {
@@ -324,7 +324,7 @@ proc cmfb {inst side netmap} {
 
     # local spines under the capacitors
     foreach c $cmfb_caps {
-        lassign $c name top bottom u0 y0 size tab_u spine_u
+        lassign $c name top bottom u0 y0 width height tab_u spine_u
         set local($bottom) [expr {$side * $spine_u}]
         if {$name ne "Cs0"} {set local($top) [expr {$side * $tab_u}]}
     }
@@ -384,11 +384,10 @@ proc cmfb {inst side netmap} {
 
     # capacitors: Cr top plates reach down to landings, Cs top plates up
     foreach c $cmfb_caps {
-        lassign $c name top bottom u0 y0 size tab_u spine_u
-        set plate [expr {$size + 1.2}]
-        set xc [expr {$side * ($u0 + $plate / 2.0)}]
-        set yc [expr {$y0 + $plate / 2.0}]
-        place ${inst}_$name cap_cmim "w $size l $size" $xc $yc
+        lassign $c name top bottom u0 y0 width height tab_u spine_u
+        set xc [expr {$side * ($u0 + ($width + 1.2) / 2.0)}]
+        set yc [expr {$y0 + ($height + 1.2) / 2.0}]
+        place ${inst}_$name cap_cmim "w $width l $height" $xc $yc
         set xb [expr {$side * $spine_u}]
         v4 $xb $yc
         spine_point $nm($bottom) $xb $yc
@@ -397,7 +396,7 @@ proc cmfb {inst side netmap} {
             set yl 90.8
             R metal6 [expr {$xt - 1.0}] $yl [expr {$xt + 1.0}] [expr {$yc - 1.0}]
         } else {
-            set yl 120.3
+            set yl 127.35
             R metal6 [expr {$xt - 1.0}] [expr {$yc + 1.0}] [expr {$xt + 1.0}] $yl
         }
         if {$name eq "Cs0"} {
@@ -523,7 +522,7 @@ route
 
 # PORTS
 # The inner nets that benches set or probe are labelled too.
-foreach net {inp inn vcm nbias ph1 ph1b ph2 ph2b vdd vss outp outn xp xn pctl nctl xref pbias} {
+foreach net {inp inn vcm nbias ph1 ph1b ph2 ph2b vdd vss outp outn xp xn pctl nctl xref pbias tail pcas zp zn} {
     lassign $spine_box($net) x1 y1 x2 y2
     R metal4 $x1 $y1 $x2 $y2
     label $net c metal4

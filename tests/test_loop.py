@@ -413,3 +413,49 @@ def test_missing_cmfb_raises():
     text = (CASES / "loop_ota.spice").read_text().replace("nctl fossa_cmfb", "nctl fossa_other")
     with pytest.raises(loop.LoopError, match="drive"):
         loop.cmfb_connections(text)
+
+
+# COLD START RETRY
+def fake_simulator(fail_with_nodeset, fail_cold, error=loop.FallbackError):
+    calls = []
+
+    def simulate(folder, name, deck, outputs, transient_op=False):
+        calls.append((name, deck))
+        has_nodeset = any(line.startswith(".nodeset") for line in deck.splitlines())
+        if (has_nodeset and fail_with_nodeset) or (not has_nodeset and fail_cold):
+            raise error(f"{name} failed")
+    return calls, simulate
+
+
+DECK = "* deck\nr1 a 0 1k\n.nodeset v(a)=1\n.end\n"
+
+
+def test_guesses_that_converge_run_once(monkeypatch, tmp_path):
+    calls, simulate = fake_simulator(False, True)
+    monkeypatch.setattr(loop, "simulate", simulate)
+    loop.simulate_loop(tmp_path, DECK, [])
+    assert [name for name, _ in calls] == ["loop"]
+
+
+def test_fallback_retries_from_a_cold_start(monkeypatch, tmp_path):
+    calls, simulate = fake_simulator(True, False)
+    monkeypatch.setattr(loop, "simulate", simulate)
+    loop.simulate_loop(tmp_path, DECK, [])
+    assert [name for name, _ in calls] == ["loop", "loop_cold"]
+    assert ".nodeset" not in calls[1][1] and "r1 a 0 1k" in calls[1][1]
+
+
+def test_fallback_in_both_fails(monkeypatch, tmp_path):
+    calls, simulate = fake_simulator(True, True)
+    monkeypatch.setattr(loop, "simulate", simulate)
+    with pytest.raises(loop.FallbackError):
+        loop.simulate_loop(tmp_path, DECK, [])
+    assert len(calls) == 2
+
+
+def test_other_failure_is_not_retried(monkeypatch, tmp_path):
+    calls, simulate = fake_simulator(True, False, error=loop.LoopError)
+    monkeypatch.setattr(loop, "simulate", simulate)
+    with pytest.raises(loop.LoopError):
+        loop.simulate_loop(tmp_path, DECK, [])
+    assert len(calls) == 1

@@ -8,14 +8,14 @@ T {SWITCHED-CAPACITOR CMFB} -200 -420 0 0 0.4 0.4 {}
 T {ctl settles at cm(sp,sn) + bias - ref; bank a refreshes in ph1 and shares in ph2, bank b the opposite} -200 -380 0 0 0.22 0.22 {}
 T {sense 300 fF, twice the sink gate
 capacitance it drives through nctl} 460 -250 0 0 0.2 0.2 {}
-T {refresh 75 fF, a quarter of the sense cap,
-so ctl moves a fifth of its error each phase} 660 -250 0 0 0.2 0.2 {}
-T {small TGs: 37.5 fF needs no speed,
+T {refresh 150 fF, half the sense cap, so ctl moves a third of its error
+each phase; the ~17 fF of wiring on each plate scales the DC law by Cr/(Cr+Cp)} 660 -250 0 0 0.2 0.2 {}
+T {small TGs: 150 fF needs no speed,
 and their charge injection lands on ctl} -200 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -150 0 0 {name=Cs[1:0] model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -180 0 0 {name=l1 lab=ctl}
 C {lab_pin.sym} 500 -120 0 0 {name=l2 lab=sp,sn}
-C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=Cr[3:0] model=cap_cmim w=7.05e-6 l=7.05e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=Cr[3:0] model=cap_cmim w=7.05e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -180 0 0 {name=l3 lab=ap_r,an_r,bp_r,bn_r}
 C {lab_pin.sym} 700 -120 0 0 {name=l4 lab=ap_l,an_l,bp_l,bn_l}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mnr[3:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X

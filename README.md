@@ -17,7 +17,7 @@ second-stage sinks (node nctl).
 
 ```
  clk ──► fossa_clkgen ──► ph1 ph1e ph2 ph2e and complements ──► every switch
- iref ─► fossa_bias ────► nbias pbias xref ─────────────────► both OTAs
+ iref ─► fossa_bias ────► nbias ─────────────────────────────► both OTAs (each holds its own replicas)
  vcm ──────────────────────────────────────────────────────► SC networks, output CMFB
 
  inp/inn ─1k─► fossa_sc1 ──► fossa_ota (1) ──► fossa_sc2 ──► fossa_ota (2) ──► outp/outn ─► 1 pF each
@@ -27,8 +27,8 @@ second-stage sinks (node nctl).
 
 | cell | view | contents |
 |---|---|---|
-| fossa_bias | xschem | 10 uA reference diode, replica diodes for pbias and xref, MIM decoupling |
-| fossa_ota | xschem | two-stage Miller OTA with two fossa_cmfb |
+| fossa_bias | xschem | 10 uA reference diode with its filter, MIM decoupling of nbias and vcm |
+| fossa_ota | xschem; drawn in Magic by layout/fossa_ota.tcl | two-stage Miller OTA with two fossa_cmfb and the replicas that bias its loads (pbias) and its second stage (xref) |
 | fossa_cmfb | xschem | switched-capacitor CMFB: two sense capacitors, two refresh banks |
 | fossa_clkgen | xschem, typed out by xschem/clkgen_sheet.py | non-overlapping phases, early phases, complements |
 | fossa_tg | xschem | transmission gate |
@@ -48,65 +48,95 @@ second-stage sinks (node nctl).
 
 ## Results
 
-All figures below come from the schematic view (transistors with estimated wire
-loads). Run A is `.ci/run` on a clean clone of commit 0f3a71b on 2026-12-25, whose
-`signoff run signoff/fossa.toml` ended SIGNOFF OPEN. Rows whose corners leave out tt
-take their tt figure from run B, `signoff sim signoff/fossa.toml BENCH --corner tt`
-on the same tree. Rows marked open stand on signoff/pending.
+Every figure of the filter comes from one run, A: `signoff run
+signoff/fossa.toml` on 8 cores on 2026-12-25, on the tree that carries this
+table. In it fossa_ota is the extracted view, the netlist of `make pex` from
+the drawn layout with parallel fingers merged, and fossa_bias, fossa_clkgen,
+fossa_tg, fossa_sc1 and fossa_sc2 are schematics. "Extracted" below means
+exactly that mix. Its spec group took 1104 s. Run B is `signoff run
+signoff/fossa_ota.toml`, the drawn OTA alone, on the same tree. The worst
+figure is over the row's own corners, and a row whose corners leave out tt
+shows no tt figure.
 
 | row | limit | figure at tt | worst over its corners | view | run |
 |---|---|---|---|---|---|
-| dc_gain | -0.3 to 0.3 dB | 0.149 dB | 0.150 dB (ss_hot) | schematic | A, filter_dc |
-| out_cm | 1.48 to 1.52 V | 1.4974 V | 1.4953 V (ss_cold) | schematic | A, filter_dc |
-| idd | 650 uA or less | 502.9 uA | tt only | schematic | A, filter_dc |
-| gain_100k | -3.5 to -2.5 dB | -3.030 dB | tt only | schematic | A, filter_sine |
-| startup_cm | 1.48 to 1.52 V | 1.4950 V (rail 0 and 1) | 1.4928 V (ss_cold, rail 0 and 1) | schematic | A, filter_startup |
-| ota_offset | sigma 2.5 mV or less, 30 seeds | 1.71 mV | tt only | schematic | A, ota_offset |
-| pm_diff_int1 | 60 deg or more | 79.5 / 83.9 deg (phase 1 / 2) | 79.5 deg (ss_hot, phase 1) | schematic | A at its corners; B for tt |
-| pm_cmfb_int1 | 45 deg or more | no figure | no figure, open | schematic | A, int1_loop |
-| pm_cmout_int1 | 45 deg or more | 116.5 / 117.0 deg | 116.8 deg (ss_hot, phase 1) | schematic | A; B for tt |
-| pm_diff_int2 | 60 deg or more | 71.4 / 78.9 deg | 71.9 deg (ss_hot, phase 1) | schematic | A; B for tt |
-| pm_cmfb_int2 | 45 deg or more | no figure | no figure, open | schematic | A, int2_loop |
-| pm_cmout_int2 | 45 deg or more | 114.1 / 116.5 deg | 114.3 deg (ss_hot, phase 1) | schematic | A; B for tt |
-| settle_int1 | 200 ns or less | 113.7 ns | 151.7 ns (ss_hot) | schematic | A; B for tt |
-| settle_int2 | 200 ns or less | 90.4 ns | 113.5 ns (ss_hot) | schematic | A; B for tt |
+| dc_gain | -0.3 to 0.3 dB | 0.149 dB | 0.150 dB (ss_hot) | extracted | A, filter_dc |
+| out_cm | 1.48 to 1.52 V | 1.5038 V | 1.5040 V (ff_cold) | extracted | A, filter_dc |
+| idd | 650 uA or less | 608.4 uA | tt only | extracted | A, filter_dc |
+| gain_100k | -3.5 to -2.5 dB | -3.030 dB | tt only | extracted | A, filter_sine |
+| startup_cm | 1.48 to 1.52 V | 1.5030 V (rail 0 and 1) | 1.5045 V (ff_cold, rail 0) | extracted | A, filter_startup |
+| ota_offset | sigma 2.5 mV or less, 30 seeds | 1.61 mV | tt only | extracted | A, ota_offset |
+| pm_diff_int1 | 60 deg or more | | 77.4 deg (ss_hot, phase 1) | extracted | A, int1_loop |
+| pm_cmfb_int1 | 45 deg or more | | 89.9 deg (ss_hot, phase 1) | extracted | A, int1_loop |
+| pm_cmout_int1 | 45 deg or more | | 114.6 deg (ss_hot, phase 1) | extracted | A, int1_loop |
+| pm_diff_int2 | 60 deg or more | | 69.5 deg (ss_hot, phase 1) | extracted | A, int2_loop |
+| pm_cmfb_int2 | 45 deg or more | | 89.9 deg (ss_hot, phase 2) | extracted | A, int2_loop |
+| pm_cmout_int2 | 45 deg or more | | 110.8 deg (ss_hot, phase 1) | extracted | A, int2_loop |
+| settle_int1 | 200 ns or less | | 144.7 ns (ss_hot) | extracted | A, int1_settle |
+| settle_int2 | 200 ns or less | | 145.4 ns (ss_hot) | extracted | A, int2_settle |
 | model_gain_100k (stretch) | -3.5 to -2.5 dB | not built | | model | |
 | model_error_db (goal) | 0.2 dB or less | not built, open | | model | |
 | thd (stretch) | -60 dB or less | not built | | model | |
 | noise (stretch) | 150 uVrms or less | not built | | estimate | |
 
-The project adds its own rows for the blocks and for a case of the second design
-review.
+The loop margins are read by the Nyquist criterion (doc/cmfb_loops.rst). The
+project adds its own rows for the blocks, the loops' operating points, the
+common-mode steps and the mismatch of the output common mode.
 
 | row | limit | figure at tt | worst over its corners | view | run |
 |---|---|---|---|---|---|
-| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | mean -8.6 mV, sigma 8.8 mV | -25.5 mV (seed 23), 3 of 30 outside, open | schematic | A, ota_offset |
-| tg_ron | 1000 Ohm or less, 0.9 to 2.1 V | 513 Ohm | 916 Ohm (ss_hot) | schematic | A; B for tt |
+| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | mean 0.0 mV, from -6.58 to 6.83 mV | tt only | extracted | A, ota_offset |
+| ota_out_cm_sigma | 4 mV or less, 30 seeds | 3.69 mV | tt only | extracted | A, ota_offset |
+| cm_step_pctl | 1% or less left after 40 phases | | 0.0035% (ss_cold, site 2) | extracted | A, cm_step |
+| cm_step_nctl | 1% or less left after 40 phases | | 0.0035% (ss_cold, site 2) | extracted | A, cm_step |
+| loop_xcm_int1, loop_xcm_int2 | -50 to 50 mV | | 0.08 mV (ss_cold) | extracted | A, int1_loop, int2_loop |
+| loop_outcm_int1, loop_outcm_int2 | -50 to 50 mV | | 1.74 mV (ss_hot) | extracted | A, int1_loop, int2_loop |
+| gm_low_cmfb_int2 | 6 dB or more | | 50.0 dB (ss_cold) | extracted | A, int2_loop |
+| tg_ron | 1000 Ohm or less, 0.9 to 2.1 V | | 916 Ohm (ss_hot) | schematic | A, tg_ron |
 | clk_gap_min, clk_gap_max | 4 ns or more, 12 ns or less | 6.59 ns | 4.59 ns (ff_cold), 10.27 ns (ss_hot) | schematic | A, clkgen |
 | clk_lead_min, clk_lead_max | 2 to 5 ns | 3.05 ns | 2.25 ns (ff_cold), 4.49 ns (ss_hot) | schematic | A, clkgen |
 | clk_edge | 3 ns or less | 1.58 ns | 2.33 ns (ss_hot) | schematic | A, clkgen |
 | clk_overlap | 1 | 1 | 1 | schematic | A, clkgen |
 | clk_idd | 60 uA or less | 38.4 uA | tt only | schematic | A, clkgen |
 
-The loop benches print no pm_cmfb_deg because the loop gain at pctl is negative
-at low frequency with the clocks frozen. The analysis and what was tried are in
-doc/cmfb_loops.rst.
+The drawn OTA alone (run B):
 
-In run A the whole sign-off took 848 s for the rows and 503 s for the planted
-fault on 8 cores. The longest single deck is filter_sine at 542 s of ngspice
-analysis time, and the whole-filter decks take 180 to 383 s each.
+| row or figure | limit | figure | view |
+|---|---|---|---|
+| DRC (kit deck), LVS | clean | clean | layout |
+| ota_out_cm | 1.48 to 1.52 V | 1.5018 V (tt), 1.5004 V (ss_hot), 1.5034 V (ff_cold) | extracted |
+| lu_b, metal1_wide_space, metal2_5_wide_space, metal_10um_space, topmetal2_wide_space | 0 | 0 | layout |
+| fossa_ota.area_um2 | | 23334 um2 | layout |
+| fossa_ota.wiring_fF | | 1143 fF | extracted |
+
+The crossings of the specification's ranges and the power-up runs are in
+doc/crossings.rst, the mismatch budget in doc/mismatch.rst, and each design
+failure with its cause and fix in doc/design_failures.rst.
 
 ## Building and testing
 
 `make` netlists the schematics into build/netlist and runs filter_dc and
-filter_sine at tt, printing their figures. `make test` netlists everything from
+filter_sine at tt, printing their figures. `make layout` draws fossa_ota into
+build/gds/fossa_ota.gds, and `make pex` extracts it with Magic
+(layout/extract.tcl) into build/extracted/fossa_ota.spice, with parallel
+fingers merged, which is the netlist that every filter bench simulates.
+`make test` netlists, draws and extracts everything from
 source, runs the project's own tests (pytest in tests/) and then `signoff run`
-on every configuration in signoff/. .ci/run installs the Python packages and
-calls `make test`.
+on every configuration in signoff/, the whole filter's last. .ci/run installs
+the Python packages and calls `make test`. `make mismatch` runs the filter on
+five fixed seeds, outside CI.
 
-They need xschem, ngspice (45 or later, with OSDI), the IHP SG13G2 kit under
-PDK_ROOT (default /opt/pdk), Python 3 with NumPy and pytest, GNU make, and
-`signoff`, the project's sign-off command. signoff judges every row of the
+signoff/fossa.toml judges the filter, with the extracted fossa_ota in every
+bench. signoff/fossa_ota.toml judges the drawn OTA alone: DRC, LVS,
+extraction, the project's own LU.b and wide-metal spacing script
+(layout/rules.py) and the planted layout fault. signoff/sweeps/fossa_sweeps.toml
+is not run in CI. It adds the corners where the specification's ranges cross
+(doc/crossings.rst) and the power-up bench.
+
+They need xschem, ngspice (45 or later, with OSDI), Magic, Netgen, KLayout,
+the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with NumPy,
+pytest and the klayout module, GNU make, and `signoff`, the project's
+sign-off command. signoff judges every row of the
 specification. Only SIGNOFF PASS, the last line of a `signoff run`, is signed
 off. SIGNOFF OPEN means that every failing item is on signoff/pending, which
 CI prints.
