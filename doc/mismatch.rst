@@ -242,5 +242,25 @@ not estimated.
 The filter on five seeds
 ------------------------
 
-`make mismatch` runs filter_dc at tt on seeds 1 to 5 and leaves its table in
-build/mismatch/spec/table.md.
+`make mismatch` runs `signoff sim signoff/fossa.toml filter_dc --corner tt
+--samples 5 -j 5 --out build/mismatch`, the whole filter with the extracted
+fossa_ota on seeds 1 to 5 and once without mismatch. Each seed's figures are
+in build/mismatch/spec/filter_dc/tt_sample_N/post.log. The run on the tree of
+the README's run A gave:
+
+=========  ==========  ========  =======
+seed       out_cm (V)  dc_gain   idd
+                       (dB)      (uA)
+=========  ==========  ========  =======
+none       1.50375     0.1490    608.4
+1          1.49819     0.1462    611.6
+2          1.50294     0.1533    607.1
+3          1.49625     0.1461    590.4
+4          1.49816     0.1548    598.8
+5          1.50311     0.1533    595.3
+=========  ==========  ========  =======
+
+Every seed meets out_cm (1.48 to 1.52 V), dc_gain (-0.3 to 0.3 dB) and idd
+(650 uA or less). The standard deviation of out_cm over the five seeds is
+3.1 mV, which five seeds cannot tell apart from the 3.69 mV of the OTA's
+30-seed run.
