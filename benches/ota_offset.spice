@@ -1,22 +1,17 @@
 FOSSA ota_offset: OTA input-referred offset as a unity-gain buffer, clocks running
 .option rshunt=1e11
 
-* SUPPLIES AND REFERENCES
+* SUPPLIES, REFERENCES, CLOCK
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 10u
 rref vdd iref 10meg
 vcm vcm_source 0 1.5
 rcm vcm_source vcm 100
+vclk clk_source 0 pulse(0 {vdd} 100n 2n 2n 248n 500n)
+rclk clk_source clk 50
 xbias iref vcm vdd vss nbias fossa_bias
-
-* The phases are ideal, with the 6.6 ns gap and 1.6 ns edges that the clkgen
-* bench measures at tt. The transistor clock generator took six sevenths of
-* this deck's run time, and the whole-filter benches keep it.
-vph1 ph1 0 pulse(0 {vdd} 100n 2n 2n 241.4n 500n)
-vph1b ph1b 0 pulse({vdd} 0 100n 2n 2n 241.4n 500n)
-vph2 ph2 0 pulse(0 {vdd} 350n 2n 2n 241.4n 500n)
-vph2b ph2b 0 pulse({vdd} 0 350n 2n 2n 241.4n 500n)
+xclk clk vdd vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fossa_clkgen
 
 * OTA AS A BUFFER, each output fed back to the opposite input
 xota outn outp vcm nbias ph1 ph1b ph2 ph2b vdd vss outp outn fossa_ota

@@ -32,7 +32,7 @@ from the project's root, pinned to three cores with taskset. These runs
 simulated signoff's own Magic extraction of fossa_ota, with every finger a
 device of its own, before the filter configuration took the merged netlist of
 `make pex` and before the refresh capacitors of fossa_cmfb were doubled to
-151 fF, and ota_offset still contained the transistor clock generator. The loop benches
+151 fF. The loop benches
 add `--at phase=1`, and ota_offset adds `--samples 0`, because its rows hold 30
 mismatch seeds and a crossing gets one run. The sweeps configuration includes
 signoff/fossa.toml, so every bench that contains fossa_ota simulates the

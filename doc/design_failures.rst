@@ -113,10 +113,11 @@ Extracted benches over their time limits
     `make pex` (layout/extract.tcl), in which Magic merges parallel fingers of
     equal size into one device with M. That cut the ota_offset deck of seed
     1 from 106 s to 70 s of analysis time. In a nominal ota_offset run on the
-    merged netlist (78 s) the transistor clock generator took 68 s, so that
-    deck now drives the OTA with ideal phases at the timing that the clkgen
-    bench measures at tt (10 s a run). The whole-filter benches keep the
-    transistor clock generator.
+    merged netlist (78 s) the transistor clock generator took 68 s. We drove
+    that deck with ideal phases for a while (10 s a run) and then took it
+    back, because a bench must feed its clocks through a real source
+    impedance and no ideal source may stand in for one of the IP's blocks.
+    ota_offset keeps fossa_clkgen.
 
 Common-mode step inside the pre-roll
     The first extracted run of cm_step missed cm_step_nctl at ss_cold
@@ -135,5 +136,7 @@ Output common-mode spread on the extracted OTA
     17 fF against a Cr of 75.7 fF, scales the CMFB's DC law by Cr/(Cr + Cp),
     so every threshold difference that a control node absorbs reached the
     output 1.2 to 1.44 times as strongly. Cr was doubled to 151 fF (7.05 by
-    14.1 um), which brought the spread to 3.69 mV and the mean from -3.8 to
-    about 0 mV. The analysis and runs are in the mismatch note.
+    14.1 um), which brought the spread to 4.19 mV with the transistor clock
+    (3.69 mV with ideal phases) and the mean from -3.8 to about 0 mV. A
+    third attempt with 302 fF gave 4.15 mV and was not kept. The row stays on
+    the open list, and the analysis and runs are in the mismatch note.

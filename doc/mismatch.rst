@@ -161,9 +161,12 @@ terms and 1.44 = 1.2 squared for the first-stage terms, as the law above
 predicts with Cp of about 17 fF. These runs are copies of the run folders of
 `signoff sim signoff/fossa.toml ota_offset --corner tt --samples 0`, and of
 the same command on a copy of the configuration without the layout key, with
-one gate fed through a 5 mV source and run again in ngspice. The same 30 seeds were then run with the
-refresh capacitors of the extracted netlist scaled in copies of the 30 run
-folders of the full sign-off run:
+one gate fed through a 5 mV source and run again in ngspice. At that time
+the ota_offset deck drove the OTA with ideal phases in place of fossa_clkgen,
+which is not allowed for a signed-off figure, and the weights do not depend
+on it. The same 30 seeds were then run with the refresh capacitors of the
+extracted netlist scaled in copies of the 30 run folders of a full sign-off
+run with that deck:
 
 =====================  ============  ===========
 Cr                     ocm mean      ocm sigma
@@ -177,6 +180,27 @@ Cr is now 7.05 by 14.1 um (151 fF), drawn at the old width so that the four
 banks keep their pitch, with the sense capacitors moved up by 7 um. The
 refresh conductance doubles, and the loop benches and the common-mode step
 bench were run again with it.
+
+With fossa_clkgen back in the deck, the drawn capacitors give the figures
+below, each from `signoff sim signoff/fossa.toml ota_offset --corner tt -j 8`
+on the extracted fossa_ota. The 302 fF case was drawn as 7.05 by 28.2 um,
+passed DRC and LVS in `signoff run signoff/fossa_ota.toml`, and was not kept.
+
+=====================  ============  ===========  =====================
+Cr                     ocm mean      ocm sigma    without seed 26
+=====================  ============  ===========  =====================
+151 fF (kept)          0.24 mV       4.19 mV      3.67 mV
+302 fF                 2.18 mV       4.15 mV      3.65 mV
+=====================  ============  ===========  =====================
+
+The row ota_out_cm_sigma (4 mV) is therefore missed and stands on the open
+list. Seed 26 lies at 11.6 mV (151 fF) and 13.3 mV (302 fF), with a
+first-stage error of -4.4 and -6.0 mV in its pre-roll, and alone takes the spread from
+3.7 to 4.2 mV. Its clock phases are within 0.1 ns of those of other seeds.
+Doubling Cr again buys 0.04 mV, so the plate wiring is no longer the limit,
+and the remaining terms are the NMOS family and the xref replica of the
+budget, with the terms that the budget leaves out. Every seed stays within
+the 20 mV of ota_out_cm_mismatch.
 
 Results
 -------
@@ -210,10 +234,9 @@ first filter, with the replicas shared in the bias cell, had a sigma of
 8.8 mV against a budget of 6.6 mV, and 3 of 30 seeds outside 20 mV.
 
 The second table is from the extracted fossa_ota with refresh capacitors of
-151 fF, and from ota_offset with ideal phases. The 30-seed figures are from
-the full `signoff run signoff/fossa.toml` of the README's run A, and the
-nominal ones from `signoff sim signoff/fossa.toml ota_offset --corner tt
---samples 0` on the same tree.
+151 fF and fossa_clkgen in every deck. The ota_offset figures are from
+`signoff sim signoff/fossa.toml ota_offset --corner tt -j 8` (30 seeds) and
+the same command with `--samples 0`, and filter_dc from the README's run A.
 
 .. list-table::
    :header-rows: 1
@@ -223,18 +246,18 @@ nominal ones from `signoff sim signoff/fossa.toml ota_offset --corner tt
      - result
    * - ota_offset, 30 seeds
      - ocm_mv
-     - mean -0.02 mV, sigma 3.69 mV, from -6.58 to 6.83 mV
+     - mean 0.24 mV, sigma 4.19 mV, from -7.23 to 11.57 mV
    * - ota_offset, 30 seeds
      - vos_mv
-     - sigma 1.61 mV
+     - sigma 1.52 mV
    * - ota_offset, no mismatch
      - ocm_mv
-     - -0.52 mV
+     - 0.17 mV
    * - filter_dc, no mismatch
      - vocm_v, idd_ua
      - 1.5038 V, 608.4 uA
 
-The extracted sigma of 3.69 mV is above the budget's 2.77 mV. The budget
+The extracted sigma of 4.19 mV is above the budget's 2.77 mV. The budget
 leaves out the wiring on the refresh plates, a factor of 1.1 to 1.2 on its
 terms with 151 fF, and the kit's length and mobility mismatch, which we have
 not estimated.

@@ -48,12 +48,15 @@ second-stage sinks (node nctl).
 
 ## Results
 
-Every figure of the filter comes from one run, A: `signoff run
-signoff/fossa.toml` on 8 cores on 2026-12-25, on the tree that carries this
-table. In it fossa_ota is the extracted view, the netlist of `make pex` from
-the drawn layout with parallel fingers merged, and fossa_bias, fossa_clkgen,
-fossa_tg, fossa_sc1 and fossa_sc2 are schematics. "Extracted" below means
-exactly that mix. Its spec group took 1104 s. Run B is `signoff run
+The figures of the filter come from run A, `signoff run signoff/fossa.toml`
+on 8 cores on 2026-12-25, whose spec group took 1104 s. Its tree differs from
+the one that carries this table only in the ota_offset deck, which then drove
+the OTA with ideal phases. The three ota_offset rows therefore come from run
+C, `signoff sim signoff/fossa.toml ota_offset --corner tt -j 8` on this
+tree. In both runs fossa_ota is the extracted view, the netlist of `make pex`
+from the drawn layout with parallel fingers merged, and fossa_bias,
+fossa_clkgen, fossa_tg, fossa_sc1 and fossa_sc2 are schematics. "Extracted"
+below means exactly that mix. Run B is `signoff run
 signoff/fossa_ota.toml`, the drawn OTA alone, on the same tree. The worst
 figure is over the row's own corners, and a row whose corners leave out tt
 shows no tt figure.
@@ -65,7 +68,7 @@ shows no tt figure.
 | idd | 650 uA or less | 608.4 uA | tt only | extracted | A, filter_dc |
 | gain_100k | -3.5 to -2.5 dB | -3.030 dB | tt only | extracted | A, filter_sine |
 | startup_cm | 1.48 to 1.52 V | 1.5030 V (rail 0 and 1) | 1.5045 V (ff_cold, rail 0) | extracted | A, filter_startup |
-| ota_offset | sigma 2.5 mV or less, 30 seeds | 1.61 mV | tt only | extracted | A, ota_offset |
+| ota_offset | sigma 2.5 mV or less, 30 seeds | 1.52 mV | tt only | extracted | C, ota_offset |
 | pm_diff_int1 | 60 deg or more | | 77.4 deg (ss_hot, phase 1) | extracted | A, int1_loop |
 | pm_cmfb_int1 | 45 deg or more | | 89.9 deg (ss_hot, phase 1) | extracted | A, int1_loop |
 | pm_cmout_int1 | 45 deg or more | | 114.6 deg (ss_hot, phase 1) | extracted | A, int1_loop |
@@ -85,8 +88,8 @@ common-mode steps and the mismatch of the output common mode.
 
 | row | limit | figure at tt | worst over its corners | view | run |
 |---|---|---|---|---|---|
-| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | mean 0.0 mV, from -6.58 to 6.83 mV | tt only | extracted | A, ota_offset |
-| ota_out_cm_sigma | 4 mV or less, 30 seeds | 3.69 mV | tt only | extracted | A, ota_offset |
+| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | mean 0.24 mV, from -7.23 to 11.57 mV | tt only | extracted | C, ota_offset |
+| ota_out_cm_sigma | 4 mV or less, 30 seeds | 4.19 mV, missed, on signoff/pending | tt only | extracted | C, ota_offset |
 | cm_step_pctl | 1% or less left after 40 phases | | 0.0035% (ss_cold, site 2) | extracted | A, cm_step |
 | cm_step_nctl | 1% or less left after 40 phases | | 0.0035% (ss_cold, site 2) | extracted | A, cm_step |
 | loop_xcm_int1, loop_xcm_int2 | -50 to 50 mV | | 0.08 mV (ss_cold) | extracted | A, int1_loop, int2_loop |
