@@ -85,22 +85,15 @@ def expect_failure(folder, capsys):
 
 
 # KNOWN ANSWERS
-def test_first_ota_further(tmp_path, capsys):
-    record(tmp_path, 1.53, 1.49)
+@pytest.mark.parametrize("ocm1, ocm2", [(1.53, 1.49), (1.49, 1.53)])
+def test_the_further_ota_counts(tmp_path, capsys, ocm1, ocm2):
+    record(tmp_path, ocm1, ocm2)
     code, values, _ = run(tmp_path, capsys)
     assert code == 0
-    assert values["ocm1_v"] == pytest.approx(1.53, abs=1e-4)
-    assert values["ocm2_v"] == pytest.approx(1.49, abs=1e-4)
+    assert values["ocm1_v"] == pytest.approx(ocm1, abs=1e-4)
+    assert values["ocm2_v"] == pytest.approx(ocm2, abs=1e-4)
     assert values["xcm1_v"] == pytest.approx(2.45, abs=1e-4)
     assert values["xcm2_v"] == pytest.approx(2.52, abs=1e-4)
-    assert values["vocm_v"] == pytest.approx(1.53, abs=1e-4)
-
-
-def test_second_ota_further(tmp_path, capsys):
-    record(tmp_path, 1.49, 1.53)
-    code, values, _ = run(tmp_path, capsys)
-    assert code == 0
-    assert values["ocm1_v"] == pytest.approx(1.49, abs=1e-4)
     assert values["vocm_v"] == pytest.approx(1.53, abs=1e-4)
 
 
