@@ -21,10 +21,10 @@ We checked the sign of each loop by following a common-mode step once around it.
   positive loop: out_cm rises, pctl rises, x falls, the common-source PMOS
   conducts more and out_cm rises further. This slip is kept as the planted
   fault tests/faults/cmfb_senses_outputs.patch, which must fail the row
-  loop_outcm_int1. The loop bench takes the refresh banks' DC law from the
-  schematic's CMFB wiring, so the slip in the schematic sets the operating
-  point there. The benches that simulate the drawn OTA alone do not see a
-  slip made in the schematic only.
+  loop_outcm_int1. The patch makes the slip in the schematic and in the
+  drawing alike, so LVS stays clean and every bench simulates the slipped
+  OTA. In int1_loop the output common mode then sits 0.71 V (ss_hot) and
+  -1.19 V (ss_cold) from 1.5 V.
 
 Each loop contains only one gain stage of the OTA between its sense and drive
 nodes, so the two loops do not nest in sign. The first-stage loop sets x_cm and

@@ -102,6 +102,23 @@ Loop bench operating point with the extracted OTA
     loop decks now set rshunt to 1e11 Ohm and allow 1000 Newton iterations,
     and converge at every corner and phase.
 
+    With parallel fingers merged (`make pex`), five of the eight loop decks
+    again needed the fallback, from the nodesets this time. Without them all
+    eight converged directly, with the same first-stage levels within
+    0.05 mV. loop.py now runs the deck from its nodesets first and, where
+    ngspice falls back, once more from a cold start. In sign-off only the two
+    ss_cold phase 2 decks take the second run.
+
+Planted circuit fault in the schematic only
+    Once the filter simulated the project's own extraction of fossa_ota,
+    cmfb_senses_outputs, which patched only the schematic, made that netlist
+    fail signoff's match with the schematic. Every loop run then gave no
+    value, which signoff counts as an error and not as a caught fault. A
+    designer's slip lands in the drawing too, so the patch now changes
+    layout/fossa_ota.tcl as well (the first-stage CMFB's sense inputs on
+    outp and outn, with their own spines), LVS stays clean, and the fault
+    is caught by loop_outcm_int1 from a figure of 0.71 V.
+
 Extracted benches over their time limits
     The first `signoff run signoff/fossa.toml` on signoff's own extraction of
     fossa_ota (five cores, beside three other runs) took 3034 s for the rows,
