@@ -106,7 +106,7 @@ Loop bench operating point with the extracted OTA
     again needed the fallback, from the nodesets this time. Without them all
     eight converged directly, with the same first-stage levels within
     0.05 mV. loop.py now runs the deck from its nodesets first and, where
-    ngspice falls back, once more from a cold start. In sign-off only the two
+    ngspice falls back, once more from a cold start. In the runs of the loop note only the two
     ss_cold phase 2 decks take the second run.
 
 Planted circuit fault in the schematic only
