@@ -7,10 +7,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SIGNOFF := signoff
 CONFIG := signoff/fossa.toml
+comma := ,
 # the whole filter's configuration runs last, so its verdict closes the log
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 
-.PHONY: all netlist test pytest clean layout pex mismatch
+.PHONY: all netlist test pytest clean layout pex mismatch response
 
 all: netlist
 	$(SIGNOFF) sim $(CONFIG) filter_dc --corner tt
@@ -54,6 +55,17 @@ test: netlist layout pex pytest
 # the filter on five fixed seeds at tt, outside CI; its table is kept in build/mismatch/spec
 mismatch: netlist pex
 	$(SIGNOFF) sim $(CONFIG) filter_dc --corner tt --samples 5 -j 5 --out build/mismatch
+
+# transistor points of the magnitude response beside filter_sine's 100 kHz, outside CI.
+# The row gain_100k has no figure away from 100 kHz, so signoff's verdict is ignored
+# here and every run's gain is read again from its record.
+RESPONSE_FREQUENCIES := 150e3 200e3 500e3
+response: netlist pex
+	-$(SIGNOFF) sim $(CONFIG) filter_sine --corner tt --at freq=$(subst $(eval) ,$(comma),$(RESPONSE_FREQUENCIES)) \
+	  -j 3 --out build/response
+	@for frequency in $(RESPONSE_FREQUENCIES); do \
+	  folder=build/response/spec/filter_sine/tt_freq_$$(python3 -c "print(float($$frequency))"); \
+	  python3 benches/figures.py filter_sine --dir $$folder || exit 1; done
 
 clean:
 	rm -rf build

@@ -233,8 +233,8 @@ def filter_dc(folder):
 
 
 # FILTER SINE
-def sine_amplitude(instants, values):
-    phase = 2 * math.pi * SINE_FREQUENCY * instants
+def sine_amplitude(instants, values, frequency=SINE_FREQUENCY):
+    phase = 2 * math.pi * frequency * instants
     basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
     coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
     return math.hypot(coefficients[0], coefficients[1])
@@ -242,20 +242,27 @@ def sine_amplitude(instants, values):
 
 def filter_sine(folder):
     table = read_table(folder / "filter_sine.txt", FILES["filter_sine"]["filter_sine.txt"] + state_columns("filter"))
-    start = read_parameters(folder / "filter_sine.par", ("tstart",))["tstart"]
-    first = start + SINE_SKIP_PERIODS / SINE_FREQUENCY
-    last = first + SINE_FIT_PERIODS / SINE_FREQUENCY
+    stimulus = read_parameters(folder / "filter_sine.par", ("tstart", "frequency"))
+    start, frequency = stimulus["tstart"], stimulus["frequency"]
+    if frequency <= 0:
+        raise FigureError(f"sine frequency is {frequency:.4g} Hz")
+    first = start + SINE_SKIP_PERIODS / frequency
+    last = first + SINE_FIT_PERIODS / frequency
     if table["time"][-1] < last - PERIOD:
         raise FigureError(f"record ends at {table['time'][-1]:.4g} s, before the fit window ends at {last:.4g} s")
     instants = end_of_ph1(table)
     chosen = instants[(instants >= first) & (instants <= last)]
-    if len(chosen) < 0.9 * SINE_FIT_PERIODS / (SINE_FREQUENCY * PERIOD):
+    if len(chosen) < 0.9 * SINE_FIT_PERIODS / (frequency * PERIOD):
         raise FigureError(f"fit window holds only {len(chosen)} end-of-ph1 samples")
-    output = sine_amplitude(chosen, sample(table, "outp", chosen) - sample(table, "outn", chosen))
-    source = sine_amplitude(chosen, sample(table, "inp", chosen) - sample(table, "inn", chosen))
+    output = sine_amplitude(chosen, sample(table, "outp", chosen) - sample(table, "outn", chosen), frequency)
+    source = sine_amplitude(chosen, sample(table, "inp", chosen) - sample(table, "inn", chosen), frequency)
     if source < 1e-3 or output <= 0:
         raise FigureError(f"no sine found (input {source:.3g} V, output {output:.3g} V)")
-    return {**preroll(table, "filter"), "gain_100k_db": 20 * math.log10(output / source)}
+    gain = {"gain_db": 20 * math.log10(output / source), "frequency_khz": frequency / 1e3}
+    # the row's figure exists only at the row's frequency
+    if math.isclose(frequency, SINE_FREQUENCY, rel_tol=1e-9):
+        gain["gain_100k_db"] = gain["gain_db"]
+    return {**preroll(table, "filter"), **gain}
 
 
 # FILTER START-UP

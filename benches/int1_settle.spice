@@ -1,57 +1,8 @@
 FOSSA int1_settle: OTA 1 settling a 400 mV step with its switched-capacitor load
 .option rshunt=1e11
 
-* SUPPLIES AND REFERENCES
-vdd vdd 0 {vdd}
-vss vss 0 0
-iref vdd iref 10u
-rref vdd iref 10meg
-vcm vcm_source 0 1.5
-rcm vcm_source vcm 100
-
-* CLOCK: clk high 52%, so the measured ph2 gets 48% of the period
-* The second run holds clk low through two more periods: vstretch cancels
-* two high pulses edge for edge, which stretches the measured ph2 to 1.24 us.
-.param stretch=0
-vclk clk_a 0 pulse(0 {vdd} 100n 2n 2n 258n 500n)
-vstretch clk_source clk_a pwl(0 0 10.6u 0 10.602u {-stretch*vdd} 10.86u {-stretch*vdd} 10.862u 0
-+ 11.1u 0 11.102u {-stretch*vdd} 11.36u {-stretch*vdd} 11.362u 0)
-rclk clk_source clk 50
-
-* STIMULUS: one sampling period of 0.667 V differential on K1 and K6, sampled in
-* the ph1 before 10.362 us and integrated by OTA 1 in that ph2 as a 400 mV step
-vinp sinp 0 pwl(0 1.5 10.2u 1.5 10.21u 1.1667 10.7u 1.1667 10.71u 1.5)
-vinn sinn 0 pwl(0 1.5 10.2u 1.5 10.21u 1.8333 10.7u 1.8333 10.71u 1.5)
-vfbp sfbp 0 pwl(0 1.5 10.2u 1.5 10.21u 1.8333 10.7u 1.8333 10.71u 1.5)
-vfbn sfbn 0 pwl(0 1.5 10.2u 1.5 10.21u 1.1667 10.7u 1.1667 10.71u 1.5)
-rinp sinp inp 1k
-rinn sinn inn 1k
-rfbp sfbp fbp 1k
-rfbn sfbn fbn 1k
-
-* FILTER BLOCKS, the K6 inputs taken from the stimulus instead of OTA 2
-xbias iref vcm vdd vss nbias fossa_bias
-xclk clk vdd vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fossa_clkgen
-
-* CLOCK LINES, the wire load estimates of the filter top
-xwph1 ph1 vss cparasitic c=150f
-xwph1b ph1b vss cparasitic c=150f
-xwph2 ph2 vss cparasitic c=150f
-xwph2b ph2b vss cparasitic c=150f
-xwph1e ph1e vss cparasitic c=30f
-xwph1eb ph1eb vss cparasitic c=30f
-xwph2e ph2e vss cparasitic c=30f
-xwph2eb ph2eb vss cparasitic c=30f
-xsc1 inp inn fbp fbn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg1p vg1n v1p v1n fossa_sc1
-xota1 vg1p vg1n vcm nbias ph1 ph1b ph2 ph2b vdd vss v1p v1n fossa_ota
-xsc2 v1p v1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg2p vg2n outp outn fossa_sc2
-xota2 vg2p vg2n vcm nbias ph1 ph1b ph2 ph2b vdd vss outp outn fossa_ota
-xclp outp vss cap_cmim w=25.8u l=25.8u
-xcln outn vss cap_cmim w=25.8u l=25.8u
-
-.ic v(vg1p)=1.5 v(vg1n)=1.5 v(vg2p)=1.5 v(vg2n)=1.5 v(v1p)=1.5 v(v1n)=1.5 v(outp)=1.5 v(outn)=1.5
-.ic v(xota1.xp)={vdd-0.82} v(xota1.xn)={vdd-0.82} v(xota2.xp)={vdd-0.82} v(xota2.xn)={vdd-0.82}
-.ic v(xota1.pctl)={vdd-0.91} v(xota2.pctl)={vdd-0.91} v(xota1.nctl)=0.79 v(xota2.nctl)=0.79
+* STEP CIRCUIT, shared with the model's step run
+.include benches/int1_step.spice
 
 .control
 save v(ph2) v(v1p) v(v1n) v(xota1.xp) v(xota1.xn) v(xota1.xref)

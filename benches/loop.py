@@ -29,6 +29,7 @@ CLOCK_HZ = 2e6
 CMIM_AREA = 1.5e-3  # F/m2, the kit's typical cap_cmim
 CMIM_PERIMETER = 40e-12  # F/m
 FEEDBACK_OHM = "1e10"
+LAG_SECONDS = 1e12
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # SWEEP AND READING
@@ -317,14 +318,33 @@ def level_circuit(top_text, netlist_text):
     return lines + [".control", "op", f"print {probes} > levels.txt", ".endc"], names, levels
 
 
-def bench(top_text, netlist_text, ota, phase, levels):
+def fixture_path(name, a, b, ohms, quiet):
+    """A fixture path. A quiet one is noiseless and opens above 1 mHz."""
+    if not quiet:
+        return [f"r{name} {a} {b} {ohms}"]
+    # The resistor in series with an inductor of R x LAG_SECONDS, built as a transconductance behind a slow lag,
+    # because the filter's operating point diverged in ngspice with real inductors in these paths
+    return [f"e{name}_lag {name}_sense 0 {a} {b} 1", f"r{name}_lag {name}_sense {name}_slow 1 noisy=0",
+            f"c{name}_lag {name}_slow 0 {LAG_SECONDS:g}", f"g{name} {a} {b} {name}_slow 0 {1 / float(ohms):.6g}"]
+
+
+def cmfb_law(name, net, side, refresh, quiet=False):
+    """One sensed side of a CMFB held at DC by its network's law, ctl = sensed + bias - ref."""
+    return ([f"efix{name} {net[side]} fix{name} {net['ref']} {net['bias']} 1"]
+            + fixture_path(f"fix{name}", f"fix{name}", net["ctl"], f"{refresh:.6g}", quiet))
+
+
+def frozen_filter(top_text, netlist_text, phase, levels, under_test=None, quiet=False):
+    """The filter with its clocks frozen in a phase and its floating nodes held by the switched network's DC law.
+
+    The OTA named by under_test is cut for injection. A quiet bench keeps the same operating point but its fixture
+    and every bench resistor make no noise, and the fixture opens above 1 mHz."""
     ota_ports = subckt(netlist_text, "fossa_ota")[0]
-    cut_text, cut_ports = cut_ota(netlist_text)
+    cut_ports = cut_ota(netlist_text)[1] if under_test else ota_ports
     connections = cmfb_connections(netlist_text)
     refresh = refresh_resistance(netlist_text)
-    under_test = OTA_INSTANCES[ota]
 
-    lines, otas, clock, networks = [], {}, None, []
+    lines, otas, clock, networks, outputs = [], {}, None, [], None
     for line, name, cell, nodes in top_instances(top_text):
         if cell == "fossa_clkgen":
             clock = nodes
@@ -346,14 +366,16 @@ def bench(top_text, netlist_text, ota, phase, levels):
         lines.append(line)
     if clock is None or len(clock) != len(CLOCK_PORTS):
         raise LoopError("fossa has no fossa_clkgen instance with the expected ports")
-    if under_test not in otas or len(otas) != 2:
+    if len(otas) != 2 or (under_test and under_test not in otas):
         raise LoopError(f"fossa has no {under_test} or not two fossa_ota instances")
     if sorted(cell for cell, _ in networks) != sorted(SC_CELLS):
         raise LoopError(f"fossa should hold one each of {SC_CELLS}")
 
     # BENCH SOURCES AND LOADS
-    lines += sources() + ["vinput input_source 0 1.5", "rinp input_source inp 1k", "rinn input_source inn 1k",
-              "xloadp outp vss cap_cmim w=25.8e-6 l=25.8e-6 m=1", "xloadn outn vss cap_cmim w=25.8e-6 l=25.8e-6 m=1"]
+    bench_lines = sources() + ["vinput input_source 0 1.5", "rinp input_source inp 1k", "rinn input_source inn 1k",
+                               "xloadp outp vss cap_cmim w=25.8e-6 l=25.8e-6 m=1",
+                               "xloadn outn vss cap_cmim w=25.8e-6 l=25.8e-6 m=1"]
+    lines += [f"{line} noisy=0" if quiet and line.startswith("r") else line for line in bench_lines]
     rails = dict(zip(CLOCK_PORTS, clock))
     for net in CLOCK_PORTS[3:]:
         lines.append(f"vphase_{net} {rails[net]} {rails['vdd'] if net in HIGH_IN_PHASE[phase] else rails['vss']} 0")
@@ -368,8 +390,7 @@ def bench(top_text, netlist_text, ota, phase, levels):
                 guesses[net[port]] = levels[name][connection["bias" if port == "ctl" else "ref"]]
             for side in ("sp", "sn"):
                 count += 1
-                lines.append(f"efix{count} {net[side]} fix{count} {net['ref']} {net['bias']} 1")
-                lines.append(f"rfix{count} fix{count} {net['ctl']} {refresh:.6g}")
+                lines += cmfb_law(count, net, side, refresh, quiet)
 
     # SWITCHED BRANCHES ON THE VIRTUAL GROUNDS
     inputs = {name: [nodes[ota_ports.index(port)] for port in ("inp", "inn")] for name, nodes in otas.items()}
@@ -385,7 +406,7 @@ def bench(top_text, netlist_text, ota, phase, levels):
         local_grounds = {port for port in cell_ports if top[port] in grounds}
         for ground, target, capacitance in switched_branches(netlist_text, cell, local_grounds)[1]:
             count += 1
-            lines.append(f"rfix{count} {top[ground]} {top[target]} {1 / (capacitance * CLOCK_HZ):.6g}")
+            lines += fixture_path(f"fix{count}", top[ground], top[target], f"{1 / (capacitance * CLOCK_HZ):.6g}", quiet)
             fed_back.update(name for name in otas if top[ground] in inputs[name] and top[target] in returns[name])
 
     # DIFFERENTIAL OPERATING POINT
@@ -395,8 +416,22 @@ def bench(top_text, netlist_text, ota, phase, levels):
     for name in otas:
         guesses.update((node, CM_TARGET) for node in inputs[name] + returns[name])
         if name not in fed_back:
-            lines.append(f"rfeedback_{name}p {returns[name][0]} {inputs[name][1]} {FEEDBACK_OHM}")
-            lines.append(f"rfeedback_{name}n {returns[name][1]} {inputs[name][0]} {FEEDBACK_OHM}")
+            lines += fixture_path(f"feedback_{name}p", returns[name][0], inputs[name][1], FEEDBACK_OHM, quiet)
+            lines += fixture_path(f"feedback_{name}n", returns[name][1], inputs[name][0], FEEDBACK_OHM, quiet)
+    return lines, guesses, otas, outputs
+
+
+def nodeset(guesses):
+    # Newton missed the schematic's operating point at ss_cold from a cold start, so every floating node starts
+    # from its nominal reference. The merged extracted OTA converges from a cold start and can miss from these.
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(guesses.items()))
+
+
+def bench(top_text, netlist_text, ota, phase, levels):
+    under_test = OTA_INSTANCES[ota]
+    cut_text, cut_ports = cut_ota(netlist_text)
+    connections = cmfb_connections(netlist_text)
+    lines, guesses, otas, outputs = frozen_filter(top_text, netlist_text, phase, levels, under_test)
 
     # INJECTION
     breaks = {"diff": (("xinj_diffp", "xinj_diffn"), tuple(outputs)), "cmfb": ("xinj_cmfb", "yinj_cmfb"),
@@ -404,10 +439,7 @@ def bench(top_text, netlist_text, ota, phase, levels):
     for name, (x, y) in breaks.items():
         lines += injection(name, x, y)
     guesses["yinj_cmfb"], guesses["yinj_cmout"] = guesses["xinj_cmfb"], guesses["xinj_cmout"]
-
-    # Newton missed the schematic's operating point at ss_cold from a cold start, so every floating node starts
-    # from its nominal reference. The merged extracted OTA converges from a cold start and can miss from these.
-    lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(guesses.items())))
+    lines.append(nodeset(guesses))
 
     first = next(connection for _, connection in connections if connection["ctl"] == "pctl")
     sense = [flat(first[port], under_test, cut_ports, otas[under_test]) for port in ("sp", "sn", "ref")]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from capcount import coefficients, response_db, unit_counts  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]

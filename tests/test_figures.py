@@ -135,12 +135,12 @@ def test_dc_missing_step_fails(tmp_path, capsys):
 
 
 # FILTER SINE
-def sine_record(folder, gain_db, start=10e-6, delay=1.2e-6, write_start=True):
-    time = time_grid(start + 50e-6)
-    omega = 2 * math.pi * 100e3
+def sine_record(folder, gain_db, start=10e-6, delay=1.2e-6, write_start=True, frequency=100e3):
+    time = time_grid(start + 5 / frequency)
+    omega = 2 * math.pi * frequency
     vid = np.where(time > start, 0.2 * np.sin(omega * (time - start)), 0.0)
     amplitude = 0.2 * 10 ** (gain_db / 20)
-    early = time < start + 20e-6
+    early = time < start + 2 / frequency
     vod = np.where(time > start, amplitude * np.sin(omega * (time - start - delay)), 0.0)
     vod = np.where(early, 1.7 * vod + 0.05, vod)
     valid = in_ph1(time)
@@ -148,7 +148,7 @@ def sine_record(folder, gain_db, start=10e-6, delay=1.2e-6, write_start=True):
                                        "outp": np.where(valid, 1.5 + vod / 2, HELD),
                                        "outn": np.where(valid, 1.5 - vod / 2, HELD)})
     if write_start:
-        (folder / "filter_sine.par").write_text(f"tstart = {start:.6e}\n")
+        (folder / "filter_sine.par").write_text(f"tstart = {start:.6e}\nfrequency = {frequency:.6e}\n")
 
 
 @pytest.mark.parametrize("gain_db", [0.0, -3.0])
@@ -157,6 +157,22 @@ def test_sine_gain(tmp_path, capsys, gain_db):
     code, values, _ = run("filter_sine", tmp_path, capsys)
     assert code == 0
     assert values["gain_100k_db"] == pytest.approx(gain_db, abs=0.02)
+    assert values["gain_db"] == values["gain_100k_db"]
+
+
+def test_sine_gain_at_another_frequency(tmp_path, capsys):
+    sine_record(tmp_path, -12.2, frequency=200e3, delay=0.6e-6)
+    code, values, _ = run("filter_sine", tmp_path, capsys)
+    assert code == 0
+    assert values["gain_db"] == pytest.approx(-12.2, abs=0.02)
+    assert values["frequency_khz"] == pytest.approx(200)
+    assert "gain_100k_db" not in values
+
+
+def test_sine_without_frequency_fails(tmp_path, capsys):
+    sine_record(tmp_path, -3.0)
+    (tmp_path / "filter_sine.par").write_text("tstart = 10e-6\n")
+    assert "frequency" in expect_failure("filter_sine", tmp_path, capsys)
 
 
 def test_sine_without_start_fails(tmp_path, capsys):
@@ -166,13 +182,13 @@ def test_sine_without_start_fails(tmp_path, capsys):
 
 def test_sine_short_record_fails(tmp_path, capsys):
     sine_record(tmp_path, -3.0, start=30e-6)
-    (tmp_path / "filter_sine.par").write_text("tstart = 40e-6\n")
+    (tmp_path / "filter_sine.par").write_text("tstart = 40e-6\nfrequency = 1e5\n")
     expect_failure("filter_sine", tmp_path, capsys)
 
 
 def test_sine_garbled_start_fails(tmp_path, capsys):
     sine_record(tmp_path, -3.0)
-    (tmp_path / "filter_sine.par").write_text("tstart = soon\n")
+    (tmp_path / "filter_sine.par").write_text("tstart = soon\nfrequency = 1e5\n")
     expect_failure("filter_sine", tmp_path, capsys)
 
 

@@ -1,0 +1,98 @@
+// Sine record of the FOSSA model, one line per end of ph1, for the model bench.
+`timescale 1ns/1ps
+
+module fossa_record;
+  `include "params.svh"
+
+  // SETTINGS
+  localparam real CLOCK_PERIOD = 500.0;  // ns
+  localparam real SAMPLE_LEAD = 1.0;  // ns before the ph1 fall
+  localparam real INPUT_STEP = 0.5;  // ns
+  localparam real VCM = 1.5;
+  localparam real PI = 3.14159265358979323846;
+
+  logic clk;
+  real inp, inn, vcm;
+  real outp, outn;
+
+  real frequency, amplitude, start, stop;  // Hz, V differential peak, s, s
+  string path;
+  int file;
+  int lines;
+  real sample_time, vin_sample, vo_sample;
+  bit sampled;
+
+  fossa #(
+    .CA_UNITS(CA_UNITS), .CB_UNITS(CB_UNITS), .K1_UNITS(K1_UNITS), .K4_UNITS(K4_UNITS),
+    .K5_UNITS(K5_UNITS), .K6_UNITS(K6_UNITS), .A0(A0), .VOS(VOS), .VCLIP(VCLIP), .VOCM(VOCM),
+    .TAU1(TAU1), .TAU2(TAU2), .SR1(SR1), .SR2(SR2), .T_PHASE(T_PHASE), .T_GAP(T_GAP), .T_LEAD(T_LEAD)
+  ) dut (
+    .clk(clk), .inp(inp), .inn(inn), .vcm(vcm), .outp(outp), .outn(outn)
+  );
+
+  // SETTINGS FROM THE COMMAND LINE
+  initial begin
+    if (!$value$plusargs("frequency=%f", frequency)) $fatal(1, "no +frequency=");
+    if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "no +amplitude=");
+    if (!$value$plusargs("start=%f", start)) $fatal(1, "no +start=");
+    if (!$value$plusargs("stop=%f", stop)) $fatal(1, "no +stop=");
+    if (!$value$plusargs("record=%s", path)) $fatal(1, "no +record=");
+    if (!(frequency > 0.0) || !(amplitude > 0.0) || !(start >= 0.0) || !(stop > start))
+      $fatal(1, "bad sine: %g Hz, %g V, from %g s to %g s", frequency, amplitude, start, stop);
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "cannot write %s", path);
+    $fwrite(file, "time vin vo\n");
+    lines = 0;
+    sampled = 1'b0;
+
+    // the stop time comes from the command line
+    /* verilator lint_off ZERODLY */
+    #(1.0e9 * stop);
+    /* verilator lint_on ZERODLY */
+    $fclose(file);
+    $display("fossa_record: %0d lines in %s", lines, path);
+    $finish;
+  end
+
+  // CLOCK AND INPUT
+  initial begin
+    clk = 1'b0;
+    forever #(0.5 * CLOCK_PERIOD) clk = ~clk;
+  end
+
+  initial begin
+    real drive;
+    vcm = VCM;
+    forever begin
+      drive = 0.0;
+      if ($realtime >= 1.0e9 * start)
+        drive = 0.5 * amplitude * $sin(2.0 * PI * frequency * (1.0e-9 * $realtime - start));
+      inp = VCM + drive;
+      inn = VCM - drive;
+      #(INPUT_STEP);
+    end
+  end
+
+  // Each edge below updates several reals in order, so blocking assignments are intended.
+  /* verilator lint_off BLKSEQ */
+
+  // RECORD
+  always @(negedge clk) begin
+    #(1.0e9 * T_PHASE - SAMPLE_LEAD);
+    sample_time = $realtime;
+    vin_sample = inp - inn;
+    vo_sample = outp - outn;
+    sampled = 1'b1;
+  end
+
+  always @(negedge dut.ph1) begin
+    if (!sampled || $realtime - sample_time - SAMPLE_LEAD > 1.0e-3 || sample_time + SAMPLE_LEAD - $realtime > 1.0e-3)
+      $fatal(1, "ph1 fell at %t, not %g ns after a sample", $realtime, SAMPLE_LEAD);
+    sampled = 1'b0;
+    $fwrite(file, "%.15e %.15e %.15e\n", 1.0e-9 * sample_time, vin_sample, vo_sample);
+    lines++;
+  end
+
+  /* verilator lint_on BLKSEQ */
+
+endmodule

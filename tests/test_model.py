@@ -1,0 +1,333 @@
+"""Tests of the real-number model: its measurements, its parameter checks and its testbench in Icarus and Verilator."""
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import capcount  # noqa: E402
+import figures  # noqa: E402
+import model_run  # noqa: E402
+from model_run import ModelError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+MODEL = ROOT / "model"
+PERIOD = figures.PERIOD
+SAMPLE_OFFSET = 2.5e-9  # where the model's samples sit in each period
+
+
+def case_parameters(name):
+    text = (CASES / f"model_params_{name}.svh").read_text()
+    found = re.findall(r"^localparam (int|real) (\w+) = ([^;]+);$", text, flags=re.MULTILINE)
+    return {key: int(value) if kind == "int" else float(value) for kind, key, value in found}
+
+
+NOMINAL = case_parameters("nominal")
+
+
+# SYNTHETIC RECORDS
+def sample_times(stop):
+    return np.arange(0, stop, PERIOD) + SAMPLE_OFFSET
+
+
+def write_record(path, columns, header=None):
+    names = header or list(columns)
+    data = np.column_stack([columns[key] for key in columns])
+    lines = [" ".join(names)] + [" ".join(f"{value:.15e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sine_record(gain=0.5, phase=-0.7, offset=0.02, frequency=figures.SINE_FREQUENCY):
+    time = sample_times(max(model_run.SINE_STOP, model_run.SINE_START + 5.02 / frequency))
+    angle = 2 * math.pi * frequency * (time - model_run.SINE_START)
+    vin = np.where(time >= model_run.SINE_START, model_run.SINE_AMPLITUDE * np.sin(angle), 0.0)
+    vo = np.where(time >= model_run.SINE_START, gain * model_run.SINE_AMPLITUDE * np.sin(angle + phase), 0.0)
+    # a start transient inside the discarded periods, which the fit must not see
+    early = (time >= model_run.SINE_START) & (time < model_run.SINE_START + 1.5 / frequency)
+    vo = vo + offset + np.where(early, 0.3, 0.0)
+    return {"time": time, "vin": vin, "vo": vo}
+
+
+def harmonic_record(harmonics, frequency=model_run.THD_FREQUENCY, start=model_run.THD_START, column="vo"):
+    time = sample_times(model_run.THD_STOP)
+    angle = 2 * math.pi * frequency * (time - start)
+    clean = 0.2 * np.sin(angle)
+    distorted = clean + sum(0.2 * size * np.sin(order * angle + 0.3 * order) for order, size in harmonics.items())
+    record = {"time": time, "vin": clean, "vo": clean}
+    record[column] = distorted
+    return record
+
+
+def analysis_start():
+    return model_run.THD_START + model_run.THD_SKIP_PERIODS / model_run.THD_FREQUENCY
+
+
+def thd(record):
+    return model_run.thd_db(record, model_run.THD_FREQUENCY, analysis_start(), model_run.THD_PERIODS)
+
+
+# GAIN MEASUREMENT
+def test_gain_of_a_half_is_minus_six_db(tmp_path):
+    record = model_run.read_record(write_record(tmp_path / "sine.txt", sine_record()))
+    assert model_run.gain_db(record, model_run.SINE_START) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_gain_at_another_frequency():
+    record = sine_record(gain=0.25, frequency=200e3)
+    assert model_run.gain_db(record, model_run.SINE_START, 200e3) == pytest.approx(-12.041, abs=0.01)
+    with pytest.raises(ModelError, match="no sine found"):
+        model_run.gain_db(record, model_run.SINE_START)
+
+
+def test_gain_reads_columns_by_name(tmp_path):
+    reordered = write_record(tmp_path / "sine.txt", {key: sine_record()[key] for key in ("vo", "time", "vin")})
+    assert model_run.gain_db(model_run.read_record(reordered), model_run.SINE_START) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_gain_with_input_and_output_swapped_is_plus_six_db():
+    record = sine_record()
+    swapped = {"time": record["time"], "vin": record["vo"], "vo": record["vin"]}
+    assert model_run.gain_db(swapped, model_run.SINE_START) == pytest.approx(6.0206, abs=0.05)
+
+
+def test_gain_of_an_inverted_output_is_its_magnitude():
+    assert model_run.gain_db(sine_record(gain=-0.5), model_run.SINE_START) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_gain_needs_the_whole_fit_window():
+    record = sine_record()
+    short = {key: values[record["time"] < 40e-6] for key, values in record.items()}
+    with pytest.raises(ModelError, match="before the fit window ends"):
+        model_run.gain_db(short, model_run.SINE_START)
+
+
+def test_gain_needs_an_input_sine():
+    record = sine_record()
+    record["vin"] = np.zeros_like(record["vin"])
+    with pytest.raises(ModelError, match="no sine found"):
+        model_run.gain_db(record, model_run.SINE_START)
+
+
+# THD MEASUREMENT
+def test_one_percent_third_harmonic_is_minus_forty_db():
+    assert thd(harmonic_record({3: 0.01})) == pytest.approx(-40.0, abs=0.1)
+    assert thd(harmonic_record({3: -0.01})) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_harmonic_powers_add():
+    assert thd(harmonic_record({2: 0.01, 3: 0.01})) == pytest.approx(-36.99, abs=0.1)
+
+
+def test_harmonic_next_to_half_the_clock_counts():
+    assert thd(harmonic_record({99: 0.01})) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_with_fundamental_and_harmonic_swapped_is_plus_forty_db():
+    record = harmonic_record({3: 0.01})
+    angle = 2 * math.pi * model_run.THD_FREQUENCY * (record["time"] - model_run.THD_START)
+    record["vo"] = 0.002 * np.sin(angle) + 0.2 * np.sin(3 * angle)
+    assert thd(record) == pytest.approx(40.0, abs=0.1)
+
+
+def test_thd_reads_the_output_only():
+    assert thd(harmonic_record({3: 0.01}, column="vin")) < -100
+
+
+def test_thd_ignores_what_comes_before_its_start():
+    record = harmonic_record({3: 0.01})
+    record["vo"] = np.where(record["time"] < analysis_start(), 0.5, record["vo"])
+    assert thd(record) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_needs_whole_periods():
+    record = harmonic_record({3: 0.01})
+    short = {key: values[record["time"] < analysis_start() + 4.5 / model_run.THD_FREQUENCY]
+             for key, values in record.items()}
+    with pytest.raises(ModelError, match="needed for 5 periods"):
+        thd(short)
+
+
+def test_thd_needs_evenly_spaced_samples():
+    record = harmonic_record({3: 0.01})
+    record["time"] = record["time"].copy()
+    record["time"][400] += 1e-9
+    with pytest.raises(ModelError, match="one clock period apart"):
+        thd(record)
+
+
+def test_thd_needs_a_frequency_that_divides_the_clock():
+    with pytest.raises(ModelError, match="whole fraction"):
+        model_run.thd_db(harmonic_record({}), 30e3, analysis_start(), 5)
+
+
+# RECORDS
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        model_run.read_record(tmp_path / "model_sine.txt")
+
+
+def test_empty_record_fails(tmp_path):
+    (tmp_path / "model_sine.txt").write_text("")
+    with pytest.raises(ModelError, match="no data"):
+        model_run.read_record(tmp_path / "model_sine.txt")
+
+
+def test_header_only_record_fails(tmp_path):
+    (tmp_path / "model_sine.txt").write_text("time vin vo\n")
+    with pytest.raises(ModelError, match="no data"):
+        model_run.read_record(tmp_path / "model_sine.txt")
+
+
+@pytest.mark.parametrize("line, message", [("5.0e-07 0.1 x", "not numeric"), ("5.0e-07 0.1", "not numeric"),
+                                           ("5.0e-07 0.1 nan", "NaN or infinite")])
+def test_garbled_record_fails(tmp_path, line, message):
+    path = write_record(tmp_path / "model_sine.txt", sine_record())
+    lines = path.read_text().splitlines()
+    lines[30] = line
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match=message):
+        model_run.read_record(path)
+
+
+def test_record_without_an_output_column_fails(tmp_path):
+    record = sine_record()
+    path = write_record(tmp_path / "model_sine.txt", {"time": record["time"], "vin": record["vin"]})
+    with pytest.raises(ModelError, match="no column vo"):
+        model_run.read_record(path)
+
+
+# PARAMETERS
+@pytest.mark.parametrize("name", model_run.NAMES)
+def test_each_missing_parameter_is_refused(name):
+    parameters = {key: value for key, value in NOMINAL.items() if key != name}
+    with pytest.raises(ValueError, match=f"missing parameters: {name}"):
+        model_run.validate(parameters)
+
+
+@pytest.mark.parametrize("name", model_run.NAMES)
+def test_each_nan_parameter_is_refused(name):
+    with pytest.raises(ValueError, match=f"{name} = nan is not a finite number"):
+        model_run.validate({**NOMINAL, name: math.nan})
+
+
+@pytest.mark.parametrize("name", ["TAU1", "TAU2"])
+def test_negative_tau_is_refused(name):
+    with pytest.raises(ValueError, match=f"{name} = -1.4e-08 must be positive"):
+        model_run.validate({**NOMINAL, name: -14e-9})
+
+
+@pytest.mark.parametrize("value", [6.5, 0, -6])
+def test_unit_count_must_be_a_positive_whole_number(value):
+    with pytest.raises(ValueError, match="K1_UNITS"):
+        model_run.validate({**NOMINAL, "K1_UNITS": value})
+
+
+@pytest.mark.parametrize("value", ["1e4", None, True, math.inf])
+def test_a0_must_be_a_finite_number(value):
+    with pytest.raises(ValueError, match="A0"):
+        model_run.validate({**NOMINAL, "A0": value})
+
+
+def test_unknown_parameter_is_refused():
+    with pytest.raises(ValueError, match="unknown parameters: K2_UNITS"):
+        model_run.validate({**NOMINAL, "K2_UNITS": 3})
+
+
+def test_negative_offset_and_common_mode_are_kept():
+    values = model_run.validate({**NOMINAL, "VOS": -2e-3, "VOCM": -5e-3})
+    assert values["VOS"] == -2e-3 and values["VOCM"] == -5e-3
+    assert isinstance(values["K1_UNITS"], int)
+
+
+# TESTBENCH IN ICARUS AND VERILATOR
+def copy_case(tmp_path, case, model=MODEL, changes=None):
+    text = (CASES / f"model_params_{case}.svh").read_text()
+    for name, value in (changes or {}).items():
+        text, count = re.subn(rf"^localparam real {name} = [^;]+;$", f"localparam real {name} = {value!r};", text,
+                              flags=re.MULTILINE)
+        assert count == 1, name
+    (tmp_path / "params.svh").write_text(text)
+    return [str(model / "fossa.sv"), str(model / "fossa_tb.sv")]
+
+
+def icarus_testbench(tmp_path, case, model=MODEL, changes=None):
+    sources = copy_case(tmp_path, case, model, changes)
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "tb.vvp"), *sources],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_testbench_passes_the_nominal_case(tmp_path):
+    code, text = icarus_testbench(tmp_path, "nominal")
+    assert code == 0, text
+    assert [line for line in text.splitlines() if line.startswith("PASS")] == [text.splitlines()[0]]
+    assert "FATAL" not in text
+
+
+def test_testbench_stops_on_a0_far_too_low(tmp_path):
+    code, text = icarus_testbench(tmp_path, "lowgain")
+    assert code != 0
+    assert "FATAL" in text and "DC gain" in text
+    assert "PASS" not in text
+
+
+def test_testbench_stops_on_a_crossed_output(tmp_path):
+    shutil.copytree(MODEL, tmp_path / "model")
+    patch = (CASES / "model_swapped_sign.patch").read_text()
+    subprocess.run(["patch", "-p1", "-d", str(tmp_path)], input=patch, check=True, capture_output=True, text=True)
+    code, text = icarus_testbench(tmp_path, "nominal", tmp_path / "model")
+    assert code != 0
+    assert "FATAL" in text and "output sign" in text
+    assert "PASS" not in text
+
+
+@pytest.mark.parametrize("name, value", [("TAU1", 100e-9), ("TAU2", 100e-9), ("SR1", 1e5), ("SR2", 1e5)])
+def test_testbench_refuses_settling_that_swamps_the_gain_error(tmp_path, name, value):
+    code, text = icarus_testbench(tmp_path, "nominal", changes={name: value})
+    assert code != 0
+    assert "settling leaves" in text
+    assert "PASS" not in text
+
+
+def test_verilator_builds_and_runs_the_testbench(tmp_path):
+    sources = copy_case(tmp_path, "nominal")
+    build = subprocess.run(["verilator", "--binary", "-Wall", "-j", "2", "-I" + str(tmp_path), "--Mdir",
+                            str(tmp_path / "obj"), "--top-module", "fossa_tb", *sources],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert "%Warning" not in build.stdout + build.stderr
+    result = subprocess.run([str(tmp_path / "obj" / "Vfossa_tb")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.startswith("PASS fossa_tb")
+
+
+# RUNNER
+def test_runner_matches_the_ideal_response(tmp_path):
+    results = model_run.run(tmp_path, NOMINAL)
+    units = {name: NOMINAL[f"{name}_UNITS"] for name in ("CA", "CB", "K1", "K4", "K5", "K6")}
+    ideal = capcount.response_db(capcount.coefficients(units), figures.SINE_FREQUENCY)
+    assert results["gain_100k_db"] == pytest.approx(ideal, abs=0.02)
+    assert -200 < results["thd_db"] < -60
+    assert (tmp_path / "params.svh").read_text().startswith("// Written by benches/model_run.py")
+
+
+def test_runner_stops_on_a_model_fatal(tmp_path):
+    with pytest.raises(ModelError, match="T_LEAD"):
+        model_run.run(tmp_path, {**NOMINAL, "T_LEAD": 5e-9, "T_PHASE": 4e-9})
+
+
+def test_runner_stops_when_the_model_does_not_compile(tmp_path):
+    broken = tmp_path / "model"
+    shutil.copytree(MODEL, broken)
+    text = (broken / "fossa.sv").read_text()
+    (broken / "fossa.sv").write_text(text.replace("endmodule", "", 1))
+    with pytest.raises(ModelError, match="iverilog failed"):
+        model_run.run(tmp_path / "run", NOMINAL, model=broken)
