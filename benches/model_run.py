@@ -99,8 +99,8 @@ def compile_record(folder, model=MODEL):
 def record_sine(executable, folder, name, frequency, amplitude, start, stop):
     path = folder / f"{name}.txt"
     path.unlink(missing_ok=True)
-    text = tool(["vvp", "-n", str(executable), f"+frequency={frequency!r}", f"+amplitude={amplitude!r}",
-                 f"+start={start!r}", f"+stop={stop!r}", f"+record={path}"], folder, f"{name}.log")
+    text = tool(["vvp", "-n", str(executable), f"+frequency={float(frequency)!r}", f"+amplitude={float(amplitude)!r}",
+                 f"+start={float(start)!r}", f"+stop={float(stop)!r}", f"+record={path}"], folder, f"{name}.log")
     if "fossa_record:" not in text:
         raise ModelError(f"{name}: the record testbench did not finish")
     return path
