@@ -157,3 +157,47 @@ Output common-mode spread on the extracted OTA
     (3.69 mV with ideal phases) and the mean from -3.8 to about 0 mV. A
     third attempt with 302 fF gave 4.15 mV and was not kept. The row stays on
     the open list, and the analysis and runs are in the mismatch note.
+
+Transistor response point at 50 kHz over its time limit
+    The first sweep of filter_sine for the datasheet's magnitude response
+    asked for 50, 200 and 500 kHz (`signoff sim signoff/fossa.toml filter_sine
+    --corner tt --at freq=...`, one core each, beside three other jobs). Five
+    periods at 50 kHz make a 110 us run, and it had not finished after the
+    bench's 15 minutes. The sweep (`make response`) now takes 150, 200 and
+    500 kHz, which with filter_sine's own 100 kHz and filter_dc give five
+    transistor points.
+
+Noise fixture with inductors
+    The noise bench first held the floating nodes through very large
+    inductors (1e18 H, then 1e6 H), so that the fixture would add no noise
+    gain in band. ngspice's operating point then went to NaN, even from the
+    exact solution. Each fixture path is now the loop bench's resistor, made
+    noiseless, behind a transconductance with a 1e12 s lag, which is the same
+    resistor in series with R times 1e12 H.
+
+Noise of the floating virtual grounds held by rshunt
+    With the loop benches' rshunt of 1e11 Ohm on every node, each virtual
+    ground (about 35 nodes, one inside each capacitor unit) was held to
+    ground below about 10 Hz, and OTA 1's flicker noise on CA read 1000 times
+    too high at 1 Hz. The noise decks use 1e15 Ohm, with which the extracted
+    OTA still converges.
+
+Switch noise missing from the virtual-ground reading
+    The first noise estimate read each integrator on its virtual ground. The
+    switches that are on while an OTA integrates move charge onto its
+    integrating capacitor but hardly move the virtual ground, so their noise
+    was left out, and above about 100 MHz the virtual ground carries the
+    output stage's noise, which made the folded figure depend on the top of
+    the sweep (119.5 uV to 10 GHz, 91.6 uV to 100 MHz). Each integrator is
+    now read as the voltage across its integrating capacitor (102.3 uV to
+    10 GHz, 95.0 uV to 100 MHz), and the bench fails when dropping the top
+    decade moves the estimate by 5% or more.
+
+Settling time constant of a ringing output
+    OTA 2 overshoots by about 9 mV at tt in its 400 mV step, so a fit of
+    single points of the error tail gave a time constant that moved with the
+    ringing. The model bench fits the envelope of the error between 10% and
+    0.5% of the step, which the tests show reads up to 15% slow for a ring
+    period like the decay time. At tt the model's gain at 100 kHz moves by
+    about 0.14 dB for a 100 ns TAU2, so the effect on model_error_db is far
+    below its 0.2 dB.

@@ -21,6 +21,7 @@ DPI = 100
 SETTLE_WINDOW = 250e-9
 MODEL_FREQUENCIES = np.geomspace(10e3, 900e3, 25)
 NOISE_BAND = 100e3
+RECOVERY_SHOWN_US = 10
 
 
 class PlotError(Exception):
@@ -60,7 +61,7 @@ def settling(spec, out, corner):
         axis.grid(alpha=0.3, which="both")
     axes[0].legend(fontsize=7)
     axes[0].set_ylabel("|output - final value| (mV)")
-    save(figure, out / "settling.png")
+    save(figure, out / "datasheet_settling.png")
 
 
 # COMMON-MODE RECOVERY
@@ -73,12 +74,13 @@ def recovery(spec, out, corner):
         axis.plot(time, (table["v1p"] + table["v1n"]) / 2, style, lw=1, label=f"OTA 1, from {'vdd' if rail else 'ground'}")
         axis.plot(time, (table["outp"] + table["outn"]) / 2, style, lw=1, label=f"OTA 2, from {'vdd' if rail else 'ground'}")
     axis.axhspan(1.48, 1.52, color="0.85", label="1.5 V +- 20 mV")
+    axis.set_xlim(0, RECOVERY_SHOWN_US)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("output common mode (V)")
     axis.set_title(f"Common-mode recovery from both rails, {corner}", fontsize=9)
     axis.legend(fontsize=7, loc="center right")
     axis.grid(alpha=0.3)
-    save(figure, out / "cm_recovery.png")
+    save(figure, out / "datasheet_cm_recovery.png")
 
 
 # MAGNITUDE RESPONSE
@@ -126,9 +128,10 @@ def response(spec, out, corner, responses=()):
     axis.set_title(f"Magnitude response, {corner}, five periods read at the end of ph1", fontsize=9)
     axis.legend(fontsize=7, loc="lower left")
     axis.grid(alpha=0.3, which="both")
-    save(figure, out / "response.png")
-    for frequency, gain in points:
-        print(f"transistor {1e-3 * frequency:g} kHz: {gain:.3f} dB")
+    save(figure, out / "datasheet_response.png")
+    sine_frequencies = np.array([frequency for frequency, _ in sine])
+    for (frequency, gain), modelled in zip(sine, model_response(run / "params.svh", sine_frequencies)):
+        print(f"{1e-3 * frequency:g} kHz: transistors {gain:.3f} dB, model {modelled:.3f} dB")
 
 
 # OUTPUT NOISE
@@ -152,7 +155,7 @@ def noise(spec, out, corner):
     axis.set_title(f"Output noise density, an estimate from .noise and kT/C, {corner}, 27 C", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
-    save(figure, out / "noise.png")
+    save(figure, out / "datasheet_noise.png")
 
 
 PLOTS = {"settling": (settling, "ss_hot"), "recovery": (recovery, "tt"), "response": (response, "tt"),

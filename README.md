@@ -48,18 +48,19 @@ second-stage sinks (node nctl).
 
 ## Results
 
-The figures of the filter come from run A, `signoff run signoff/fossa.toml`
-on 8 cores on 2026-12-25, whose spec group took 1104 s. Its tree differs from
-the one that carries this table only in the ota_offset deck, which then drove
-the OTA with ideal phases. The three ota_offset rows therefore come from run
-C, `signoff sim signoff/fossa.toml ota_offset --corner tt -j 8` on this
-tree. In both runs fossa_ota is the extracted view, the netlist of `make pex`
-from the drawn layout with parallel fingers merged, and fossa_bias,
-fossa_clkgen, fossa_tg, fossa_sc1 and fossa_sc2 are schematics. "Extracted"
-below means exactly that mix. Run B is `signoff run
-signoff/fossa_ota.toml`, the drawn OTA alone, on the same tree. The worst
-figure is over the row's own corners, and a row whose corners leave out tt
-shows no tt figure.
+The datasheet (doc/datasheet.rst) gives the ports, operating conditions, every
+row with its view and run, the plots, the noise estimate, the area and the
+real-number model. The figures below come from run A, `signoff run
+signoff/fossa.toml` on 8 cores on 2026-12-25, whose spec group took 1474 s.
+Its tree differs from the one that carries this table only in the order of
+the benches in signoff/fossa.toml and in the documents. fossa_ota is the
+extracted view, the netlist of `make pex` from the drawn layout with parallel
+fingers merged, and fossa_bias, fossa_clkgen, fossa_tg, fossa_sc1 and
+fossa_sc2 are schematics. "Extracted" below means exactly that mix. "Model"
+is the real-number model in Icarus, with its parameters from block runs of the
+same netlists at the same corner. Run B is `signoff run
+signoff/fossa_ota.toml`, the drawn OTA alone. The worst figure is over the
+row's own corners, and a row whose corners leave out tt shows no tt figure.
 
 | row | limit | figure at tt | worst over its corners | view | run |
 |---|---|---|---|---|---|
@@ -68,7 +69,7 @@ shows no tt figure.
 | idd | 650 uA or less | 608.4 uA | tt only | extracted | A, filter_dc |
 | gain_100k | -3.5 to -2.5 dB | -3.030 dB | tt only | extracted | A, filter_sine |
 | startup_cm | 1.48 to 1.52 V | 1.5030 V (rail 0 and 1) | 1.5045 V (ff_cold, rail 0) | extracted | A, filter_startup |
-| ota_offset | sigma 2.5 mV or less, 30 seeds | 1.52 mV | tt only | extracted | C, ota_offset |
+| ota_offset | sigma 2.5 mV or less, 30 seeds | 1.52 mV | tt only | extracted | A, ota_offset |
 | pm_diff_int1 | 60 deg or more | | 77.4 deg (ss_hot, phase 1) | extracted | A, int1_loop |
 | pm_cmfb_int1 | 45 deg or more | | 89.9 deg (ss_hot, phase 1) | extracted | A, int1_loop |
 | pm_cmout_int1 | 45 deg or more | | 114.6 deg (ss_hot, phase 1) | extracted | A, int1_loop |
@@ -77,21 +78,23 @@ shows no tt figure.
 | pm_cmout_int2 | 45 deg or more | | 110.8 deg (ss_hot, phase 1) | extracted | A, int2_loop |
 | settle_int1 | 200 ns or less | | 144.7 ns (ss_hot) | extracted | A, int1_settle |
 | settle_int2 | 200 ns or less | | 145.4 ns (ss_hot) | extracted | A, int2_settle |
-| model_gain_100k (stretch) | -3.5 to -2.5 dB | not built | | model | |
-| model_error_db (goal) | 0.2 dB or less | not built, open | | model | |
-| thd (stretch) | -60 dB or less | not built | | model | |
-| noise (stretch) | 150 uVrms or less | not built | | estimate | |
+| model_gain_100k (stretch) | -3.5 to -2.5 dB | -3.030 dB | tt only | model | A, model |
+| model_error_db (goal) | 0.2 dB or less | 0.00015 dB | tt only | model against extracted | A, model and filter_sine |
+| thd (stretch) | -60 dB or less | -136.9 dB | tt only | model | A, model |
+| noise (stretch) | 150 uVrms or less | 102.3 uVrms, an estimate | tt only | extracted, estimate from .noise and kT/C | A, filter_noise |
 
 The loop margins are read by the Nyquist criterion (doc/cmfb_loops.rst). The
 project adds its own rows for the blocks, the loops' operating points, the
-common-mode steps and the mismatch of the output common mode.
+common-mode steps, the mismatch of the output common mode and the model's gain
+at 100 kHz, which gates where the stretch row on the same figure does not.
 
 | row | limit | figure at tt | worst over its corners | view | run |
 |---|---|---|---|---|---|
-| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | mean 0.24 mV, from -7.23 to 11.57 mV | tt only | extracted | C, ota_offset |
-| ota_out_cm_sigma | 4 mV or less, 30 seeds | 4.19 mV, missed, on signoff/pending | tt only | extracted | C, ota_offset |
-| cm_step_pctl | 1% or less left after 40 phases | | 0.0035% (ss_cold, site 2) | extracted | A, cm_step |
-| cm_step_nctl | 1% or less left after 40 phases | | 0.0035% (ss_cold, site 2) | extracted | A, cm_step |
+| model_gain_tt | -3.5 to -2.5 dB | -3.030 dB | tt only | model | A, model |
+| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | from -7.23 to 11.57 mV | tt only | extracted | A, ota_offset |
+| ota_out_cm_sigma | 4 mV or less, 30 seeds | 4.19 mV, missed, on signoff/pending | tt only | extracted | A, ota_offset |
+| cm_step_pctl | 1% or less left after 40 phases | | 0.0015% (ss_cold, site 1) | extracted | A, cm_step |
+| cm_step_nctl | 1% or less left after 40 phases | | 0.0046% (ss_cold, site 2) | extracted | A, cm_step |
 | loop_xcm_int1, loop_xcm_int2 | -50 to 50 mV | | 0.08 mV (ss_cold) | extracted | A, int1_loop, int2_loop |
 | loop_outcm_int1, loop_outcm_int2 | -50 to 50 mV | | 1.74 mV (ss_hot) | extracted | A, int1_loop, int2_loop |
 | gm_low_cmfb_int2 | 6 dB or more | | 50.0 dB (ss_cold) | extracted | A, int2_loop |
@@ -129,10 +132,21 @@ build/gds/fossa_ota.gds, and `make pex` extracts it with Magic
 (layout/extract.tcl) into build/extracted/fossa_ota.spice, with parallel
 fingers merged, which is the netlist that every filter bench simulates.
 `make test` netlists, draws and extracts everything from
-source, runs the project's own tests (pytest in tests/) and then `signoff run`
-on every configuration in signoff/, the whole filter's last. .ci/run installs
-the Python packages and calls `make test`. `make mismatch` runs the filter on
-five fixed seeds, outside CI.
+source, runs the project's own tests (pytest in tests/, which also run the
+model's self-checking testbench in Icarus and Verilator) and then `signoff
+run` on every configuration in signoff/, the whole filter's last. .ci/run
+installs the Python packages and calls `make test`. Outside CI, `make
+mismatch` runs the filter on five fixed seeds, and `make response` runs
+filter_sine at 150, 200 and 500 kHz for the datasheet's magnitude response.
+doc/plots.py draws the datasheet's plots from a run's records and needs
+matplotlib.
+
+The real-number model is model/fossa.sv. The bench "model" (benches/model.py)
+runs the block simulations that give its parameters at a corner (capacitor
+counts from the netlists, a DC run of fossa_ota, a 400 mV step of each
+integrator), writes them into params.svh and runs the model in Icarus
+(benches/model_run.py). The bench "filter_noise" (benches/noise.py) makes the
+noise estimate from two frozen-phase .noise runs plus kT/C.
 
 signoff/fossa.toml judges the filter, with the extracted fossa_ota in every
 bench. signoff/fossa_ota.toml judges the drawn OTA alone: DRC, LVS,
@@ -140,8 +154,12 @@ extraction, the project's own LU.b and wide-metal spacing script
 (layout/rules.py) and the planted layout fault. signoff/sweeps/fossa_sweeps.toml
 is not run in CI. It adds the corners where the specification's ranges cross
 (doc/crossings.rst) and the power-up bench.
+signoff/fossa.toml holds two planted circuit faults: the first-stage CMFB
+sensing the OTA outputs (caught by loop_outcm_int1) and the damping branch K4
+one unit short on both sides (caught by the model's row model_gain_tt).
 
 They need xschem, ngspice (45 or later, with OSDI), Magic, Netgen, KLayout,
+Icarus Verilog (12 or later), Verilator 5,
 the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), Python 3 with NumPy,
 pytest and the klayout module, GNU make, and `signoff`, the project's
 sign-off command. signoff judges every row of the
