@@ -91,7 +91,7 @@ def tool(command, folder, log):
 
 def compile_record(folder, model=MODEL):
     executable = folder / "fossa_record.vvp"
-    tool(["iverilog", "-g2012", "-I", str(folder), "-o", str(executable)]
+    tool(["iverilog", "-g2012", "-I", str(folder), "-I", str(model), "-o", str(executable)]
          + [str(model / name) for name in SOURCES], folder, "iverilog.log")
     return executable
 

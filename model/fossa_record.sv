@@ -11,9 +11,7 @@ module fossa_record;
   localparam real VCM = 1.5;
   localparam real PI = 3.14159265358979323846;
 
-  logic clk;
-  real inp, inn, vcm;
-  real outp, outn;
+  `include "fossa_dut.svh"
 
   real frequency, amplitude, start, stop;  // Hz, V differential peak, s, s
   string path;
@@ -21,14 +19,6 @@ module fossa_record;
   int lines;
   real sample_time, vin_sample, vo_sample;
   bit sampled;
-
-  fossa #(
-    .CA_UNITS(CA_UNITS), .CB_UNITS(CB_UNITS), .K1_UNITS(K1_UNITS), .K4_UNITS(K4_UNITS),
-    .K5_UNITS(K5_UNITS), .K6_UNITS(K6_UNITS), .A0(A0), .VOS(VOS), .VCLIP(VCLIP), .VOCM(VOCM),
-    .TAU1(TAU1), .TAU2(TAU2), .SR1(SR1), .SR2(SR2), .T_PHASE(T_PHASE), .T_GAP(T_GAP), .T_LEAD(T_LEAD)
-  ) dut (
-    .clk(clk), .inp(inp), .inn(inn), .vcm(vcm), .outp(outp), .outn(outn)
-  );
 
   // SETTINGS FROM THE COMMAND LINE
   initial begin

@@ -34,23 +34,13 @@ module fossa_tb;
   localparam real SLEW_RATE = SR1 < SR2 ? SR1 : SR2;
   localparam real MOVE = SWING * (1.0 + K4 / K5);  // largest move of either OTA output in one phase
 
-  logic clk;
-  real inp, inn, vcm;
-  real outp, outn;
+  `include "fossa_dut.svh"
 
   real clock_edge, sample_time, vin_sample, vo_sample;
   bit sampled;
   int samples;
   real baseline, response, plus_level, minus_level, tolerance, residual;
   real ideal_v1, ideal_vo;
-
-  fossa #(
-    .CA_UNITS(CA_UNITS), .CB_UNITS(CB_UNITS), .K1_UNITS(K1_UNITS), .K4_UNITS(K4_UNITS),
-    .K5_UNITS(K5_UNITS), .K6_UNITS(K6_UNITS), .A0(A0), .VOS(VOS), .VCLIP(VCLIP), .VOCM(VOCM),
-    .TAU1(TAU1), .TAU2(TAU2), .SR1(SR1), .SR2(SR2), .T_PHASE(T_PHASE), .T_GAP(T_GAP), .T_LEAD(T_LEAD)
-  ) dut (
-    .clk(clk), .inp(inp), .inn(inn), .vcm(vcm), .outp(outp), .outn(outn)
-  );
 
   function automatic bit finite(real value);
     return (value - value) == 0.0;

@@ -259,7 +259,8 @@ def copy_case(tmp_path, case, model=MODEL, changes=None):
 
 def icarus_testbench(tmp_path, case, model=MODEL, changes=None):
     sources = copy_case(tmp_path, case, model, changes)
-    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "tb.vvp"), *sources],
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-I", str(model), "-o", str(tmp_path / "tb.vvp"),
+                    *sources],
                    check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
@@ -299,7 +300,7 @@ def test_testbench_refuses_settling_that_swamps_the_gain_error(tmp_path, name, v
 
 def test_verilator_builds_and_runs_the_testbench(tmp_path):
     sources = copy_case(tmp_path, "nominal")
-    build = subprocess.run(["verilator", "--binary", "-Wall", "-j", "2", "-I" + str(tmp_path), "--Mdir",
+    build = subprocess.run(["verilator", "--binary", "-Wall", "-j", "2", "-I" + str(tmp_path), "-I" + str(MODEL), "--Mdir",
                             str(tmp_path / "obj"), "--top-module", "fossa_tb", *sources],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
