@@ -188,16 +188,20 @@ Switch noise missing from the virtual-ground reading
     integrating capacitor but hardly move the virtual ground, so their noise
     was left out, and above about 100 MHz the virtual ground carries the
     output stage's noise, which made the folded figure depend on the top of
-    the sweep (119.5 uV to 10 GHz, 91.6 uV to 100 MHz). Each integrator is
+    the sweep (119.5 uV to 10 GHz, 91.6 uV to 100 MHz, from `signoff sim` of
+    filter_noise at tt in a scratch copy of signoff/fossa.toml that listed
+    the bench before it was added, extracted OTA). Each integrator is
     now read as the voltage across its integrating capacitor (102.3 uV to
     10 GHz, 95.0 uV to 100 MHz), and the bench fails when dropping the top
     decade moves the estimate by 5% or more.
 
 Settling time constant of a ringing output
-    OTA 2 overshoots by about 9 mV at tt in its 400 mV step, so a fit of
+    OTA 2 overshoots by about 9 mV at tt in its 400 mV step (step run of
+    the model bench, extracted OTA), so a fit of
     single points of the error tail gave a time constant that moved with the
     ringing. The model bench fits the envelope of the error between 10% and
     0.5% of the step, which the tests show reads up to 15% slow for a ring
-    period like the decay time. At tt the model's gain at 100 kHz moves by
-    about 0.14 dB for a 100 ns TAU2, so the effect on model_error_db is far
+    period like the decay time. The model's gain at 100 kHz moves by about
+    0.14 dB for a TAU2 of 100 ns (model runs with the typed-in parameters of
+    tests/cases/model_params_nominal.svh), so the effect on model_error_db is far
     below its 0.2 dB.
