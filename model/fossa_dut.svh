@@ -1,4 +1,8 @@
-// The model under test with the parameters of params.svh, shared by the testbenches.
+// Bench clock and levels, and the model under test with the parameters of params.svh.
+  localparam real CLOCK_PERIOD = 500.0;  // ns
+  localparam real SAMPLE_LEAD = 1.0;  // ns before the ph1 fall, as the transistor benches read
+  localparam real VCM = 1.5;
+
   logic clk;
   real inp, inn, vcm;
   real outp, outn;
@@ -10,3 +14,25 @@
   ) dut (
     .clk(clk), .inp(inp), .inn(inn), .vcm(vcm), .outp(outp), .outn(outn)
   );
+
+  // END-OF-PH1 SAMPLE, SAMPLE_LEAD before each ph1 fall
+  real sample_time, vin_sample, vo_sample;
+  bit sampled;
+
+  /* verilator lint_off BLKSEQ */
+  always @(negedge clk) begin
+    #(1.0e9 * T_PHASE - SAMPLE_LEAD);
+    sample_time = $realtime;
+    vin_sample = inp - inn;
+    vo_sample = outp - outn;
+    sampled = 1'b1;
+  end
+  /* verilator lint_on BLKSEQ */
+
+  // Called at each ph1 fall, which must come exactly SAMPLE_LEAD after its sample.
+  task automatic take_sample();
+    real late = $realtime - sample_time - SAMPLE_LEAD;
+    if (!sampled || late > 1.0e-3 || late < -1.0e-3)
+      $fatal(1, "ph1 fell at %t, not %g ns after a sample", $realtime, SAMPLE_LEAD);
+    sampled = 1'b0;
+  endtask

@@ -3,22 +3,16 @@
 
 module fossa_record;
   `include "params.svh"
+  `include "fossa_dut.svh"
 
   // SETTINGS
-  localparam real CLOCK_PERIOD = 500.0;  // ns
-  localparam real SAMPLE_LEAD = 1.0;  // ns before the ph1 fall
   localparam real INPUT_STEP = 0.5;  // ns
-  localparam real VCM = 1.5;
   localparam real PI = 3.14159265358979323846;
-
-  `include "fossa_dut.svh"
 
   real frequency, amplitude, start, stop;  // Hz, V differential peak, s, s
   string path;
   int file;
   int lines;
-  real sample_time, vin_sample, vo_sample;
-  bit sampled;
 
   // SETTINGS FROM THE COMMAND LINE
   initial begin
@@ -63,26 +57,14 @@ module fossa_record;
     end
   end
 
-  // Each edge below updates several reals in order, so blocking assignments are intended.
-  /* verilator lint_off BLKSEQ */
-
   // RECORD
-  always @(negedge clk) begin
-    #(1.0e9 * T_PHASE - SAMPLE_LEAD);
-    sample_time = $realtime;
-    vin_sample = inp - inn;
-    vo_sample = outp - outn;
-    sampled = 1'b1;
-  end
-
+  // The line count follows each write at once, so the blocking increment is intended.
+  /* verilator lint_off BLKSEQ */
   always @(negedge dut.ph1) begin
-    if (!sampled || $realtime - sample_time - SAMPLE_LEAD > 1.0e-3 || sample_time + SAMPLE_LEAD - $realtime > 1.0e-3)
-      $fatal(1, "ph1 fell at %t, not %g ns after a sample", $realtime, SAMPLE_LEAD);
-    sampled = 1'b0;
+    take_sample();
     $fwrite(file, "%.15e %.15e %.15e\n", 1.0e-9 * sample_time, vin_sample, vo_sample);
     lines++;
   end
-
   /* verilator lint_on BLKSEQ */
 
 endmodule

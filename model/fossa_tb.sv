@@ -3,14 +3,12 @@
 
 module fossa_tb;
   `include "params.svh"
+  `include "fossa_dut.svh"
 
   // SETTINGS
-  localparam real CLOCK_PERIOD = 500.0;  // ns
-  localparam real SAMPLE_LEAD = 1.0;  // ns before the ph1 fall
   localparam real CHECK_STEP = 0.5;  // ns
   localparam real WINDOW = 40000.0;  // ns of each input level
   localparam real STEP_AT = 40100.0;  // ns, in ph2, away from every sampling edge
-  localparam real VCM = 1.5;
   localparam real STEP = 0.2;  // V differential
   localparam real DC_GAIN_LIMIT_DB = 0.3;  // the specification's DC gain window
 
@@ -34,10 +32,7 @@ module fossa_tb;
   localparam real SLEW_RATE = SR1 < SR2 ? SR1 : SR2;
   localparam real MOVE = SWING * (1.0 + K4 / K5);  // largest move of either OTA output in one phase
 
-  `include "fossa_dut.svh"
-
-  real clock_edge, sample_time, vin_sample, vo_sample;
-  bit sampled;
+  real clock_edge;
   int samples;
   real baseline, response, plus_level, minus_level, tolerance, residual;
   real ideal_v1, ideal_vo;
@@ -112,19 +107,9 @@ module fossa_tb;
   always @(posedge dut.ph1 or posedge dut.ph2 or posedge dut.ph1e or posedge dut.ph2e)
     check_delay("phase rise", T_PHASE + T_GAP);
 
-  // SAMPLING AT THE END OF PH1
-  always @(negedge clk) begin
-    #(1.0e9 * T_PHASE - SAMPLE_LEAD);
-    sample_time = $realtime;
-    vin_sample = inp - inn;
-    vo_sample = outp - outn;
-    sampled = 1'b1;
-  end
-
+  // CHECKS AT THE END OF PH1
   always @(negedge dut.ph1) begin
-    if (!sampled || magnitude($realtime - sample_time - SAMPLE_LEAD) > 1.0e-3)
-      $fatal(1, "ph1 fell at %t, not %g ns after a sample", $realtime, SAMPLE_LEAD);
-    sampled = 1'b0;
+    take_sample();
     samples++;
 
     if (sample_time < STEP_AT) begin
