@@ -115,11 +115,11 @@ The drawn OTA alone (run B):
 | fossa_ota.area_um2 | | 23334 um2 | layout |
 | fossa_ota.wiring_fF | | 1143 fF | extracted |
 
-.ci/run on a clean clone with an empty HOME took 1495 s on 8 cores on
-2026-12-25, on the tree that carries this table apart from this paragraph and
-two notes in doc/design_failures.rst. The spec group of signoff/fossa.toml
-took 1282 s, with the same figures as run A, and its two planted faults 148 s.
-The longest deck is filter_sine at 640 s of ngspice analysis time.
+.ci/run on a clean clone with an empty HOME took 1552 s on 8 cores on
+2026-12-25, on the tree that carries this table apart from this paragraph.
+The spec group of signoff/fossa.toml took 1334 s, with the same figures as run
+A, and its two planted faults 150 s. The longest deck is filter_sine at 674 s
+of ngspice analysis time.
 
 The crossings of the specification's ranges and the power-up runs are in
 doc/crossings.rst, the mismatch budget in doc/mismatch.rst, and each design
