@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and
-the fix that was kept. All figures are from the schematic. The switch and clock
-entries come from the tg_ron and clkgen decks run in plain ngspice while the
-cells were sized; the others name their runs.
+Each entry is a failure met while FOSSA was built, with its cause and the fix
+that was kept. Figures are from the schematic unless an entry names the
+extracted OTA or the model. The switch and clock entries come from the tg_ron
+and clkgen decks run in plain ngspice while the cells were sized; the others
+name their runs.
 
 Transmission gate too weak at ss_hot
     fossa_tg at 4u/8u reached 1807 Ohm at 2.1 V at ss_hot. At 3.0 V and 125 C
