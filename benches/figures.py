@@ -32,6 +32,9 @@ DC_STEP = 0.1
 DC_ZERO_LIMIT = 0.02
 DC_STEP_LIMIT = 0.05
 MIN_WINDOW_PERIODS = 4
+# The filter's step response rings with a pole radius of 0.803 a sample, so a
+# level is read only over its last quarter, 37 samples or more after its edge.
+DC_READ_FRACTION = 0.25
 
 # SINE FIT
 SINE_FREQUENCY = 100e3
@@ -211,7 +214,8 @@ def filter_dc(folder):
 
     levels, common = [], []
     for start, stop in (plus, minus):
-        chosen = require_samples(instants[(instants > 0.5 * (start + stop)) & (instants < stop)], "step window")
+        first = stop - DC_READ_FRACTION * (stop - start)
+        chosen = require_samples(instants[(instants > first) & (instants < stop)], "step window")
         vod = sample(table, "outp", chosen) - sample(table, "outn", chosen)
         vid = sample(table, "inp", chosen) - sample(table, "inn", chosen)
         levels.append((np.mean(vod), np.mean(vid)))

@@ -285,5 +285,8 @@ none       1.50375     0.1490    608.4
 
 Every seed meets out_cm (1.48 to 1.52 V), dc_gain (-0.3 to 0.3 dB) and idd
 (650 uA or less). The standard deviation of out_cm over the five seeds is
-3.1 mV, which five seeds cannot tell apart from the 3.69 mV of the OTA's
-30-seed run.
+3.1 mV, which five seeds cannot tell apart from the 4.19 mV of the OTA's
+30-seed run on the same extracted netlist. The dc_gain column was read with
+the earlier filter_dc windows (15 us levels, second half averaged), which
+read an ideal filter 0.15 dB high, so it shows the spread between seeds
+rather than their gain.

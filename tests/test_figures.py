@@ -110,6 +110,55 @@ def test_dc_half_gain_and_other_worst(tmp_path, capsys):
     assert values["vocm_v"] == pytest.approx(1.478, abs=1e-4)
 
 
+# The ideal z-domain response of the filter's capacitor counts (Cint 20, K1 6, K5 8,
+# K4 11 units), fed with filter_dc's own stimulus, so the windows of the deck are tested.
+def deck_stimulus():
+    deck = (ROOT / "benches" / "filter_dc.spice").read_text().lower()
+    points = {}
+    for name in ("vinp", "vinn"):
+        line = next(line for line in deck.splitlines() if line.startswith(name + " "))
+        fields = line[line.index("pwl(") + 4:line.index(")")].split()
+        values = [float(field.replace("u", "e-6")) for field in fields]
+        points[name] = (np.array(values[0::2]), np.array(values[1::2]))
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2].replace("u", "e-6"))
+    return points, stop
+
+
+def ideal_dc_record(folder, k6_units=6.0):
+    k1, k5, k4, k6 = 6 / 20, 8 / 20, 11 / 20, k6_units / 20
+    points, stop = deck_stimulus()
+    time = time_grid(stop)
+    vid = np.interp(time, *points["vinp"]) - np.interp(time, *points["vinn"])
+    instants = np.arange(PH1_FALL, stop, PERIOD)
+    drive = np.interp(instants, time, vid)
+    response = np.zeros(len(instants))
+    for n in range(1, len(instants)):
+        earlier = response[n - 2] if n > 1 else 0.0
+        response[n] = (k1 * k5 * drive[n - 1] - (k5 * k6 - k4 - 2) * response[n - 1] - earlier) / (1 + k4)
+    held = response[np.clip(np.searchsorted(instants, time), 0, len(instants) - 1)]
+    valid = in_ph1(time)
+    write(folder, "filter_dc.txt", {"time": time, "ph1": clock(time), "inp": 1.5 + vid / 2, "inn": 1.5 - vid / 2,
+                                     "outp": np.where(valid, 1.5 + held / 2, HELD),
+                                     "outn": np.where(valid, 1.5 - held / 2, HELD), "idd": 5e-4 + 0 * time})
+    return 20 * math.log10(k1 / k6)
+
+
+@pytest.mark.parametrize("k6_units", [6.0, 6.2])
+def test_dc_reads_ideal_filter(tmp_path, capsys, k6_units):
+    expected = ideal_dc_record(tmp_path, k6_units)
+    code, values, _ = run("filter_dc", tmp_path, capsys)
+    assert code == 0
+    assert values["gain_db"] == pytest.approx(expected, abs=0.005)
+
+
+def test_dc_half_windows_read_the_ringing(tmp_path, capsys, monkeypatch):
+    ideal_dc_record(tmp_path)
+    monkeypatch.setattr(figures, "DC_READ_FRACTION", 0.5)
+    code, values, _ = run("filter_dc", tmp_path, capsys)
+    assert code == 0
+    assert abs(values["gain_db"]) > 0.005
+
+
 def test_dc_inverted_output_fails(tmp_path, capsys):
     dc_record(tmp_path, swap=True)
     assert "against" in expect_failure("filter_dc", tmp_path, capsys)
@@ -157,7 +206,16 @@ def test_sine_gain(tmp_path, capsys, gain_db):
     code, values, _ = run("filter_sine", tmp_path, capsys)
     assert code == 0
     assert values["gain_100k_db"] == pytest.approx(gain_db, abs=0.02)
-    assert values["gain_db"] == values["gain_100k_db"]
+    assert values["gain_db"] == pytest.approx(gain_db, abs=0.02)
+    assert values["frequency_khz"] == pytest.approx(100)
+
+
+def test_sine_near_100k_is_not_the_row(tmp_path, capsys):
+    sine_record(tmp_path, -3.0, frequency=100.5e3)
+    code, values, _ = run("filter_sine", tmp_path, capsys)
+    assert code == 0
+    assert values["gain_db"] == pytest.approx(-3.0, abs=0.05)
+    assert "gain_100k_db" not in values
 
 
 def test_sine_gain_at_another_frequency(tmp_path, capsys):

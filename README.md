@@ -127,6 +127,15 @@ failure with its cause and fix in doc/design_failures.rst.
 
 ## Building and testing
 
+On a fresh machine with the tools and the kit below, the first command installs
+the packages that the build uses and runs everything as CI does. Once it is
+set up, the second runs the main job and the tests again.
+
+```
+bash .ci/run
+make test
+```
+
 `make` netlists the schematics into build/netlist and runs filter_dc and
 filter_sine at tt, printing their figures. `make layout` draws fossa_ota into
 build/gds/fossa_ota.gds, and `make pex` extracts it with Magic
