@@ -1,4 +1,3 @@
-"""Tests of the loop bench: toy loops, the Nyquist reading on known loops, the fixture and the OTA cut."""
 import math
 import subprocess
 import sys
@@ -21,20 +20,20 @@ def parallel(*impedances):
     return 1 / sum(1 / z for z in impedances)
 
 
-def toy_gain(frequency, differential):
+def toy_gain(frequency, differential, load=0.2e-12):
     s = 2j * np.pi * frequency
     capacitor = lambda c: 1 / (s * c)  # noqa: E731
     first = parallel(100e3, capacitor(10e-12))
     feedback = parallel(200e3, capacitor(1e-12))
     ground = parallel(200e3, capacitor(1e-12))
     network = parallel(capacitor(1e-12), feedback + ground)
-    output = parallel(2e3, capacitor(0.2e-12 + (2e-12 if differential else 0)), network)
+    output = parallel(2e3, capacitor(load + (2e-12 if differential else 0)), network)
     return 1e-3 * first * 2e-3 * output * ground / (feedback + ground)
 
 
-def toy_margin(differential):
+def toy_margin(differential, load=0.2e-12):
     frequency = np.logspace(3, 10, 200001)
-    gain = toy_gain(frequency, differential)
+    gain = toy_gain(frequency, differential, load)
     k = np.nonzero(np.abs(gain) < 1)[0][0]
     return 180 + np.degrees(np.angle(gain[k])), frequency[k]
 
@@ -67,8 +66,22 @@ def test_toy_margin(toy, name, differential):
     assert figures["ugf_mhz"] * 1e6 == pytest.approx(expected_crossing, rel=0.02)
 
 
-def test_toy_margins_differ(toy):
-    assert abs(toy_margin(True)[0] - toy_margin(False)[0]) > 3
+def test_output_load_moves_the_margin(tmp_path):
+    # c2 at 0.2 pF and at 4 pF gives 60.1 deg and 37.7 deg
+    toy_deck = (CASES / "loop_toy.spice").read_text()
+    assert "c2 x 0 0.2p" in toy_deck
+    margins = {}
+    for load in (0.2e-12, 4e-12):
+        folder = tmp_path / f"c2_{load:.1e}"
+        folder.mkdir()
+        run_toy(folder, toy_deck.replace("c2 x 0 0.2p", f"c2 x 0 {load:.1e}"))
+        figures, failure = loop.read_loop(*loop.loop_gain(folder, "se", False))
+        expected, expected_crossing = toy_margin(False, load)
+        assert failure is None
+        assert figures["pm_deg"] == pytest.approx(expected, abs=1.0)
+        assert figures["ugf_mhz"] * 1e6 == pytest.approx(expected_crossing, rel=0.02)
+        margins[load] = figures["pm_deg"]
+    assert margins[0.2e-12] - margins[4e-12] == pytest.approx(22.5, abs=1.5)
 
 
 def test_toy_gain_matches_return_ratio(toy):
