@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ BUILT = ROOT / "build" / "netlist"
 CASES = ROOT / "tests" / "cases"
 NOMINAL = {"CA": 20, "CB": 20, "K1": 6, "K4": 11, "K5": 8, "K6": 6}
 TARGET_100K_DB = -3.03
+SCRIPT = "tests/cases/capcount_cases.py"
 
 
 def case(name):
@@ -86,3 +88,23 @@ def test_missing_netlist_is_refused(tmp_path):
 def test_netlist_without_the_cell_is_refused():
     with pytest.raises(ValueError, match="no complete .subckt fossa_sc1"):
         unit_counts(case("nominal_sc2"), case("nominal_sc2"))
+
+
+# CASE FILES
+
+def test_cases_equal_a_fresh_run_of_their_script(tmp_path):
+    subprocess.run([sys.executable, SCRIPT, str(tmp_path)], check=True, cwd=ROOT, timeout=60)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    committed = sorted(path.name for path in CASES.glob("capcount_*.spice"))
+    assert written == committed
+    assert len(written) == 10
+    for name in written:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
+def test_cases_name_their_script():
+    committed = sorted(CASES.glob("capcount_*.spice"))
+    assert len(committed) == 10
+    for path in committed:
+        first = next(line for line in path.read_text().splitlines() if line.startswith("*"))
+        assert first == f"* written by {SCRIPT}", path.name

@@ -1,7 +1,7 @@
-"""Write the synthetic network netlists read by the capacitor-count tests."""
+import sys
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
+HEADER = "* written by tests/cases/capcount_cases.py"
 PORTS = {
     "fossa_sc1": "inp inn fbp fbn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o1p o1n",
     "fossa_sc2": "v1p v1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o2p o2n",
@@ -19,7 +19,7 @@ def network(cell, counts, unit="9.95u", right_vg=None):
                              ("second", "p"): "o2n"}}[cell]
     transfer = "ph2e" if cell == "fossa_sc1" else "ph1e"
     hold = "ph1e" if transfer == "ph2e" else "ph2e"
-    lines = [f"* synthetic {cell}", f".subckt {cell} {PORTS[cell]}"]
+    lines = [HEADER, f"* synthetic {cell}", f".subckt {cell} {PORTS[cell]}"]
     index = 0
     for number, key in enumerate(sorted(sources)):
         group, side = key
@@ -47,11 +47,10 @@ def counts_of(table, changes=None):
     return counts
 
 
-def write(name, lines):
-    (HERE / f"capcount_{name}.spice").write_text("\n".join(lines) + "\n")
+def main(output):
+    def write(name, lines):
+        (output / f"capcount_{name}.spice").write_text("\n".join(lines) + "\n")
 
-
-if __name__ == "__main__":
     for cell, short in (("fossa_sc1", "sc1"), ("fossa_sc2", "sc2")):
         write(f"nominal_{short}", network(cell, counts_of(NOMINAL[cell])))
         write(f"small_{short}", network(cell, counts_of(SMALL[cell])))
@@ -72,3 +71,7 @@ if __name__ == "__main__":
     write("garbled_sc1", garbled)
 
     write("swapped_sc1", network("fossa_sc1", counts_of(NOMINAL["fossa_sc1"]), right_vg={("second", "n"): "vgp"}))
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent)

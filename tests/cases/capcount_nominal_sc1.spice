@@ -1,3 +1,4 @@
+* written by tests/cases/capcount_cases.py
 * synthetic fossa_sc1
 .subckt fossa_sc1 inp inn fbp fbn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o1p o1n
 xs0 inn ph1 ph1b vdd vss n0 fossa_tg

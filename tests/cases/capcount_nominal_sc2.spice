@@ -1,3 +1,4 @@
+* written by tests/cases/capcount_cases.py
 * synthetic fossa_sc2
 .subckt fossa_sc2 v1p v1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o2p o2n
 xs0 v1p ph1 ph1b vdd vss n0 fossa_tg
