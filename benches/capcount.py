@@ -1,4 +1,3 @@
-"""Unit capacitor counts of fossa_sc1 and fossa_sc2 read from their netlists, and the ideal z-domain response."""
 import cmath
 import math
 import re

@@ -1,4 +1,3 @@
-"""Non-overlap, lead, edge, skew and supply-current figures from the fossa_clkgen waveforms."""
 import math
 import os
 import sys

@@ -1,4 +1,3 @@
-"""Figures of the FOSSA filter benches, read from the wrdata files that each deck leaves in its run folder."""
 import argparse
 import math
 import os
@@ -442,7 +441,7 @@ BENCHES = {"filter_dc": filter_dc, "filter_sine": filter_sine, "filter_startup":
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="figures of one FOSSA filter bench run")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)

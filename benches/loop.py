@@ -1,4 +1,3 @@
-"""Loop margins of one FOSSA OTA inside the filter with its clocks frozen, read by the Nyquist criterion."""
 import argparse
 import math
 import os
@@ -677,7 +676,7 @@ def margins(loops):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="loop margins of one FOSSA OTA in a frozen phase")
     parser.add_argument("ota", type=int, choices=sorted(OTA_INSTANCES))
     options = parser.parse_args(arguments)
     try:

@@ -1,4 +1,3 @@
-"""Output noise of FOSSA in its band, estimated from .noise of the filter frozen in each phase plus kT/C."""
 import math
 import os
 import sys

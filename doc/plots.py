@@ -1,4 +1,3 @@
-"""Datasheet plots of FOSSA, drawn from the records that a signoff run leaves in its folders."""
 import argparse
 import shutil
 import sys
@@ -163,7 +162,7 @@ PLOTS = {"settling": (settling, "ss_hot"), "recovery": (recovery, "tt"), "respon
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="datasheet plots from the records of a signoff run")
     parser.add_argument("spec", help="spec folder of a signoff run, e.g. build/signoff/fossa/spec")
     parser.add_argument("out", help="folder for the PNG files")
     parser.add_argument("plots", nargs="*", default=sorted(PLOTS), help=", ".join(sorted(PLOTS)))

@@ -1,4 +1,3 @@
-"""Adds the EXTBlock layer (111/0) that Magic leaves out of rppd resistors."""
 import sys
 
 import klayout.db as kdb

@@ -1,4 +1,3 @@
-"""Give the extracted fossa_ota the schematic's port order and plain net names."""
 import re
 import sys
 from pathlib import Path

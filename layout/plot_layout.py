@@ -1,4 +1,3 @@
-"""Draws a GDS into a PNG with the kit's layer colours."""
 import os
 import sys
 

@@ -1,4 +1,3 @@
-"""Tests of benches/clock_figures.py on ideal piecewise-linear clock waveforms."""
 import os
 import subprocess
 import sys

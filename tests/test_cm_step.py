@@ -1,4 +1,3 @@
-"""Tests of the common-mode step figures on synthetic records with known answers."""
 import sys
 from pathlib import Path
 

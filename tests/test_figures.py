@@ -1,4 +1,3 @@
-"""Tests of the filter bench figures on synthetic waveforms with known answers."""
 import math
 import subprocess
 import sys

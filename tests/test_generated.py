@@ -1,4 +1,3 @@
-"""The committed schematics and symbols that scripts type out equal a fresh run of their scripts."""
 import subprocess
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Tests of the noise bench: folding, transfers, kT/C, integration, device tables and the frozen-phase decks."""
 import math
 import os
 import shutil

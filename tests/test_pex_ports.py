@@ -1,4 +1,3 @@
-"""Tests of the port order and net names given to the extracted netlist."""
 import sys
 from pathlib import Path
 

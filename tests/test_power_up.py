@@ -1,4 +1,3 @@
-"""Tests of the power-up figures on synthetic records with known answers."""
 import math
 import sys
 from pathlib import Path

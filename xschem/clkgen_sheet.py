@@ -1,4 +1,3 @@
-"""Type out xschem/fossa_clkgen.sch from the device table xschem/clkgen_sizes.json."""
 import json, sys
 from pathlib import Path
 HERE = Path(__file__).resolve().parent

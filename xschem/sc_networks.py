@@ -1,4 +1,3 @@
-"""Type out the regular switched-capacitor networks fossa_sc1.sch and fossa_sc2.sch."""
 import sys
 from pathlib import Path
 

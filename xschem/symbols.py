@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Write the box symbols of the FOSSA leaf cells; the pin order here is the port order of each subcircuit."""
 import sys
 from pathlib import Path
 
+# pin order is the port order of each subcircuit
 CELLS = {
     "fossa_tg": (["a:inout", "en:in", "enb:in", "vdd:inout", "vss:inout"], ["b:inout"]),
     "fossa_cmfb": (["sp:in", "sn:in", "ref:in", "bias:in", "ph1:in", "ph1b:in", "ph2:in", "ph2b:in",

@@ -1,4 +1,3 @@
-"""Write the test layouts of layout/rules.py, one CASE.gds each, into the folder given."""
 import os
 import sys
 
