@@ -1,4 +1,4 @@
-FOSSA filter_startup: output common mode 20 us after every OTA output starts at a rail
+FOSSA filter_startup: output common mode after every OTA output starts at a rail
 .include spice/fossa.spice
 .include benches/filter_fixture.spice
 .option rshunt=1e11
@@ -12,9 +12,12 @@ FOSSA filter_startup: output common mode 20 us after every OTA output starts at 
 vinp inp_source 0 1.5
 vinn inn_source 0 1.5
 
+* The common mode is read over the last clock period before 10 us. Both CMFB
+* loops recover within 5.4 us, and in 20 us runs at every corner the reading at
+* 10 us stayed within 0.05 mV of the one at 20 us.
 .control
 save v(xdut.ph1) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
-tran 1n 20.2u 0 2n
+tran 1n 10.2u 0 2n
 
 let ph1 = v(xdut.ph1)
 let v1p = v(xdut.v1p)

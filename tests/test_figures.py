@@ -251,9 +251,9 @@ def test_sine_garbled_start_fails(tmp_path, capsys):
 
 # FILTER START-UP
 def startup_record(folder, cm1, cm2):
-    time = time_grid(24e-6)
-    settle = np.exp(-time / 2e-6)
-    late = time > 20e-6
+    time = time_grid(12e-6)
+    settle = np.exp(-time / 1e-6)
+    late = time > 10e-6
     common1 = np.where(late, 2.5, cm1 + (3.0 - cm1) * settle)
     common2 = np.where(late, 0.3, cm2 + (0.0 - cm2) * settle)
     ripple = 0.004 * np.sin(2 * math.pi * time / PERIOD)
@@ -279,7 +279,7 @@ def test_startup_second_ota_worse(tmp_path, capsys):
 
 
 def test_startup_short_record_fails(tmp_path, capsys):
-    time = time_grid(15e-6)
+    time = time_grid(8e-6)
     write(tmp_path, "filter_startup.txt", {"time": time, "ph1": clock(time), "v1p": 1.5 + 0 * time,
                                             "v1n": 1.5 + 0 * time, "outp": 1.5 + 0 * time, "outn": 1.5 + 0 * time})
     expect_failure("filter_startup", tmp_path, capsys)
