@@ -130,13 +130,13 @@ shows no typical figure.
      - 45 deg or more
      -
      - 89.9 deg, ss_hot, phase 1
-     - extracted
+     - extracted OTA, averaged SC-CMFB
      - A, int1_loop
    * - pm_cmout_int1
      - 45 deg or more
      -
      - 114.6 deg, ss_hot, phase 1
-     - extracted
+     - extracted OTA, averaged SC-CMFB
      - A, int1_loop
    * - pm_diff_int2
      - 60 deg or more
@@ -148,13 +148,13 @@ shows no typical figure.
      - 45 deg or more
      -
      - 89.9 deg, ss_hot, phase 2
-     - extracted
+     - extracted OTA, averaged SC-CMFB
      - A, int2_loop
    * - pm_cmout_int2
      - 45 deg or more
      -
      - 110.8 deg, ss_hot, phase 1
-     - extracted
+     - extracted OTA, averaged SC-CMFB
      - A, int2_loop
    * - settle_int1
      - 200 ns or less
@@ -232,7 +232,7 @@ shows no typical figure.
      - 6 dB or more
      -
      - 50.0 dB, ss_cold, phase 1
-     - extracted
+     - extracted OTA, averaged SC-CMFB
      - A, int2_loop
    * - tg_ron
      - 1000 Ohm or less, 0.9 to 2.1 V

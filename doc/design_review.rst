@@ -112,7 +112,7 @@ Nothing was simulated for them at the time.
        rail while OTA 2 recovers its own common mode, so the row would pass
        with no signal through the filter.
      - serious
-     - The bench reports the common mode of both OTAs at 20 us and takes the
+     - The bench reports the common mode of both OTAs at its reading time and takes the
        one further from 1.5 V as vocm_v.
      - filter_startup (figures vocm1_v, vocm2_v, vocm_v); tests/test_figures.py.
    * - R2-3
@@ -202,3 +202,128 @@ schematic runs. The plan was revised for each case below.
      - The loop benches print xcm_err_mv and outcm_err_mv always and exit 0
        with no margins beyond 50 mV. Project rows hold both within 50 mV.
      - The fault cmfb_senses_outputs, caught by loop_outcm_int1.
+
+Review of the finished filter
+-----------------------------
+
+The filter as landed, with every binding row met on the extracted OTA and the
+model and noise estimate built, was run again on a fresh clone and read in
+three parts: the drawn OTA with its extraction, the model with the noise
+estimate and the measurement code, and the tests with CI and the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR13
+     - dc_gain read 0.148 to 0.155 dB at every corner and seed. An ideal
+       filter with exactly 0 dB read +0.15 dB in the same windows, because
+       the samples 7.5 to 15 us after each step still held the Butterworth
+       overshoot (pole radius 0.803 a sample).
+     - serious
+     - Each input level of filter_dc is held 25 us (50 samples) and read over
+       its last quarter. The ideal response then reads 0.0007 dB, and no
+       more than 0.0014 dB with any ratio 4% off.
+     - test_dc_reads_ideal_filter in the figure tests, on the ideal z-domain
+       response fed with the deck's own stimulus; filter_dc at every corner.
+   * - DR14
+     - The model's THD of -136.9 dB came from a tanh whose curvature was set
+       where the OTA gain has halved, far beyond OTA 1's swing. Its slew rates
+       were 2 to 4 times the first stage's tail current over Cc and came from
+       a step that did not slew. One offset served both OTAs.
+     - serious
+     - MODEL_FIX
+     - MODEL_TEST
+   * - DR15
+     - In the drawn OTA ph1 couples ten times more charge into xp and outp
+       than into xn and outn, the control-node couplings of the two halves
+       differ by 2 to 3 times, the project's extraction counts the junction
+       area of each output twice, and the NMOS family spreads unequally along
+       one row. Each ph1 edge kicks outp - outn by 1.1 to 1.4 mV.
+     - moderate
+     - Mended when the OTA is redrawn with the other leaves: shielded clock
+       tracks joined away from the CMFB channel, mirrored sense nodes, equal
+       neighbours, two cross-coupled rows for the NMOS family, and
+       distributed junction areas in the extraction. Not built yet.
+     - A table of paired-net capacitance in the layout notes and ota_offset's
+       phase-edge kick, with the redrawn OTA.
+   * - DR16
+     - pm_cmfb and pm_cmout are read with each CMFB replaced by its averaged
+       DC law, so they read about 90 deg almost whatever the CMFB, and the
+       clocked loop was shown only by cm_step, whose overshoot gated nothing.
+     - moderate
+     - README and datasheet name their view as the extracted OTA with the
+       averaged SC-CMFB. Project rows cm_step_pctl_overshoot and
+       cm_step_nctl_overshoot hold the clocked overshoot at 10% or less.
+     - cm_step at ss_hot and ss_cold, sites 1 and 2.
+   * - DR17
+     - CI spent about 12,000 s of ngspice CPU, which a 2-core machine would
+       need 100 minutes for, before the trim and the drawn leaves add theirs.
+     - serious
+     - filter_startup is read at 10 us instead of 20 us and ota_offset over
+       two periods after its pre-roll (11 us instead of 14 us). The figures
+       moved by far less than a tenth of their margins. The table that
+       .ci/run prints now counts every ngspice run, the model's too, and
+       prints the sum.
+     - The note "CI time" and the CPU table that .ci/run prints.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The offset trim was tried as a stand-in inside the whole filter at tt (a
+31-tap rppd divider, a five-level tree of fossa_tg and a one-unit branch in
+fossa_sc1) before it was designed. The trim itself is not built yet, so the
+fixes below stand in the plan, and each names the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR18
+     - The trimmed side sampled through the tap tree and up to 44 kOhm while
+       the zero side sampled vcm through one gate, which added about 0.4 mV
+       whose sign followed the sign bit. About 90% of the dies on one side
+       would miss the +-0.35 mV residual.
+     - serious
+     - Both trim outputs through matched source paths, each held by a MIM of
+       several unit capacitors. The procedure measures both full-scale codes
+       and the neighbours of the computed code, and the step, DNL and range
+       are read from the filter.
+     - filter_trim on the whole filter at both signs, with tests of its
+       arithmetic. Not built yet.
+   * - DR19
+     - The maximum time step is no lever, because the clock edges set the
+       step, and a 62-gate tap tree adds 152 static MOSFETs to the filter's
+       283, which doubles every whole-filter run.
+     - serious
+     - An R-2R ladder with one changeover a bit in place of a tree, the CI
+       held under its CPU budget, and the long trim runs as make targets.
+     - The CPU table of .ci/run with the trim in. Not built yet.
+   * - DR20
+     - The trim unit joins K1 and K6 at OTA 1's virtual grounds, so the
+       output offset becomes 13/6 Vos1 (sigma about 3.29 mV), which puts
+       5 sigma at 16.5 mV against a planned 15.5 mV, and the noise estimate
+       rises by 5 to 5.7%.
+     - moderate
+     - Range set from the filter's own 30 seeds with the trim unit in, six
+       magnitude bits, a noise allowance of 6%.
+     - make trim on 30 seeds and filter_noise with the trim unit. Not built
+       yet.
+   * - DR21
+     - With one step at the DNL limit the rounded code leaves 0.407 mV where
+       the best code leaves 0.343 mV, and the rounding carries INL, which had
+       no budget.
+     - moderate
+     - DNL and INL within 0.2 step, and the procedure keeps the best of the
+       computed code and its neighbours.
+     - Step, DNL and INL read from the filter by filter_trim. Not built yet.

@@ -71,11 +71,11 @@ row's own corners, and a row whose corners leave out tt shows no tt figure.
 | startup_cm | 1.48 to 1.52 V | 1.5030 V (rail 0 and 1) | 1.5045 V (ff_cold, rail 0) | extracted | A, filter_startup |
 | ota_offset | sigma 2.5 mV or less, 30 seeds | 1.52 mV | tt only | extracted | A, ota_offset |
 | pm_diff_int1 | 60 deg or more | | 77.4 deg (ss_hot, phase 1) | extracted | A, int1_loop |
-| pm_cmfb_int1 | 45 deg or more | | 89.9 deg (ss_hot, phase 1) | extracted | A, int1_loop |
-| pm_cmout_int1 | 45 deg or more | | 114.6 deg (ss_hot, phase 1) | extracted | A, int1_loop |
+| pm_cmfb_int1 | 45 deg or more | | 89.9 deg (ss_hot, phase 1) | extracted OTA, averaged SC-CMFB | A, int1_loop |
+| pm_cmout_int1 | 45 deg or more | | 114.6 deg (ss_hot, phase 1) | extracted OTA, averaged SC-CMFB | A, int1_loop |
 | pm_diff_int2 | 60 deg or more | | 69.5 deg (ss_hot, phase 1) | extracted | A, int2_loop |
-| pm_cmfb_int2 | 45 deg or more | | 89.9 deg (ss_hot, phase 2) | extracted | A, int2_loop |
-| pm_cmout_int2 | 45 deg or more | | 110.8 deg (ss_hot, phase 1) | extracted | A, int2_loop |
+| pm_cmfb_int2 | 45 deg or more | | 89.9 deg (ss_hot, phase 2) | extracted OTA, averaged SC-CMFB | A, int2_loop |
+| pm_cmout_int2 | 45 deg or more | | 110.8 deg (ss_hot, phase 1) | extracted OTA, averaged SC-CMFB | A, int2_loop |
 | settle_int1 | 200 ns or less | | 144.7 ns (ss_hot) | extracted | A, int1_settle |
 | settle_int2 | 200 ns or less | | 145.4 ns (ss_hot) | extracted | A, int2_settle |
 | model_gain_100k (stretch) | -3.5 to -2.5 dB | -3.030 dB | tt only | model | A, model |
@@ -83,7 +83,11 @@ row's own corners, and a row whose corners leave out tt shows no tt figure.
 | thd (stretch) | -60 dB or less | -136.9 dB | tt only | model | A, model |
 | noise (stretch) | 150 uVrms or less | 102.3 uVrms, an estimate | tt only | extracted, estimate from .noise and kT/C | A, filter_noise |
 
-The loop margins are read by the Nyquist criterion (doc/cmfb_loops.rst). The
+The loop margins are read by the Nyquist criterion (doc/cmfb_loops.rst). In
+those runs each SC-CMFB is replaced by its averaged DC law (a controlled source
+behind 1/(2 Cr fs)), so pm_cmfb and pm_cmout show the OTA's loops around an
+averaged CMFB. The clocked loops are judged by the cm_step rows below, in the
+running filter. The
 project adds its own rows for the blocks, the loops' operating points, the
 common-mode steps, the mismatch of the output common mode and the model's gain
 at 100 kHz, which gates where the stretch row on the same figure does not.
@@ -97,7 +101,7 @@ at 100 kHz, which gates where the stretch row on the same figure does not.
 | cm_step_nctl | 1% or less left after 40 phases | | 0.0046% (ss_cold, site 2) | extracted | A, cm_step |
 | loop_xcm_int1, loop_xcm_int2 | -50 to 50 mV | | 0.08 mV (ss_cold) | extracted | A, int1_loop, int2_loop |
 | loop_outcm_int1, loop_outcm_int2 | -50 to 50 mV | | 1.74 mV (ss_hot) | extracted | A, int1_loop, int2_loop |
-| gm_low_cmfb_int2 | 6 dB or more | | 50.0 dB (ss_cold) | extracted | A, int2_loop |
+| gm_low_cmfb_int2 | 6 dB or more | | 50.0 dB (ss_cold) | extracted OTA, averaged SC-CMFB | A, int2_loop |
 | tg_ron | 1000 Ohm or less, 0.9 to 2.1 V | | 916 Ohm (ss_hot) | schematic | A, tg_ron |
 | clk_gap_min, clk_gap_max | 4 ns or more, 12 ns or less | 6.59 ns | 4.59 ns (ff_cold), 10.27 ns (ss_hot) | schematic | A, clkgen |
 | clk_lead_min, clk_lead_max | 2 to 5 ns | 3.05 ns | 2.25 ns (ff_cold), 4.49 ns (ss_hot) | schematic | A, clkgen |
