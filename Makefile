@@ -11,7 +11,7 @@ comma := ,
 # the whole filter's configuration runs last, so its verdict closes the log
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 
-.PHONY: all netlist test pytest clean layout pex mismatch response
+.PHONY: all netlist test pytest clean layout pex mismatch response thd
 
 all: netlist
 	$(SIGNOFF) sim $(CONFIG) filter_dc --corner tt
@@ -69,3 +69,7 @@ response: netlist pex
 
 clean:
 	rm -rf build
+
+# the whole filter at 10 kHz and 400 mVpp, outside CI: 240 us of simulated time, about an hour of CPU
+thd: netlist pex
+	$(SIGNOFF) sim signoff/sweeps/fossa_sweeps.toml filter_thd --corner tt --out build/thd
