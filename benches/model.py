@@ -1,4 +1,3 @@
-"""Block runs of the FOSSA cells that give the real-number model its parameters, then the model itself."""
 import math
 import os
 import sys
@@ -14,38 +13,69 @@ import capcount  # noqa: E402
 import figures  # noqa: E402
 import loop  # noqa: E402
 
+WORKERS = 2  # ngspice runs at once
+
 # OTA DC RUN
 OTA_OPTIONS = ".option rshunt=1e11 itl1=1000"
-TARGET_SPAN = 3.6  # V, beyond the differential swing at every corner
+TARGET_SPAN = 1.5  # V, beyond the largest swing of either OTA at full scale
 TARGET_STEP = 2e-3
 SERVO_SCALE = 1e3  # the servo node holds vid in mV, so the solver resolves microvolts of it
-FIT_SPAN = 0.1  # V of vod on each side of zero for A0, VOS and VOCM
+FIT_SPAN = 0.1  # V of vod on each side of zero for A0, the DC offset and VOCM
 FIT_ORDER = 3
 DC_COLUMNS = ("vid_mv", "outp", "outn", "vcm")
+
+# OUTPUT LAW
+FULL_SCALE = 0.5  # V differential peak at the input, 1 Vpp
+SIGNAL = (10e3, 0.2)  # Hz and V differential peak of the THD row
+RESPONSE_POINTS = 4000
+LAW_POINTS = 50  # least sweep points within the span on each side
+LAW_TOLERANCE = 0.1  # of the largest compression, the worst misfit of the odd law
+LAW_FLOOR = 10e-9  # V at the input, the servo's resolution
 
 # STEP RUNS
 STEP_DECKS = {1: "benches/int1_step.spice", 2: "benches/int2_step.spice"}
 OTA_INSTANCES = (1, 2)
 MEASURED = {1: ("ph2", "v1p", "v1n"), 2: ("ph1", "outp", "outn")}  # integrating phase and outputs of each OTA
 CLOCK_COLUMNS = ("clk", "ph1", "ph2", "ph1e", "ph2e")
-RECORD_END = 11.2e-6
-TRANSIENT = f"tran 0.5n {RECORD_END * 1e6:g}u 0 1n"
-PREROLL = 10e-6
+PREROLL = 8e-6
+RECORD_END = {1: 9.2e-6, 2: 8.95e-6}
+EDGE = 10e-9  # s, rise time of each stimulus level
+# Each OTA takes the 400 mV step of its settling bench in its first phase after the pre-roll, then a larger step
+# back in the next one. The levels are held from the given times, which fall inside the sampling phase.
+STIMULUS = {
+    1: {"vinp": ((8.2e-6, 1.1667), (8.7e-6, 2.3333)), "vinn": ((8.2e-6, 1.8333), (8.7e-6, 0.6667)),
+        "vfbp": ((8.2e-6, 1.8333), (8.7e-6, 0.6667)), "vfbn": ((8.2e-6, 1.1667), (8.7e-6, 2.3333))},
+    2: {"vs1p": ((7.9e-6, 0.725), (8.4e-6, 2.75)), "vs1n": ((7.9e-6, 2.275), (8.4e-6, 0.25))},
+}
+SLEW_STEP = 0.6  # V, least size of the slewing step
 TAU_BAND = (0.1, 5e-3)  # error of the log-linear fit, as fractions of the step
 TAU_LEVELS = 12
-SLEW_WINDOW = 4e-9
-SLOPE_GRID = 0.1e-9
+SLEW_BAND = (0.2, 0.6)  # of the slewing step, where its slope is read
+SLEW_LINEARITY = 0.15  # largest relative difference of the slopes of the band's two halves
+# The differential output of a Miller OTA slews at the tail current over Cc, each Cc taking half of it. Parasitic
+# capacitance beside Cc, current lost to the first-stage loads and a second stage short of current for the load
+# only slow it, and none of them by half. A faster slope than about 1.3 times comes from charge that the
+# switched-capacitor network throws into the output, or from a tail far off its operating point.
+SLEW_RATIO = (0.5, 1.3)
 EDGE_WINDOW = 0.125  # of the clock period, the furthest that an edge may follow the one that causes it
+
+# OFFSET RUN
+OFFSET_END = 5e-6
+OFFSET_SAMPLES = 4  # last end-of-ph1 samples
+OFFSET_SPREAD = (2e-6, 0.01)  # V and fraction of the offset, the drift allowed across them
+OFFSET_LOAD = "cap_cmim w=25.8u l=25.8u"
 
 # MODEL PARAMETERS
 UNITS = ("CA", "CB", "K1", "K4", "K5", "K6")
-POSITIVE = ("A0", "VCLIP", "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD")
-SIGNED = ("VOS", "VOCM")
+POSITIVE = ("A0", "SPAN1", "SPAN2", "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD")
+SIGNED = ("VOS1", "VOS2", "CUBIC1", "QUINTIC1", "CUBIC2", "QUINTIC2", "VOCM")
 RESULTS = ("gain_100k_db", "thd_db")
-FIGURES = (("a0_db", "A0", lambda value: 20 * math.log10(value)), ("vos_uv", "VOS", 1e6), ("vclip_v", "VCLIP", 1),
-           ("vocm_mv", "VOCM", 1e3), ("tau1_ns", "TAU1", 1e9), ("tau2_ns", "TAU2", 1e9),
-           ("sr1_v_us", "SR1", 1e-6), ("sr2_v_us", "SR2", 1e-6), ("t_phase_ns", "T_PHASE", 1e9),
-           ("t_gap_ns", "T_GAP", 1e9), ("t_lead_ns", "T_LEAD", 1e9))
+FIGURES = (("a0_db", "A0", lambda value: 20 * math.log10(value)), ("vos1_uv", "VOS1", 1e6),
+           ("vos2_uv", "VOS2", 1e6), ("span1_v", "SPAN1", 1), ("cubic1_per_v2", "CUBIC1", 1),
+           ("quintic1_per_v4", "QUINTIC1", 1), ("span2_v", "SPAN2", 1), ("cubic2_per_v2", "CUBIC2", 1),
+           ("quintic2_per_v4", "QUINTIC2", 1), ("vocm_mv", "VOCM", 1e3), ("tau1_ns", "TAU1", 1e9),
+           ("tau2_ns", "TAU2", 1e9), ("sr1_v_us", "SR1", 1e-6), ("sr2_v_us", "SR2", 1e-6),
+           ("t_phase_ns", "T_PHASE", 1e9), ("t_gap_ns", "T_GAP", 1e9), ("t_lead_ns", "T_LEAD", 1e9))
 
 
 class ModelError(Exception):
@@ -72,6 +102,66 @@ def complete(record, scale, first, last):
     if abs(values[0] - first) > tolerance or abs(values[-1] - last) > tolerance:
         raise ModelError(f"the run covers {scale} {values[0]:.4g} to {values[-1]:.4g}, not {first:.4g} to {last:.4g}")
     return record
+
+
+# OTA TOPOLOGY
+def ota_devices(netlist_text):
+    """Tail devices and Miller capacitors of fossa_ota, found by their connections, with their models."""
+    ports, body = loop.subckt(netlist_text, "fossa_ota")
+    mos, cmim, resistors = [], [], []
+    for line in body:
+        tokens, positional = loop.instance(line)
+        name, cell = tokens[0].lower(), positional[-1].lower()
+        nodes = [node.lower() for node in positional[1:-1]]
+        if loop.mos_gate_index(line) is not None:
+            mos.append((name, cell, nodes))
+        elif cell == "cap_cmim":
+            cmim.append((name, nodes))
+        elif cell.startswith("rppd") or cell.startswith("rhigh") or cell.startswith("rsil"):
+            resistors.append(nodes[:2])
+
+    # input pair, gates on inp and inn, joined at the tail
+    pair = [(name, nodes) for name, _, nodes in mos if nodes[1] in ("inp", "inn")]
+    if {nodes[1] for _, nodes in pair} != {"inp", "inn"}:
+        raise ModelError("fossa_ota has no input pair on inp and inn")
+    shared_nets = set.intersection(*({nodes[0], nodes[2]} for _, nodes in pair))
+    if len(shared_nets) != 1:
+        raise ModelError("the input pair does not share one tail net")
+    tail = shared_nets.pop()
+    drains = {nodes[0] if nodes[2] == tail else nodes[2] for _, nodes in pair}
+    paired = {name for name, _ in pair}
+    tails = [(name, cell) for name, cell, nodes in mos if name not in paired and tail in (nodes[0], nodes[2])]
+    if not tails:
+        raise ModelError(f"no device feeds the tail net {tail}")
+
+    # Miller capacitors, from an output to the zero resistor of a first-stage output
+    zeros = {b if a in drains else a for a, b in resistors if (a in drains) != (b in drains)}
+    miller = {output: [name for name, nodes in cmim if output in nodes and set(nodes) & zeros]
+              for output in ("outp", "outn")}
+    for output, found in miller.items():
+        if not found:
+            raise ModelError(f"no Miller capacitor from {output} to a zero resistor")
+    return {"tail": tails, "miller": miller, "ports": ports}
+
+
+def operating_vectors(devices, instance="xdut"):
+    """ngspice vectors of the tail currents and the Miller capacitances inside the kit's device cells."""
+    tails = [f"@n.{instance}.{name}.n{cell}[ids]" for name, cell in devices["tail"]]
+    miller = {output: [f"@c.{instance}.{name}.c1[capacitance]" for name in names]
+              for output, names in devices["miller"].items()}
+    return tails, miller
+
+
+def first_stage_slew(values, tails, miller):
+    """Tail current over Cc, the differential slew rate of a two-stage Miller OTA, from the operating point."""
+    current = sum(values[name] for name in tails)
+    sides = [sum(values[name] for name in names) for names in miller.values()]
+    if not current > 0:
+        raise ModelError(f"the tail current is {current:.4g} A")
+    if not min(sides) > 0 or max(sides) > 1.01 * min(sides):
+        raise ModelError(f"the Miller capacitors of the two sides differ ({sides[0]:.4g} F, {sides[1]:.4g} F)")
+    capacitance = float(np.mean(sides))
+    return {"tail_ua": 1e6 * current, "cc_pf": 1e12 * capacitance, "rate": current / capacitance}
 
 
 # OTA DC TRANSFER
@@ -109,45 +199,147 @@ def dc_circuit(top_text, netlist_text):
         "vtarget target 0 0",
         f"bservo vid_mv 0 v = {SERVO_SCALE:g} * (v(target) - v(outp) + v(outn))",
         f"binp inp 0 v = v({vcm}) + v(vid_mv) / {2 * SERVO_SCALE:g}",
-        f"binn inn 0 v = v({vcm}) - v(vid_mv) / {2 * SERVO_SCALE:g}",
-        ".control", "set wr_singlescale", "set wr_vecnames",
-        f"dc vtarget {-TARGET_SPAN:g} {TARGET_SPAN:g} {TARGET_STEP:g}",
-        f"let vcm = v({vcm})", "wrdata ota_dc.txt target vid_mv outp outn vcm",
-        "rusage everything > ota_dc_cpu.txt", ".endc"]
+        f"binn inn 0 v = v({vcm}) - v(vid_mv) / {2 * SERVO_SCALE:g}"]
+    return lines, vcm
+
+
+def sweep_control(vcm):
+    return [".control", "set wr_singlescale", "set wr_vecnames",
+            f"dc vtarget {-TARGET_SPAN:g} {TARGET_SPAN:g} {TARGET_STEP:g}",
+            f"let vcm = v({vcm})", "wrdata ota_dc.txt target vid_mv outp outn vcm",
+            "rusage everything > cpu_time.txt", ".endc"]
+
+
+def point_control(probes):
+    return [".control", "op", f"print {' '.join(probes)} > ota_op.txt", "rusage everything > cpu_time_op.txt",
+            ".endc"]
+
+
+# OFFSET RUN
+def offset_circuit(top_text, netlist_text):
+    """Both OTAs of the filter as buffers with the bias cell and the clock generator running, as ota_offset."""
+    ota_ports = loop.subckt(netlist_text, "fossa_ota")[0]
+    found = loop.top_instances(top_text)
+    lines = [line for line, _, cell, _ in found if cell in ("fossa_bias", "fossa_clkgen")]
+    otas = {name: nodes for _, name, cell, nodes in found if cell == "fossa_ota"}
+    if len(lines) != 2 or sorted(otas) != sorted(loop.OTA_INSTANCES.values()):
+        raise ModelError("fossa has no single fossa_bias and fossa_clkgen or not the two OTAs xota1 and xota2")
+    lines += loop.sources() + [
+        "vclk clk_source 0 pulse(0 {vdd} 100n 2n 2n 248n 500n)", "rclk clk_source clk 50"]
+
+    # each output fed back to the opposite input
+    probes, guesses = [], []
+    for ota, name in loop.OTA_INSTANCES.items():
+        outputs = {"outp": f"out{ota}p", "outn": f"out{ota}n", "inp": f"out{ota}n", "inn": f"out{ota}p"}
+        nodes = [outputs.get(port, node) for port, node in zip(ota_ports, otas[name])]
+        lines += [" ".join([name] + nodes + ["fossa_ota"]),
+                  f"xload{ota}p out{ota}p vss {OFFSET_LOAD}", f"xload{ota}n out{ota}n vss {OFFSET_LOAD}"]
+        probes += [f"out{ota}p", f"out{ota}n"]
+        guesses += [f"v(out{ota}p)=1.5", f"v(out{ota}n)=1.5", f"v({name}.xp)={{vdd-0.82}}",
+                    f"v({name}.xn)={{vdd-0.82}}", f"v({name}.pctl)={{vdd-0.91}}", f"v({name}.nctl)=0.79"]
+    lines += [".ic " + " ".join(guesses),
+              ".control", "save v(ph1) " + " ".join(f"v({probe})" for probe in probes),
+              f"tran 1n {OFFSET_END * 1e6:g}u 0 2n", "let ph1 = v(ph1)", "set wr_singlescale", "set wr_vecnames",
+              "wrdata offset.txt ph1 " + " ".join(probes), "rusage everything > cpu_time_offset.txt", ".endc"]
     return lines
 
 
+def offsets(table, a0):
+    """Input offset of each OTA, from its buffer output at the last ends of ph1."""
+    instants = figures.end_of_ph1(table)
+    if len(instants) < OFFSET_SAMPLES:
+        raise ModelError(f"only {len(instants)} end-of-ph1 samples in the offset run")
+    chosen = instants[-OFFSET_SAMPLES:]
+    found = {}
+    for ota in OTA_INSTANCES:
+        output = figures.sample(table, f"out{ota}p", chosen) - figures.sample(table, f"out{ota}n", chosen)
+        # inp follows outn, so vod = A0 (-vod - VOS)
+        vos = -float(np.mean(output)) * (1 + 1 / a0)
+        spread = float(np.ptp(output))
+        if spread > OFFSET_SPREAD[0] + OFFSET_SPREAD[1] * abs(vos):
+            raise ModelError(f"OTA {ota} offset still moves by {1e6 * spread:.3g} uV over its last samples")
+        found[f"VOS{ota}"] = vos
+    return found
+
+
 # INTEGRATOR STEPS
+def pwl(levels, start=1.5):
+    points = [(0.0, start)]
+    for time, level in levels:
+        points += [(time, points[-1][1]), (time + EDGE, level)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in points) + ")"
+
+
+def step_circuit(ota):
+    """The step bench of the OTA with its stimulus sources replaced by the model's two steps."""
+    text = (ROOT / STEP_DECKS[ota]).read_text()
+    lines, replaced = [], set()
+    for line in loop.logical_lines(text):
+        tokens = line.split()
+        name = tokens[0].lower()
+        if name in STIMULUS[ota]:
+            if name in replaced:
+                raise ModelError(f"{STEP_DECKS[ota]} has two sources {name}")
+            lines.append(f"{tokens[0]} {tokens[1]} {tokens[2]} {pwl(STIMULUS[ota][name])}")
+            replaced.add(name)
+        else:
+            lines.append(line)
+    missing = sorted(set(STIMULUS[ota]) - replaced)
+    if missing:
+        raise ModelError(f"{STEP_DECKS[ota]} has no source {', '.join(missing)}")
+    return lines
+
+
 def step_deck(ota, header, netlist):
     phase, positive, negative = MEASURED[ota]
     columns = CLOCK_COLUMNS + (positive, negative)
     return "\n".join([
-        f"* FOSSA OTA {ota} integrator step", f".include {header}", f".include {netlist}", ".option rshunt=1e11",
-        f".include {ROOT / STEP_DECKS[ota]}", ".control", "save " + " ".join(f"v({name})" for name in columns),
-        "set wr_singlescale", "set wr_vecnames", TRANSIENT, f"wrdata step{ota}.txt " + " ".join(columns),
-        f"rusage everything > step{ota}_cpu.txt", ".endc", ".end"]) + "\n"
+        f"* FOSSA OTA {ota} integrator steps", f".include {header}", f".include {netlist}", ".option rshunt=1e11",
+        *step_circuit(ota), ".control", "save " + " ".join(f"v({name})" for name in columns),
+        "set wr_singlescale", "set wr_vecnames", f"tran 0.5n {RECORD_END[ota] * 1e6:g}u 0 1n",
+        f"wrdata step{ota}.txt " + " ".join(columns), f"rusage everything > cpu_time_step{ota}.txt", ".endc",
+        ".end"]) + "\n"
 
 
-# DC FIGURES
-def half_gain_output(vod, gain, a0, side):
-    """|vod| nearest zero on one side at which the incremental gain has fallen to A0/2."""
-    order = np.nonzero(vod > 0)[0] if side > 0 else np.nonzero(vod < 0)[0][::-1]
-    label = "positive" if side > 0 else "negative"
-    if not len(order):
-        raise ModelError(f"the sweep holds no {label} output")
-    low = np.nonzero(gain[order] < a0 / 2)[0]
-    if not len(low):
-        raise ModelError(f"the incremental gain never falls to A0/2 on the {label} side")
-    k = low[0]
-    if k == 0:
-        raise ModelError("the incremental gain is below A0/2 next to zero output")
-    inner, outer = order[k - 1], order[k]
-    fraction = (gain[inner] - a0 / 2) / (gain[inner] - gain[outer])
-    return abs(vod[inner] + fraction * (vod[outer] - vod[inner]))
+# OUTPUT LAW
+def swings(units, amplitude=FULL_SCALE, frequency=None):
+    """Peak differential output of OTA 1 and OTA 2 for an input sine, the worst over frequency unless given."""
+    k = capcount.coefficients(units)
+    if frequency is None:
+        grid = np.linspace(0, 0.5 * capcount.FS, RESPONSE_POINTS)[1:]
+    else:
+        grid = np.array([frequency])
+    z = np.exp(2j * math.pi * grid / capcount.FS)
+    second = k["K1"] * k["K5"] * z / ((1 + k["K4"]) * z * z + (k["K5"] * k["K6"] - k["K4"] - 2) * z + 1)
+    first = second * (1 - (1 + k["K4"]) * z) / (k["K5"] * z)
+    return amplitude * float(np.max(np.abs(first))), amplitude * float(np.max(np.abs(second)))
 
 
-def ota_transfer(table):
-    """A0, VOS, VCLIP and VOCM of the OTA from its servo sweep."""
+def output_law(vod, vid, a0, vos, span):
+    """CUBIC and QUINTIC of A0 (vid - VOS) = vod (1 + CUBIC vod^2 + QUINTIC vod^4), fitted over |vod| <= span."""
+    inside = np.abs(vod) <= span
+    for side, label in ((vod > 0, "positive"), (vod < 0, "negative")):
+        if np.count_nonzero(inside & side) < LAW_POINTS:
+            raise ModelError(f"fewer than {LAW_POINTS} sweep points within {span:.3g} V on the {label} side")
+    if vod.max() < span or vod.min() > -span:
+        raise ModelError(f"the sweep does not reach {span:.3g} V on both sides")
+    output = vod[inside]
+    excess = a0 * (vid[inside] - vos) - output
+    basis = np.column_stack((output ** 3, output ** 5))
+    (cubic, quintic), *_ = np.linalg.lstsq(basis, excess, rcond=None)
+    misfit = np.max(np.abs(basis @ (cubic, quintic) - excess)) / a0
+    if misfit > LAW_TOLERANCE * np.max(np.abs(excess)) / a0 + LAW_FLOOR:
+        raise ModelError(f"the odd law misses the sweep by {1e6 * misfit:.3g} uV at the input within {span:.3g} V")
+    return float(cubic), float(quintic)
+
+
+def gain_drop(cubic, quintic, vod):
+    """Fall of the incremental gain at vod, as a fraction of A0."""
+    return 1 - 1 / (1 + 3 * cubic * vod ** 2 + 5 * quintic * vod ** 4)
+
+
+def ota_transfer(table, spans):
+    """A0, the DC offset, VOCM and each OTA's output law from the servo sweep."""
     target, vid = table["target"], table["vid_mv"] / SERVO_SCALE
     vod = table["outp"] - table["outn"]
     common = 0.5 * (table["outp"] + table["outn"]) - table["vcm"]
@@ -161,33 +353,32 @@ def ota_transfer(table):
     if not slope > 0:
         raise ModelError(f"the output moves against the input (dvid/dvod = {slope:.3g})")
     a0 = 1 / slope
-
-    # incremental gain, both derivatives taken along the uniform target
-    vid_rate, vod_rate = np.gradient(vid, target), np.gradient(vod, target)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        gain = np.where(vid_rate > 0, vod_rate / vid_rate, 0.0)
-    worst = min(half_gain_output(vod, gain, a0, side) for side in (1, -1))
-    order = np.argsort(vod[near])
-    vocm = np.interp(0.0, vod[near][order], common[near][order])
-    return {"A0": float(a0), "VOS": float(vos), "VCLIP": float(math.sqrt(2) * worst), "VOCM": float(vocm)}
+    if np.any(np.diff(vod) <= 0):
+        raise ModelError("the output does not rise with the target")
+    found = {"A0": float(a0), "VOS_DC": float(vos), "VOCM": float(np.interp(0.0, vod, common))}
+    for ota, span in zip(OTA_INSTANCES, spans):
+        found[f"CUBIC{ota}"], found[f"QUINTIC{ota}"] = output_law(vod, vid, a0, vos, span)
+        found[f"SPAN{ota}"] = float(span)
+    return found
 
 
 # STEP FIGURES
-def step_pulse(table):
-    """The measured phase after the pre-roll that carries the step, as (rise, fall)."""
+def step_phases(table):
+    """The first two measured phases after the pre-roll, as (rise, fall, step)."""
     found = shared(figures.pulses, table)
-    found = found[found[:, 0] > PREROLL]
-    if not len(found):
-        raise ModelError(f"no whole measured phase after {PREROLL:.3g} s")
+    found = found[found[:, 0] > PREROLL][:2]
+    if len(found) < 2:
+        raise ModelError(f"fewer than two whole measured phases after {PREROLL:.3g} s")
     vod = table["outp"] - table["outn"]
-    moves = np.abs(np.interp(found[:, 1] - figures.SAMPLE_LEAD, table["time"], vod)
-                   - np.interp(found[:, 0], table["time"], vod))
-    rise, fall = found[np.argmax(moves)]
-    step = np.max(moves)
-    if abs(step - figures.SETTLE_STEP) > figures.SETTLE_STEP_TOLERANCE * figures.SETTLE_STEP:
-        raise ModelError(f"the largest step in a measured phase is {1e3 * step:.1f} mV, "
-                         f"not about {1e3 * figures.SETTLE_STEP:.0f} mV")
-    return rise, fall
+    steps = np.interp(found[:, 1] - figures.SAMPLE_LEAD, table["time"], vod) - np.interp(found[:, 0], table["time"], vod)
+    return [(rise, fall, step) for (rise, fall), step in zip(found, steps)]
+
+
+def phase_trace(table, rise, fall):
+    end = fall - figures.SAMPLE_LEAD
+    inside = (table["time"] > rise) & (table["time"] < end)
+    time = np.concatenate(([rise], table["time"][inside], [end]))
+    return time, np.interp(time, table["time"], table["outp"] - table["outn"])
 
 
 def last_exit(time, error, level):
@@ -202,35 +393,75 @@ def last_exit(time, error, level):
     return time[k] + (before - level) / (before - after) * (time[k + 1] - time[k])
 
 
-def step_response(table):
-    """TAU and SR of the integrating OTA from its step phase."""
-    rise, fall = step_pulse(table)
-    end = fall - figures.SAMPLE_LEAD
-    inside = (table["time"] > rise) & (table["time"] < end)
-    time = np.concatenate(([rise], table["time"][inside], [end]))
-    vod = np.interp(time, table["time"], table["outp"] - table["outn"])
+def settling_tau(time, vod):
+    """TAU of the tail of a step, from the last exits through a ladder of error levels."""
     step = vod[-1] - vod[0]
-    direction = math.copysign(1.0, step)
     error = vod - vod[-1]
 
-    # The error falls through a ladder of levels between the bounds. The last exit from each level traces
-    # the envelope of the tail, so ringing about the final value does not bend the fit.
+    # The last exit from each level traces the envelope of the tail, so ringing about the final value does not
+    # bend the fit.
     high, low = (fraction * abs(step) for fraction in TAU_BAND)
     levels = np.geomspace(high, low, TAU_LEVELS)
     exits = np.array([last_exit(time, error, level) for level in levels])
     slope = np.polyfit(exits, np.log(levels), 1)[0]
     if not slope < 0:
         raise ModelError("the error does not decay through the fit band")
+    return float(-1 / slope)
 
-    # slew after the feedthrough, which first throws the output against the step
-    grid = np.arange(time[np.argmin(direction * vod)], end - SLEW_WINDOW, SLOPE_GRID)
-    if not len(grid):
-        raise ModelError("the phase is shorter than the slew window")
-    rates = direction * (np.interp(grid + SLEW_WINDOW, time, vod) - np.interp(grid, time, vod)) / SLEW_WINDOW
-    rate = np.max(rates)
-    if not rate > 0:
-        raise ModelError("the output never moves toward its final value")
-    return {"TAU": float(-1 / slope), "SR": float(rate), "STEP": float(step)}
+
+def slew_rate(time, vod):
+    """Slope of the slewing part of a large step, between the last crossings of the band's levels."""
+    step = vod[-1] - vod[0]
+    direction = math.copysign(1.0, step)
+    progress = direction * (vod - vod[0]) / abs(step)
+
+    # last upward crossing of each level, after the feedthrough that throws the output back
+    def crossing(level):
+        below = np.nonzero(progress < level)[0]
+        if not len(below) or below[-1] == len(progress) - 1:
+            raise ModelError(f"the output never passes {level:.0%} of its step")
+        k = below[-1]
+        return time[k] + (level - progress[k]) / (progress[k + 1] - progress[k]) * (time[k + 1] - time[k])
+
+    low, high = SLEW_BAND
+    middle = 0.5 * (low + high)
+    edges = [crossing(level) for level in (low, middle, high)]
+    if not edges[0] < edges[1] < edges[2]:
+        raise ModelError("the output crosses the slew band out of order")
+    halves = [(b - a) * abs(step) / (t1 - t0) for (a, b), (t0, t1) in
+              zip(((low, middle), (middle, high)), ((edges[0], edges[1]), (edges[1], edges[2])))]
+    if abs(halves[0] - halves[1]) > SLEW_LINEARITY * max(halves):
+        raise ModelError(f"the step does not slew: its slope is {1e-6 * halves[0]:.3g} V/us, "
+                         f"then {1e-6 * halves[1]:.3g} V/us")
+    inside = (time >= edges[0]) & (time <= edges[2])
+    if np.count_nonzero(inside) < 3:
+        raise ModelError("too few points in the slew band")
+    return float(abs(np.polyfit(time[inside], vod[inside], 1)[0]))
+
+
+def step_response(table):
+    """TAU from the 400 mV step and SR from the larger step that follows it."""
+    (rise, fall, step), (slew_rise, slew_fall, slew_step) = step_phases(table)
+    if abs(abs(step) - figures.SETTLE_STEP) > figures.SETTLE_STEP_TOLERANCE * figures.SETTLE_STEP:
+        raise ModelError(f"the first step is {1e3 * step:.1f} mV, not about {1e3 * figures.SETTLE_STEP:.0f} mV")
+    if abs(slew_step) < SLEW_STEP:
+        raise ModelError(f"the second step is {1e3 * slew_step:.1f} mV, less than {1e3 * SLEW_STEP:.0f} mV")
+    return {"TAU": settling_tau(*phase_trace(table, rise, fall)),
+            "SR": slew_rate(*phase_trace(table, slew_rise, slew_fall)), "STEP": float(step),
+            "SLEW_STEP": float(slew_step)}
+
+
+def slew_check(rates, expected):
+    """Lines of each measured slew rate against the tail current over Cc, and the ratios outside the band."""
+    lines, bad = [f"tail_ua = {expected['tail_ua']:.6g}", f"cc_pf = {expected['cc_pf']:.6g}",
+                  f"sr_tail_v_us = {1e-6 * expected['rate']:.6g}"], []
+    for ota, rate in rates.items():
+        ratio = rate / expected["rate"]
+        lines.append(f"sr{ota}_ratio = {ratio:.6g}")
+        if not SLEW_RATIO[0] <= ratio <= SLEW_RATIO[1]:
+            bad.append(f"SR{ota} is {ratio:.3g} times the tail current over Cc, outside {SLEW_RATIO[0]:g} "
+                       f"to {SLEW_RATIO[1]:g}")
+    return lines, bad
 
 
 # CLOCK FIGURES
@@ -281,7 +512,7 @@ def checked(parameters):
             raise ModelError(f"{name}_UNITS is {value!r}, not a positive whole number")
     for name in POSITIVE + SIGNED:
         value = parameters.get(name)
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise ModelError(f"{name} is {value!r}, not a finite number")
         if name in POSITIVE and value <= 0:
             raise ModelError(f"{name} is {value:.4g}, not positive")
@@ -293,6 +524,19 @@ def figure_lines(parameters):
     for label, name, scale in FIGURES:
         value = scale(parameters[name]) if callable(scale) else scale * parameters[name]
         lines.append(f"{label} = {value:.6g}")
+    return lines
+
+
+def law_lines(parameters):
+    """Swing of each OTA at the THD row's signal and at full scale, and the gain that it loses there."""
+    units = {name: parameters[f"{name}_UNITS"] for name in UNITS}
+    signal = swings(units, SIGNAL[1], SIGNAL[0])
+    lines = []
+    for ota in OTA_INSTANCES:
+        law = parameters[f"CUBIC{ota}"], parameters[f"QUINTIC{ota}"]
+        swing, span = signal[ota - 1], parameters[f"SPAN{ota}"]
+        lines += [f"swing{ota}_400mvpp_v = {swing:.6g}", f"drop{ota}_400mvpp_pct = {100 * gain_drop(*law, swing):.6g}",
+                  f"drop{ota}_full_scale_pct = {100 * gain_drop(*law, span):.6g}"]
     return lines
 
 
@@ -309,34 +553,70 @@ def step_table(record, ota):
     return {"time": record["time"], "phase": record[phase], "outp": record[positive], "outn": record[negative]}
 
 
-def ota_dc_run(folder, header, netlist):
+def ota_dc_run(folder, header, netlist, spans):
+    circuit, vcm = dc_circuit(loop.TOP.read_text(), netlist.read_text())
     deck = ["* FOSSA OTA open-loop DC transfer", f".include {header}", f".include {netlist}", OTA_OPTIONS]
-    deck += dc_circuit(loop.TOP.read_text(), netlist.read_text()) + [".end"]
-    loop.simulate(folder, "ota_dc", "\n".join(deck) + "\n", ["ota_dc.txt"])
+    loop.simulate(folder, "ota_dc", "\n".join(deck + circuit + sweep_control(vcm) + [".end"]) + "\n", ["ota_dc.txt"])
     record = read_record(folder / "ota_dc.txt", DC_COLUMNS, scale="target")
-    return ota_transfer(complete(record, "target", -TARGET_SPAN, TARGET_SPAN))
+    return ota_transfer(complete(record, "target", -TARGET_SPAN, TARGET_SPAN), spans)
+
+
+def ota_point_run(folder, header, netlist):
+    """Tail current over Cc at the operating point of the DC run's circuit, output at zero."""
+    netlist_text = netlist.read_text()
+    tails, miller = operating_vectors(ota_devices(netlist_text))
+    circuit, _ = dc_circuit(loop.TOP.read_text(), netlist_text)
+    deck = ["* FOSSA OTA operating point", f".include {header}", f".include {netlist}", OTA_OPTIONS]
+    probes = tails + [name for names in miller.values() for name in names]
+    loop.simulate(folder, "ota_op", "\n".join(deck + circuit + point_control(probes) + [".end"]) + "\n",
+                  ["ota_op.txt"])
+    try:
+        point = loop.read_operating_point(folder / "ota_op.txt", probes)
+    except loop.LoopError as error:
+        raise ModelError(str(error)) from None
+    return first_stage_slew(point, tails, miller)
+
+
+def offset_run(folder, header, netlist):
+    deck = ["* FOSSA OTA offsets with the clocks running", f".include {header}", f".include {netlist}",
+            ".option rshunt=1e11"]
+    deck += offset_circuit(loop.TOP.read_text(), netlist.read_text()) + [".end"]
+    loop.simulate(folder, "offset", "\n".join(deck) + "\n", ["offset.txt"])
+    columns = ("ph1",) + tuple(f"out{ota}{side}" for ota in OTA_INSTANCES for side in "pn")
+    return complete(read_record(folder / "offset.txt", columns), "time", 0.0, OFFSET_END)
+
+
+def step_run(folder, header, netlist, ota):
+    outputs = [f"step{ota}.txt"]
+    loop.simulate(folder, f"step{ota}", step_deck(ota, header, netlist), outputs)
+    return complete(read_record(folder / outputs[0], CLOCK_COLUMNS + MEASURED[ota]), "time", 0.0, RECORD_END[ota])
 
 
 def block_parameters(folder, header, netlist):
-    parameters = {f"{name}_UNITS": count for name, count in capcount.unit_counts(netlist, netlist).items()}
-    parameters.update(ota_dc_run(folder, header, netlist))
+    units = capcount.unit_counts(netlist, netlist)
+    parameters = {f"{name}_UNITS": count for name, count in units.items()}
+    spans = swings(units)
 
-    # both step runs at once
-    def step_run(ota):
-        outputs = [f"step{ota}.txt"]
-        loop.simulate(folder, f"step{ota}", step_deck(ota, header, netlist), outputs)
-        return complete(read_record(folder / outputs[0], CLOCK_COLUMNS + MEASURED[ota]), "time", 0.0, RECORD_END)
+    # the two long step runs first, the short ones behind them
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        steps = {ota: pool.submit(step_run, folder, header, netlist, ota) for ota in OTA_INSTANCES}
+        direct = pool.submit(ota_dc_run, folder, header, netlist, spans)
+        point = pool.submit(ota_point_run, folder, header, netlist)
+        buffers = pool.submit(offset_run, folder, header, netlist)
+        records = {ota: job.result() for ota, job in steps.items()}
+        transfer, expected, offset_record = direct.result(), point.result(), buffers.result()
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        records = dict(zip(OTA_INSTANCES, pool.map(step_run, OTA_INSTANCES)))
-    timings = []
+    parameters.update({name: value for name, value in transfer.items() if name != "VOS_DC"})
+    parameters.update(offsets(offset_record, transfer["A0"]))
+    timings, rates = [], {}
     for ota, record in records.items():
         response = step_response(step_table(record, ota))
         parameters[f"TAU{ota}"], parameters[f"SR{ota}"] = response["TAU"], response["SR"]
+        rates[ota] = response["SR"]
         timings.append(clock_timing(record))
     for name in ("T_PHASE", "T_GAP", "T_LEAD"):
         parameters[name] = float(np.mean([timing[name] for timing in timings]))
-    return checked(parameters)
+    return checked(parameters), slew_check(rates, expected)
 
 
 def main():
@@ -347,11 +627,14 @@ def main():
         for path in (folder, header, netlist):
             if not path.exists():
                 raise ModelError(f"{path} is missing")
-        parameters = block_parameters(folder, header, netlist)
+        parameters, (slew_lines, slew_failures) = block_parameters(folder, header, netlist)
     except (ModelError, loop.LoopError, figures.FigureError, OSError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
-    print("\n".join(figure_lines(parameters)), flush=True)
+    print("\n".join(figure_lines(parameters) + law_lines(parameters) + slew_lines), flush=True)
+    if slew_failures:
+        print("model.py: " + "; ".join(slew_failures), file=sys.stderr)
+        return 1
 
     try:
         import model_run

@@ -1,6 +1,7 @@
-"""Run the FOSSA real-number model in Icarus on one set of block parameters and read its figures."""
+import argparse
 import math
 import numbers
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,8 +17,10 @@ SOURCES = ("fossa.sv", "fossa_record.sv")
 
 # PARAMETERS
 UNITS = ("CA_UNITS", "CB_UNITS", "K1_UNITS", "K4_UNITS", "K5_UNITS", "K6_UNITS")
-POSITIVE = ("A0", "VCLIP", "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD")
-NAMES = UNITS + ("A0", "VOS", "VCLIP", "VOCM", "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD")
+POSITIVE = ("A0", "SPAN1", "SPAN2", "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD")
+NAMES = UNITS + ("A0", "VOS1", "VOS2", "CUBIC1", "QUINTIC1", "SPAN1", "CUBIC2", "QUINTIC2", "SPAN2", "VOCM",
+                 "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD")
+LAWS = ((1, "CUBIC1", "QUINTIC1", "SPAN1"), (2, "CUBIC2", "QUINTIC2", "SPAN2"))
 
 # GAIN RUN, the stimulus of filter_sine
 SINE_AMPLITUDE = 0.25  # V differential peak, 0.5 Vpp
@@ -31,10 +34,12 @@ THD_START = 10e-6
 THD_SKIP_PERIODS = 1
 THD_PERIODS = 5
 THD_STOP = THD_START + (THD_SKIP_PERIODS + THD_PERIODS) / THD_FREQUENCY + figures.PERIOD
+SPACING_TOLERANCE = 1e-3  # of the clock period; the transistor records place their samples by interpolation
+WHOLE_TOLERANCE = 1e-6  # of one period
 
 # RECORDS AND TOOLS
 COLUMNS = ("time", "vin", "vo")
-SPACING_TOLERANCE = 1e-12  # s
+THD_COLUMNS = ("time", "ph1", "inp", "inn", "outp", "outn", "v1p", "v1n")
 
 
 class ModelError(Exception):
@@ -42,6 +47,14 @@ class ModelError(Exception):
 
 
 # PARAMETERS
+def slope_floor(cubic, quintic, span):
+    """Least incremental slope of v (1 + cubic v^2 + quintic v^4) over |v| <= span, relative to its value at 0."""
+    squares = [0.0, span * span]
+    if quintic != 0 and 0 < -3 * cubic / (10 * quintic) < span * span:
+        squares.append(-3 * cubic / (10 * quintic))
+    return min(1 + 3 * cubic * square + 5 * quintic * square * square for square in squares)
+
+
 def validate(parameters):
     """Return the parameters as ints and floats, or raise ValueError."""
     missing = [name for name in NAMES if name not in parameters]
@@ -63,6 +76,9 @@ def validate(parameters):
             if name in POSITIVE and value <= 0:
                 raise ValueError(f"{name} = {value!r} must be positive")
             values[name] = float(value)
+    for ota, cubic, quintic, span in LAWS:
+        if slope_floor(values[cubic], values[quintic], values[span]) <= 0:
+            raise ValueError(f"the output law of OTA {ota} folds back within {values[span]:.3g} V")
     return values
 
 
@@ -131,24 +147,63 @@ def gain_db(record, start, frequency=figures.SINE_FREQUENCY):
     return 20 * math.log10(output / source)
 
 
-def thd_db(record, frequency, start, periods):
-    """Power of every harmonic up to fs/2 over the fundamental's, from whole periods of vo after start."""
-    per_period = 1 / (frequency * figures.PERIOD)
-    if abs(per_period - round(per_period)) > 1e-9 or per_period < 3:
+def coherent_window(time, values, start, periods, frequency):
+    """The first whole periods of samples at or after start."""
+    count = round(periods / (frequency * figures.PERIOD))
+    chosen = time >= start
+    if np.count_nonzero(chosen) < count:
+        raise ModelError(f"only {np.count_nonzero(chosen)} samples after {start:.4g} s, "
+                         f"{count} needed for {periods} periods")
+    return time[chosen][:count], values[chosen][:count]
+
+
+def thd_db(time, values, frequency):
+    """Power of every harmonic up to fs/2 over the fundamental's, from a record of whole periods."""
+    count = len(values)
+    periods = count * figures.PERIOD * frequency
+    if count < 8 or round(periods) < 1 or abs(periods - round(periods)) > WHOLE_TOLERANCE:
+        raise ModelError(f"{count} samples hold {periods:.4f} periods of {frequency:g} Hz, not a whole number")
+    periods = round(periods)
+    if count % periods or count // periods < 3:
         raise ModelError(f"{frequency:g} Hz is not a whole fraction of the clock")
-    count = round(per_period) * periods
-    time = record["time"][record["time"] >= start][:count]
-    output = record["vo"][record["time"] >= start][:count]
-    if len(time) < count:
-        raise ModelError(f"only {len(time)} samples after {start:.4g} s, {count} needed for {periods} periods")
-    if np.max(np.abs(np.diff(time) - figures.PERIOD)) > SPACING_TOLERANCE:
+    if len(time) != count or np.max(np.abs(np.diff(time) - figures.PERIOD)) > SPACING_TOLERANCE * figures.PERIOD:
         raise ModelError("samples are not one clock period apart")
-    power = np.abs(np.fft.rfft(output - np.mean(output))) ** 2
+    power = np.abs(np.fft.rfft(values - np.mean(values))) ** 2
     power[1:(count + 1) // 2] *= 2
     harmonics = np.arange(2 * periods, count // 2 + 1, periods)
-    if power[periods] <= 0:
+    if not power[periods] > 0:
         raise ModelError("no fundamental in the output")
     return 10 * math.log10(np.sum(power[harmonics]) / power[periods])
+
+
+def model_thd(record):
+    start = THD_START + THD_SKIP_PERIODS / THD_FREQUENCY
+    return thd_db(*coherent_window(record["time"], record["vo"], start, THD_PERIODS, THD_FREQUENCY), THD_FREQUENCY)
+
+
+# TRANSISTOR THD
+def filter_thd(folder):
+    """THD of the whole filter from the end-of-ph1 samples of filter_thd, with the model's own reading."""
+    try:
+        table = figures.read_table(folder / "filter_thd.txt", THD_COLUMNS)
+        stimulus = figures.read_parameters(folder / "filter_thd.par", ("tstart", "frequency", "periods"))
+        instants = figures.end_of_ph1(table)
+        samples = {name: figures.sample(table, name, instants) for name in THD_COLUMNS[2:]}
+    except figures.FigureError as error:
+        raise ModelError(str(error)) from None
+    periods = stimulus["periods"]
+    if periods != round(periods) or periods < 1:
+        raise ModelError(f"{periods:g} is not a whole number of periods")
+    output = samples["outp"] - samples["outn"]
+    time, chosen = coherent_window(instants, output, stimulus["tstart"], round(periods), stimulus["frequency"])
+    first = np.searchsorted(instants, time[0])
+    inside = slice(first, first + len(time))
+    source = samples["inp"][inside] - samples["inn"][inside]
+    return {"thd_db": thd_db(time, chosen, stimulus["frequency"]),
+            "source_thd_db": thd_db(time, source, stimulus["frequency"]),
+            "output_peak_mv": 1e3 * figures.sine_amplitude(time, chosen, stimulus["frequency"]),
+            "ota1_peak_mv": 1e3 * np.max(np.abs(samples["v1p"][inside] - samples["v1n"][inside])),
+            "ota2_peak_mv": 1e3 * np.max(np.abs(chosen))}
 
 
 # RUN
@@ -165,10 +220,35 @@ def run(folder, parameters, model=MODEL):
     distortion = record_sine(executable, folder, "model_thd", THD_FREQUENCY, THD_AMPLITUDE, THD_START, THD_STOP)
     results = {
         "gain_100k_db": gain_db(read_record(sine), SINE_START),
-        "thd_db": thd_db(read_record(distortion), THD_FREQUENCY,
-                         THD_START + THD_SKIP_PERIODS / THD_FREQUENCY, THD_PERIODS),
+        "thd_db": model_thd(read_record(distortion)),
     }
     for name, value in results.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is not finite ({value})")
     return results
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["filter_thd"])
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    options = parser.parse_args(arguments)
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("model_run.py: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
+        return 2
+    try:
+        results = filter_thd(Path(folder))
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model_run.py {options.bench}: {error}", file=sys.stderr)
+        return 1
+    if not all(math.isfinite(value) for value in results.values()):
+        print(f"model_run.py {options.bench}: a figure is not finite", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,14 +10,20 @@ module fossa #(
   parameter int K5_UNITS = 0,
   parameter int K6_UNITS = 0,
   parameter real A0 = $sqrt(-1.0),       // V/V
-  parameter real VOS = $sqrt(-1.0),      // V, input referred
-  parameter real VCLIP = $sqrt(-1.0),    // V, differential output asymptote
+  parameter real VOS1 = $sqrt(-1.0),     // V, input referred
+  parameter real VOS2 = $sqrt(-1.0),     // V, input referred
+  parameter real CUBIC1 = $sqrt(-1.0),   // 1/V^2, output law of OTA 1
+  parameter real QUINTIC1 = $sqrt(-1.0), // 1/V^4
+  parameter real SPAN1 = $sqrt(-1.0),    // V differential, where the law was fitted
+  parameter real CUBIC2 = $sqrt(-1.0),   // 1/V^2, output law of OTA 2
+  parameter real QUINTIC2 = $sqrt(-1.0), // 1/V^4
+  parameter real SPAN2 = $sqrt(-1.0),    // V differential
   parameter real VOCM = $sqrt(-1.0),     // V, output common mode above vcm
   parameter real TAU1 = $sqrt(-1.0),     // s
   parameter real TAU2 = $sqrt(-1.0),     // s
   parameter real SR1 = $sqrt(-1.0),      // V/s
   parameter real SR2 = $sqrt(-1.0),      // V/s
-  parameter real T_PHASE = $sqrt(-1.0),  // s, clk edge to the fall of the ending phase
+  parameter real T_PHASE = $sqrt(-1.0),  // s, clk top to the fall of the ending phase
   parameter real T_GAP = $sqrt(-1.0),    // s, non-overlap
   parameter real T_LEAD = $sqrt(-1.0)    // s, early phase ahead of its phase
 ) (
@@ -31,10 +37,9 @@ module fossa #(
 
   // SETTINGS
   localparam real UPDATE_STEP = 1.0;  // ns
-  localparam int SOLVE_STEPS = 64;
-  // An overdriven OTA would need an output at VCLIP exactly, where atanh is infinite,
-  // so the solution is bounded just inside it.
-  localparam real CLIP_EDGE = 1.0 - 1.0e-12;
+  localparam int SOLVE_STEPS = 80;
+  // The law does not clip, so the solver is bounded only well beyond any swing of the supply.
+  localparam real OUTPUT_BOUND = 16.0;  // V differential
 
   // CAPACITORS IN UNITS
   localparam real CA = CA_UNITS;
@@ -49,7 +54,7 @@ module fossa #(
   localparam real FALL = 1.0e9 * T_PHASE;
   localparam real RISE = 1.0e9 * (T_PHASE + T_GAP);
 
-  // The phases start low before the first clock edge, so no testbench sees them unknown.
+  // The phases start low before the first clock top, so no testbench sees them unknown.
   // ph2e drives no model event, because OTA 1 takes its charge at the ph2 rise. It is kept for the clock view.
   /* verilator lint_off PROCASSINIT */
   logic ph1 = 1'b0, ph2 = 1'b0, ph1e = 1'b0;
@@ -73,23 +78,50 @@ module fossa #(
   endfunction
 
   // OTA
-  function automatic real ota_input(real vout);
-    real ratio = vout / VCLIP;
-    return VOS + VCLIP / A0 * 0.5 * $ln((1.0 + ratio) / (1.0 - ratio));
+  // Input that holds the output at vout: vout (1 + cubic vout^2 + quintic vout^4) / A0 within the span,
+  // continued beyond it at the slope at its ends.
+  function automatic real ota_input(real vout, real vos, real cubic, real quintic, real span);
+    real held = vout > span ? span : (vout < -span ? -span : vout);
+    real square = held * held;
+    real slope = 1.0 + 3.0 * cubic * square + 5.0 * quintic * square * square;
+    return vos + (held * (1.0 + cubic * square + quintic * square * square) + slope * (vout - held)) / A0;
+  endfunction
+
+  function automatic real ota1_input(real vout);
+    return ota_input(vout, VOS1, CUBIC1, QUINTIC1, SPAN1);
+  endfunction
+
+  function automatic real ota2_input(real vout);
+    return ota_input(vout, VOS2, CUBIC2, QUINTIC2, SPAN2);
+  endfunction
+
+  // Least slope of the law within the span, relative to 1/A0; the law must rise everywhere.
+  function automatic real slope_floor(real cubic, real quintic, real span);
+    real top = span * span;
+    real vertex = quintic != 0.0 ? -3.0 * cubic / (10.0 * quintic) : -1.0;
+    real least = 1.0 + 3.0 * cubic * top + 5.0 * quintic * top * top;
+    real middle = 1.0 + 3.0 * cubic * vertex + 5.0 * quintic * vertex * vertex;
+    if (least > 1.0) least = 1.0;
+    if (vertex > 0.0 && vertex < top && middle < least) least = middle;
+    return least;
   endfunction
 
   // Bisection for the output that balances the charge equation
   // c_total * (-ota_input(v)) - c_feedback * v = charge, whose left side falls monotonically in v.
-  function automatic real balance(real c_total, real c_feedback, real charge);
-    real low = -CLIP_EDGE * VCLIP;
-    real high = CLIP_EDGE * VCLIP;
-    real middle;
+  function automatic real balance(int ota, real c_total, real c_feedback, real charge);
+    real low = -OUTPUT_BOUND;
+    real high = OUTPUT_BOUND;
+    real middle, needed;
     for (int index = 0; index < SOLVE_STEPS; index++) begin
       middle = 0.5 * (low + high);
-      if (-c_total * ota_input(middle) - c_feedback * middle > charge) low = middle;
+      needed = ota == 1 ? ota1_input(middle) : ota2_input(middle);
+      if (-c_total * needed - c_feedback * middle > charge) low = middle;
       else high = middle;
     end
-    return 0.5 * (low + high);
+    middle = 0.5 * (low + high);
+    if (middle > 0.999 * OUTPUT_BOUND || middle < -0.999 * OUTPUT_BOUND)
+      $fatal(1, "fossa: OTA %0d output beyond %g V at %t", ota, OUTPUT_BOUND, $realtime);
+    return middle;
   endfunction
 
   // Slew at rate until the error is rate * tau, then settle exponentially with tau.
@@ -117,19 +149,22 @@ module fossa #(
   initial begin
     if (CA_UNITS <= 0 || CB_UNITS <= 0 || K1_UNITS <= 0 || K4_UNITS <= 0 || K5_UNITS <= 0 || K6_UNITS <= 0)
       $fatal(1, "fossa: every unit count must be positive");
-    if (!finite(A0) || !finite(VOS) || !finite(VCLIP) || !finite(VOCM) || !finite(TAU1) || !finite(TAU2)
-        || !finite(SR1) || !finite(SR2) || !finite(T_PHASE) || !finite(T_GAP) || !finite(T_LEAD))
+    if (!finite(A0) || !finite(VOS1) || !finite(VOS2) || !finite(CUBIC1) || !finite(QUINTIC1) || !finite(SPAN1)
+        || !finite(CUBIC2) || !finite(QUINTIC2) || !finite(SPAN2) || !finite(VOCM) || !finite(TAU1)
+        || !finite(TAU2) || !finite(SR1) || !finite(SR2) || !finite(T_PHASE) || !finite(T_GAP) || !finite(T_LEAD))
       $fatal(1, "fossa: a real parameter is missing or not finite");
-    if (A0 <= 0.0 || VCLIP <= 0.0 || TAU1 <= 0.0 || TAU2 <= 0.0 || SR1 <= 0.0 || SR2 <= 0.0
+    if (A0 <= 0.0 || SPAN1 <= 0.0 || SPAN2 <= 0.0 || TAU1 <= 0.0 || TAU2 <= 0.0 || SR1 <= 0.0 || SR2 <= 0.0
         || T_GAP <= 0.0 || T_LEAD <= 0.0)
-      $fatal(1, "fossa: A0, VCLIP, TAU1, TAU2, SR1, SR2, T_GAP and T_LEAD must be positive");
+      $fatal(1, "fossa: A0, SPAN1, SPAN2, TAU1, TAU2, SR1, SR2, T_GAP and T_LEAD must be positive");
+    if (slope_floor(CUBIC1, QUINTIC1, SPAN1) <= 0.0 || slope_floor(CUBIC2, QUINTIC2, SPAN2) <= 0.0)
+      $fatal(1, "fossa: an OTA output law folds back within its span");
     if (T_LEAD >= T_PHASE)
       $fatal(1, "fossa: T_LEAD %g s is not shorter than T_PHASE %g s", T_LEAD, T_PHASE);
 
     vin_sample = 0.0;
     vo_sample = 0.0;
-    q1 = -CA * ota_input(0.0);
-    q2 = -CB * ota_input(0.0);
+    q1 = -CA * ota1_input(0.0);
+    q2 = -CB * ota2_input(0.0);
     v1_from = 0.0;
     v1_to = 0.0;
     v1_since = 0.0;
@@ -157,7 +192,7 @@ module fossa #(
     end
   end
 
-  // Each edge below updates several reals in order, so blocking assignments are intended.
+  // Each top below updates several reals in order, so blocking assignments are intended.
   /* verilator lint_off BLKSEQ */
 
   // K1 AND K6 SAMPLES
@@ -170,16 +205,16 @@ module fossa #(
   always @(posedge ph2) begin
     v1_from = v1_now();
     v1_since = now();
-    v1_to = balance(CA + K1 + K6, CA, q1 + K1 * vin_sample - K6 * vo_sample);
-    q1 = CA * (-ota_input(v1_to) - v1_to);
+    v1_to = balance(1, CA + K1 + K6, CA, q1 + K1 * vin_sample - K6 * vo_sample);
+    q1 = CA * (-ota1_input(v1_to) - v1_to);
   end
 
   // OTA 2 INTEGRATES IN PH1
   always @(posedge ph1) begin
     vo_from = vo_now();
     vo_since = now();
-    vo_to = balance(CB + K4 + K5, CB + K4, q2 + K5 * v1_now());
-    q2 = CB * (-ota_input(vo_to) - vo_to);
+    vo_to = balance(2, CB + K4 + K5, CB + K4, q2 + K5 * v1_now());
+    q2 = CB * (-ota2_input(vo_to) - vo_to);
   end
 
   /* verilator lint_on BLKSEQ */

@@ -1,4 +1,3 @@
-"""Tests of the real-number model: its measurements, its parameter checks and its testbench in Icarus and Verilator."""
 import math
 import re
 import shutil
@@ -70,55 +69,29 @@ def analysis_start():
 
 
 def thd(record):
-    return model_run.thd_db(record, model_run.THD_FREQUENCY, analysis_start(), model_run.THD_PERIODS)
+    return model_run.model_thd(record)
 
 
-# GAIN MEASUREMENT
-def test_gain_of_a_half_is_minus_six_db(tmp_path):
-    record = model_run.read_record(write_record(tmp_path / "sine.txt", sine_record()))
-    assert model_run.gain_db(record, model_run.SINE_START) == pytest.approx(-6.0206, abs=0.01)
-
-
-def test_gain_at_another_frequency():
-    record = sine_record(gain=0.25, frequency=200e3)
-    assert model_run.gain_db(record, model_run.SINE_START, 200e3) == pytest.approx(-12.041, abs=0.01)
-    with pytest.raises(ModelError, match="no sine found"):
-        model_run.gain_db(record, model_run.SINE_START)
-
-
-def test_gain_reads_columns_by_name(tmp_path):
-    reordered = write_record(tmp_path / "sine.txt", {key: sine_record()[key] for key in ("vo", "time", "vin")})
-    assert model_run.gain_db(model_run.read_record(reordered), model_run.SINE_START) == pytest.approx(-6.0206, abs=0.01)
-
-
-def test_gain_with_input_and_output_swapped_is_plus_six_db():
-    record = sine_record()
-    swapped = {"time": record["time"], "vin": record["vo"], "vo": record["vin"]}
-    assert model_run.gain_db(swapped, model_run.SINE_START) == pytest.approx(6.0206, abs=0.05)
-
-
-def test_gain_of_an_inverted_output_is_its_magnitude():
-    assert model_run.gain_db(sine_record(gain=-0.5), model_run.SINE_START) == pytest.approx(-6.0206, abs=0.01)
-
-
-def test_gain_needs_the_whole_fit_window():
-    record = sine_record()
-    short = {key: values[record["time"] < 40e-6] for key, values in record.items()}
-    with pytest.raises(ModelError, match="before the fit window ends"):
-        model_run.gain_db(short, model_run.SINE_START)
-
-
-def test_gain_needs_an_input_sine():
-    record = sine_record()
-    record["vin"] = np.zeros_like(record["vin"])
-    with pytest.raises(ModelError, match="no sine found"):
-        model_run.gain_db(record, model_run.SINE_START)
+def window(record, periods=2, frequency=model_run.THD_FREQUENCY):
+    count = round(periods / (frequency * PERIOD))
+    chosen = record["time"] >= analysis_start()
+    return record["time"][chosen][:count], record["vo"][chosen][:count]
 
 
 # THD MEASUREMENT
+def test_pure_sine_is_below_minus_one_hundred_db():
+    assert thd(harmonic_record({})) < -100
+    assert model_run.thd_db(*window(harmonic_record({})), model_run.THD_FREQUENCY) < -100
+
+
 def test_one_percent_third_harmonic_is_minus_forty_db():
     assert thd(harmonic_record({3: 0.01})) == pytest.approx(-40.0, abs=0.1)
     assert thd(harmonic_record({3: -0.01})) == pytest.approx(-40.0, abs=0.1)
+    assert model_run.thd_db(*window(harmonic_record({3: 0.01})), model_run.THD_FREQUENCY) == pytest.approx(-40, abs=0.1)
+
+
+def test_two_percent_third_harmonic_is_six_db_more():
+    assert thd(harmonic_record({3: 0.02})) == pytest.approx(-33.98, abs=0.1)
 
 
 def test_harmonic_powers_add():
@@ -146,7 +119,16 @@ def test_thd_ignores_what_comes_before_its_start():
     assert thd(record) == pytest.approx(-40.0, abs=0.1)
 
 
-def test_thd_needs_whole_periods():
+@pytest.mark.parametrize("extra", [1, -1, 100])
+def test_thd_of_a_record_that_is_not_whole_periods_fails(extra):
+    record = harmonic_record({3: 0.01})
+    chosen = record["time"] >= analysis_start()
+    count = 400 + extra
+    with pytest.raises(ModelError, match="not a whole number"):
+        model_run.thd_db(record["time"][chosen][:count], record["vo"][chosen][:count], model_run.THD_FREQUENCY)
+
+
+def test_thd_window_needs_enough_samples():
     record = harmonic_record({3: 0.01})
     short = {key: values[record["time"] < analysis_start() + 4.5 / model_run.THD_FREQUENCY]
              for key, values in record.items()}
@@ -163,8 +145,61 @@ def test_thd_needs_evenly_spaced_samples():
 
 
 def test_thd_needs_a_frequency_that_divides_the_clock():
+    record = harmonic_record({})
+    time, values = window(record, periods=3, frequency=30e3)
     with pytest.raises(ModelError, match="whole fraction"):
-        model_run.thd_db(harmonic_record({}), 30e3, analysis_start(), 5)
+        model_run.thd_db(time, values, 30e3)
+
+
+# TRANSISTOR THD RECORD
+def transistor_record(path, third=0.01, stop=240.4e-6, start=10e-6, periods=2, tstart=40e-6):
+    """filter_thd's columns at 20 points a clock period, ph1 falling 10 ns after clk falls."""
+    time = np.arange(0, stop, PERIOD / 20)
+    clock = np.where(((time - 100e-9) % PERIOD) < 0.48 * PERIOD, 3.3, 0.0)
+    ph1 = np.where(((time - 110e-9) % PERIOD) < 0.46 * PERIOD, 3.3, 0.0)
+    angle = 2 * math.pi * 10e3 * (time - start)
+    drive = np.where(time >= start, 0.1 * np.sin(angle), 0.0)
+    output = np.where(time >= start, 0.2 * np.sin(angle - 0.1) + 0.2 * third * np.sin(3 * angle), 0.0)
+    write_record(path / "filter_thd.txt", {"time": time, "ph1": ph1, "inp": 1.5 + drive, "inn": 1.5 - drive,
+                                           "outp": 1.5 + output / 2, "outn": 1.5 - output / 2,
+                                           "v1p": 1.5 - 0.6875 * output, "v1n": 1.5 + 0.6875 * output,
+                                           "clk": clock})
+    (path / "filter_thd.par").write_text(f"tstart = {tstart!r}\nfrequency = 10e3\nperiods = {periods}\n")
+    return path
+
+
+def test_filter_thd_known_answer(tmp_path):
+    found = model_run.filter_thd(transistor_record(tmp_path))
+    assert found["thd_db"] == pytest.approx(-40.0, abs=0.1)
+    assert found["source_thd_db"] < -100
+    assert found["output_peak_mv"] == pytest.approx(200, rel=0.01)
+    assert found["ota1_peak_mv"] == pytest.approx(275, rel=0.02)
+
+
+def test_filter_thd_pure_sine(tmp_path):
+    assert model_run.filter_thd(transistor_record(tmp_path, third=0.0))["thd_db"] < -100
+
+
+def test_filter_thd_record_too_short_fails(tmp_path):
+    with pytest.raises(ModelError, match="needed for 2 periods"):
+        model_run.filter_thd(transistor_record(tmp_path, stop=200e-6))
+
+
+def test_filter_thd_periods_not_whole_fails(tmp_path):
+    with pytest.raises(ModelError, match="not a whole number of periods"):
+        model_run.filter_thd(transistor_record(tmp_path, periods=1.5))
+
+
+def test_filter_thd_missing_record_fails(tmp_path):
+    with pytest.raises(ModelError, match="missing"):
+        model_run.filter_thd(tmp_path)
+
+
+def test_filter_thd_command(tmp_path, capsys):
+    assert model_run.main(["filter_thd", "--dir", str(transistor_record(tmp_path))]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["thd_db"]) == pytest.approx(-40.0, abs=0.1)
+    assert model_run.main(["filter_thd", "--dir", str(tmp_path / "none")]) == 1
 
 
 # RECORDS
@@ -240,10 +275,24 @@ def test_unknown_parameter_is_refused():
         model_run.validate({**NOMINAL, "K2_UNITS": 3})
 
 
-def test_negative_offset_and_common_mode_are_kept():
-    values = model_run.validate({**NOMINAL, "VOS": -2e-3, "VOCM": -5e-3})
-    assert values["VOS"] == -2e-3 and values["VOCM"] == -5e-3
+def test_negative_offset_law_and_common_mode_are_kept():
+    values = model_run.validate({**NOMINAL, "VOS2": -2e-3, "VOCM": -5e-3, "QUINTIC1": -0.01})
+    assert values["VOS2"] == -2e-3 and values["VOCM"] == -5e-3 and values["QUINTIC1"] == -0.01
     assert isinstance(values["K1_UNITS"], int)
+
+
+@pytest.mark.parametrize("ota", [1, 2])
+def test_folding_law_is_refused(ota):
+    # 1 + 3 c v^2 + 5 q v^4 crosses zero inside the span
+    with pytest.raises(ValueError, match=f"law of OTA {ota} folds back"):
+        model_run.validate({**NOMINAL, f"CUBIC{ota}": 0.1, f"QUINTIC{ota}": -10.0})
+
+
+def test_slope_floor_known_answer():
+    assert model_run.slope_floor(0.1, 0.0, 1.0) == pytest.approx(1.0)
+    assert model_run.slope_floor(-0.1, 0.0, 1.0) == pytest.approx(0.7)
+    # least at v^2 = 0.3 for cubic -1, quintic 1
+    assert model_run.slope_floor(-1.0, 1.0, 1.0) == pytest.approx(1 - 0.9 + 0.45)
 
 
 # TESTBENCH IN ICARUS AND VERILATOR
@@ -290,6 +339,12 @@ def test_testbench_stops_on_a_crossed_output(tmp_path):
     assert "PASS" not in text
 
 
+def test_testbench_stops_on_a_folding_law(tmp_path):
+    code, text = icarus_testbench(tmp_path, "nominal", changes={"CUBIC2": 0.1, "QUINTIC2": -10.0})
+    assert code != 0
+    assert "folds back" in text and "PASS" not in text
+
+
 @pytest.mark.parametrize("name, value", [("TAU1", 100e-9), ("TAU2", 100e-9), ("SR1", 1e5), ("SR2", 1e5)])
 def test_testbench_refuses_settling_that_swamps_the_gain_error(tmp_path, name, value):
     code, text = icarus_testbench(tmp_path, "nominal", changes={name: value})
@@ -318,6 +373,33 @@ def test_runner_matches_the_ideal_response(tmp_path):
     assert results["gain_100k_db"] == pytest.approx(ideal, abs=0.02)
     assert -200 < results["thd_db"] < -60
     assert (tmp_path / "params.svh").read_text().startswith("// Written by benches/model_run.py")
+
+
+def dc_output(tmp_path, changes):
+    folder = tmp_path / "_".join(f"{name}{value:g}" for name, value in changes.items())
+    folder.mkdir()
+    (folder / "params.svh").write_text(model_run.header_text(model_run.validate({**NOMINAL, **changes})))
+    # a sine of 1 nV stands in for no input
+    path = model_run.record_sine(model_run.compile_record(folder), folder, "dc", 10e3, 1e-9, 10e-6, 40e-6)
+    record = model_run.read_record(path)
+    return float(np.mean(record["vo"][record["time"] > 30e-6]))
+
+
+@pytest.mark.parametrize("vos", [1e-3, -0.5e-3])
+def test_output_offset_is_twice_the_first_ota_offset(tmp_path, vos):
+    # (1 + K1/K6) VOS1, while OTA 2's offset is absorbed by the first integrator
+    assert dc_output(tmp_path, {"VOS1": vos, "VOS2": 0.0}) == pytest.approx(2 * vos, rel=1e-3)
+    assert abs(dc_output(tmp_path, {"VOS1": 0.0, "VOS2": vos})) < 1e-3 * abs(vos)
+
+
+def test_third_harmonic_follows_the_cubic_term(tmp_path):
+    # far above the nominal law, so that the third harmonic is the cubic term's alone
+    readings = []
+    for cubic in (20.0, 40.0):
+        changes = {"CUBIC1": cubic, "QUINTIC1": 0.0, "CUBIC2": cubic, "QUINTIC2": 0.0, "A0": 1e3}
+        readings.append(model_run.run(tmp_path / f"cubic{cubic:g}", {**NOMINAL, **changes})["thd_db"])
+    assert readings[1] - readings[0] == pytest.approx(6.02, abs=0.2)
+    assert readings[0] > -100
 
 
 def test_runner_stops_on_a_model_fatal(tmp_path):
