@@ -370,7 +370,8 @@ def step_phases(table):
     if len(found) < 2:
         raise ModelError(f"fewer than two whole measured phases after {PREROLL:.3g} s")
     vod = table["outp"] - table["outn"]
-    steps = np.interp(found[:, 1] - figures.SAMPLE_LEAD, table["time"], vod) - np.interp(found[:, 0], table["time"], vod)
+    ends = np.interp(found[:, 1] - figures.SAMPLE_LEAD, table["time"], vod)
+    steps = ends - np.interp(found[:, 0], table["time"], vod)
     return [(rise, fall, step) for (rise, fall), step in zip(found, steps)]
 
 
