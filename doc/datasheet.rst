@@ -182,10 +182,10 @@ shows no typical figure.
      - A, model and filter_sine
    * - thd (stretch)
      - -60 dB or less
-     - -136.9 dB
+     - -144.1 dB; transistors -108.7 dB
      - tt only
-     - model
-     - A, model
+     - model; extracted
+     - M, model; T, filter_thd
    * - noise (stretch)
      - 150 uVrms or less
      - 102.3 uVrms, an estimate
@@ -413,41 +413,116 @@ Real-number model
 model/fossa.sv holds module ``fossa`` with the ports clk, inp, inn, vcm (inputs,
 real apart from clk) and outp, outn (real outputs). It models the two phases
 with their non-overlap gap and early phases, the charge transfer of each
-integrator with its capacitor counts, an OTA of finite gain and offset with
-tanh output compression, settling inside each phase as a slew followed by an
-exponential, and the output common mode. It has no default parameter values
-and stops at time 0 when one is missing or not finite. Its parameters are
-written by the bench "model" (benches/model.py) into params.svh for the corner
-of the run.
+integrator with its capacitor counts, and for each OTA its finite gain, its
+own offset, an odd-order output law, settling inside each phase as a slew
+followed by an exponential, and the output common mode. It has no default
+parameter values and stops at time 0 when one is missing or not finite, or
+when an output law folds back within its span. Its parameters are written by
+the bench "model" (benches/model.py) into params.svh for the corner of the run.
 
-The parameters of run A at tt, from the block runs of the bench "model":
+The output law of OTA n (n = 1, 2) is
 
-======================  ===================  ==================================================================
-parameter               value                block run
-======================  ===================  ==================================================================
-CA, CB, K1, K4, K5, K6  20, 20, 6, 11, 8, 6  unit capacitors counted in the netlists of fossa_sc1, fossa_sc2
-A0                      81.2 dB              DC run of fossa_ota, output held by a servo, CMFBs at their DC law
-VOS                     1e-12 V              same run, no mismatch sample
-VCLIP                   3.37 V differential  same run, from the output where the gain has halved
-VOCM                    3.58 mV              same run, output common mode minus vcm
-TAU1, SR1               14.1 ns, 51.9 V/us   400 mV step of OTA 1 in its integrator
-TAU2, SR2               19.3 ns, 25.1 V/us   400 mV step of OTA 2 in its integrator
-T_PHASE, T_GAP, T_LEAD  10.0, 9.8, 2.9 ns    clock generator records of the step runs, 50% crossings
-======================  ===================  ==================================================================
+::
+
+   A0 (vid - VOSn) = vod (1 + CUBICn vod^2 + QUINTICn vod^4)
+
+fitted for vod within plus and minus SPANn. SPANn is the largest differential
+output of that OTA at the 1 Vpp full scale at any frequency up to fs/2, taken
+from the z-domain response of the capacitor counts (0.709 V for OTA 1, whose
+output peaks near 49 kHz, and 0.500 V for OTA 2). Beyond its span the law
+continues at the slope of its ends, so the model does not clip.
+
+The parameters at tt come from run M, `signoff sim signoff/fossa.toml model
+--corner tt --out build/model_after`, on the OTA extracted and the other
+leaves as schematics:
+
+======================  ==========================  ==================================================================
+parameter               value                       block run
+======================  ==========================  ==================================================================
+CA, CB, K1, K4, K5, K6  20, 20, 6, 11, 8, 6         unit capacitors counted in the netlists of fossa_sc1, fossa_sc2
+A0                      81.2 dB                     DC run of fossa_ota, output held by a servo, CMFBs at their DC
+                                                    law, read within 0.1 V of zero output
+CUBIC1, QUINTIC1        0.01277 /V2, 0.00131 /V4    same run, fitted within SPAN1 = 0.709 V
+CUBIC2, QUINTIC2        0.01278 /V2, 0.00127 /V4    same run, fitted within SPAN2 = 0.500 V
+VOCM                    3.58 mV                     same run, output common mode minus vcm
+VOS1, VOS2              -0.49 uV, -0.49 uV          both OTAs as buffers with the clocks running, in the manner of
+                                                    ota_offset, the last four ends of ph1 of a 5 us run, no mismatch
+                                                    sample
+TAU1, SR1               14.1 ns, 13.3 V/us          OTA 1 in its integrator: the 400 mV step, then a -1.0 V step
+TAU2, SR2               19.3 ns, 14.3 V/us          OTA 2 in its integrator: the 400 mV step, then a -0.79 V step
+T_PHASE, T_GAP, T_LEAD  10.0, 9.8, 2.9 ns           clock generator records of the step runs, 50% crossings
+======================  ==========================  ==================================================================
 
 T_GAP runs from the fall of one phase to the rise of the other phase itself,
 so it is longer than the row clk_gap (6.59 ns at tt), which ends at the rise
 of the other side's early phase.
 
-The model's gain at 100 kHz is -3.030 dB and its THD at 400 mVpp and 10 kHz
--136.9 dB (run A). model/fossa_tb.sv checks the model's DC gain, a step
-response sample by sample and the sign of the output against the z-domain
-response of the same capacitor counts, and fails on any unknown or non-finite
-output from time 0. It runs in Icarus and in Verilator in `make pytest`.
+Each TAU is fitted to the tail of the 400 mV step of the settling benches.
+Each SR is the slope of the larger step in the next phase between 20% and
+60% of its way, where the slope must hold within 15% or the bench fails. The
+bench also fails when a slew rate lies outside 0.5 to 1.3 times the first
+stage's tail current over Cc, both read at the DC run's operating point
+(20.34 uA over 1.506 pF, 13.5 V/us). SR1 is 0.98 and SR2 1.06 times
+that figure. With SR1 TAU1 = 0.19 V, the model's 400 mV step of OTA 1 slews
+for its first 16 ns.
 
-The model leaves out switch charge injection and on-resistance, noise, the
-supply and iref, and the OTA's own dynamics beyond one time constant and one
-slew rate. Its THD therefore reflects the OTA's compression only.
+The law costs OTA 1 0.29% of its gain at its swing of 0.276 V at 400 mVpp and
+10 kHz, and 2.0% at SPAN1. OTA 2 loses 0.15% at 0.200 V and 0.99% at
+SPAN2.
+
+Both OTAs are the same cell, so without a mismatch sample VOS1 and VOS2 agree.
+The -0.49 uV that they read appears only with the clocks running (the DC run
+reads 1e-12 V). In the model the output offset is (1 + K1/K6) VOS1 = 2 VOS1,
+while VOS2 moves v1 and reaches the output only through the finite gain, by
+less than 0.001 VOS2. Both are checked in tests/test_model.py.
+
+The model's gain at 100 kHz is -3.030 dB (run M). model/fossa_tb.sv checks the
+model's DC gain, a step response sample by sample and the sign of the output
+against the z-domain response of the same capacitor counts, and fails on any
+unknown or non-finite output from time 0. It runs in Icarus and in Verilator
+in `make pytest`.
+
+Distortion
+~~~~~~~~~~
+
+The THD row is a figure of the model. Its THD at 400 mVpp and 10 kHz contains
+exactly these mechanisms:
+
+- the odd output law of each OTA over its swing;
+- the finite gain A0, which is linear;
+- the sampled-data response of the capacitor counts;
+- slewing and exponential settling within each phase, of which the 10 kHz
+  signal uses only the exponential part, because no step of it slews.
+
+It leaves out switch charge injection and clock feedthrough, the switches'
+on-resistance and its modulation by the signal, the voltage and temperature
+coefficients of cap_cmim, even-order terms of the OTA (from mismatch), the
+CMFB's response to the signal, the input network with its 1 kOhm source,
+noise, the supply and iref, and the OTA's dynamics beyond one time constant
+and one slew rate.
+
+The whole filter was run once at 10 kHz and 400 mVpp differential, outside CI,
+by `make thd` (run T, `signoff sim signoff/sweeps/fossa_sweeps.toml filter_thd
+--corner tt --out build/thd`, benches/filter_thd.spice). It uses the fixture
+and pre-roll of filter_sine with the sine from 10 us, lets the filter settle
+for 30 us and reads two whole periods, the 400 end-of-ph1 samples from 40 us,
+with the model bench's own THD function (benches/model_run.py). The OTA is
+extracted and the other leaves are schematics.
+
+==============================  ===================  ===================
+figure at 400 mVpp, 10 kHz      model (run M)        transistors (run T)
+==============================  ===================  ===================
+THD                             -144.1 dB            -108.7 dB
+output amplitude                200.0 mV             200.0 mV
+OTA 1 peak output               0.276 V              0.276 V
+==============================  ===================  ===================
+
+The transistors show 35 dB more distortion than the model, nearly all of it
+in the third harmonic (-108.9 dB). The second harmonic lies at -130 dB, and
+the bins between the harmonics add up to -130 dB. The two periods of the
+window read -108.75 and -108.68 dB on their own, so the filter had settled.
+Most of the filter's distortion therefore comes from what the model leaves
+out. Run T took 1552 s of ngspice CPU.
 
 Integration notes
 -----------------
