@@ -37,6 +37,8 @@ STEP_DECKS = {1: "benches/int1_step.spice", 2: "benches/int2_step.spice"}
 OTA_INSTANCES = (1, 2)
 MEASURED = {1: ("ph2", "v1p", "v1n"), 2: ("ph1", "outp", "outn")}  # integrating phase and outputs of each OTA
 CLOCK_COLUMNS = ("clk", "ph1", "ph2", "ph1e", "ph2e")
+# The steps come 2 us earlier than in the settling benches, which pays for the offset run. TAU1 and TAU2 read
+# the same to 0.01 ns at tt with either pre-roll.
 PREROLL = 8e-6
 RECORD_END = {1: 9.2e-6, 2: 8.95e-6}
 EDGE = 10e-9  # s, rise time of each stimulus level
