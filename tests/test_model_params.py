@@ -175,7 +175,7 @@ def test_servo_fails_on_a_broken_deck(toy_dc, monkeypatch, tmp_path):
 
 
 # STEP RESPONSE
-PHASE_RISE = 8.36e-6
+PHASE_RISE = 10.36e-6
 PHASE_LENGTH = 0.24e-6
 SECOND_RISE = PHASE_RISE + 0.5e-6
 EDGE = 1e-9
@@ -183,7 +183,7 @@ EDGE = 1e-9
 
 def step_record(first, second, first_at=PHASE_RISE, second_at=SECOND_RISE):
     """The measured phase as four pulses, the two after the pre-roll carrying the output's steps."""
-    time = np.arange(7.6e-6, 9.2e-6, 0.25e-9)
+    time = np.arange(9.6e-6, 11.2e-6, 0.25e-9)
     phase = np.zeros_like(time)
     for start in (PHASE_RISE - 5e-7, PHASE_RISE, SECOND_RISE, SECOND_RISE + 5e-7):
         stop = start + PHASE_LENGTH
@@ -394,8 +394,8 @@ def pulse_train(time, rises, falls):
 
 
 def clock_record():
-    time = np.arange(0, 11.2e-6, 0.2e-9)
-    clk_rises = np.arange(100e-9, 11.6e-6, PERIOD)
+    time = np.arange(0, 13.2e-6, 0.2e-9)
+    clk_rises = np.arange(100e-9, 13.6e-6, PERIOD)
     clk_falls = clk_rises + 0.48 * PERIOD
     ph1_falls, ph2_falls = clk_falls + DELAY, clk_rises + DELAY
     ph1_rises, ph2_rises = ph2_falls + GAPS["ph2"], ph1_falls[:-1] + GAPS["ph1"]
@@ -556,10 +556,10 @@ def test_bad_parameter_fails(name, value):
 # STEP DECKS
 def test_step_deck_replaces_the_stimulus(tmp_path):
     deck = model.step_deck(1, tmp_path / "header.spice", tmp_path / "cells.spice")
-    assert "vinp sinp 0 pwl(0 1.5 8.2e-06 1.5 8.21e-06 1.1667 8.7e-06 1.1667 8.71e-06 2.3333)" in deck
-    assert "vfbn sfbn 0 pwl(0 1.5 8.2e-06 1.5 8.21e-06 1.1667 8.7e-06 1.1667 8.71e-06 2.3333)" in deck
+    assert "vinp sinp 0 pwl(0 1.5 1.02e-05 1.5 1.021e-05 1.1667 1.07e-05 1.1667 1.071e-05 2.3333)" in deck
+    assert "vfbn sfbn 0 pwl(0 1.5 1.02e-05 1.5 1.021e-05 1.1667 1.07e-05 1.1667 1.071e-05 2.3333)" in deck
     assert "10.2u" not in deck.split("vstretch")[0] and "rfbn sfbn fbn 1k" in deck
-    assert "tran 0.5n 9.2u 0 1n" in deck
+    assert "tran 0.5n 11.2u 0 1n" in deck
     assert "wrdata step1.txt clk ph1 ph2 ph1e ph2e v1p v1n" in deck
 
 
@@ -568,12 +568,12 @@ def test_step_deck_keeps_the_rest_of_the_bench(tmp_path):
     bench = loop.logical_lines((ROOT / model.STEP_DECKS[2]).read_text())
     kept = [line for line in bench if line.split()[0].lower() not in model.STIMULUS[2]]
     assert all(line in deck.splitlines() for line in kept)
-    assert "vs1n s1n 0 pwl(0 1.5 7.9e-06 1.5 7.91e-06 2.275 8.4e-06 2.275 8.41e-06 0.25)" in deck
-    assert "tran 0.5n 8.95u 0 1n" in deck
+    assert "vs1n s1n 0 pwl(0 1.5 9.9e-06 1.5 9.91e-06 2.275 1.04e-05 2.275 1.041e-05 0.25)" in deck
+    assert "tran 0.5n 10.95u 0 1n" in deck
 
 
 def test_step_deck_without_a_stimulus_source_fails(monkeypatch, tmp_path):
-    monkeypatch.setitem(model.STIMULUS, 2, {**model.STIMULUS[2], "vs2p": ((8e-6, 1.0),)})
+    monkeypatch.setitem(model.STIMULUS, 2, {**model.STIMULUS[2], "vs2p": ((10e-6, 1.0),)})
     with pytest.raises(model.ModelError, match="has no source vs2p"):
         model.step_deck(2, tmp_path / "header.spice", tmp_path / "cells.spice")
 
