@@ -433,7 +433,7 @@ output peaks near 49 kHz, and 0.500 V for OTA 2). Beyond its span the law
 continues at the slope of its ends, so the model does not clip.
 
 The parameters at tt come from run M, `signoff sim signoff/fossa.toml model
---corner tt --out build/model_after`, on the OTA extracted and the other
+--corner tt --out build/model_check`, on the OTA extracted and the other
 leaves as schematics:
 
 ======================  ==========================  ==================================================================
@@ -446,8 +446,8 @@ CUBIC1, QUINTIC1        0.01277 /V2, 0.00131 /V4    same run, fitted within SPAN
 CUBIC2, QUINTIC2        0.01278 /V2, 0.00127 /V4    same run, fitted within SPAN2 = 0.500 V
 VOCM                    3.58 mV                     same run, output common mode minus vcm
 VOS1, VOS2              -0.49 uV, -0.49 uV          both OTAs as buffers with the clocks running, in the manner of
-                                                    ota_offset, the last four ends of ph1 of a 5 us run, no mismatch
-                                                    sample
+                                                    ota_offset, the four ends of ph1 after the 10 us pre-roll, no
+                                                    mismatch sample
 TAU1, SR1               14.1 ns, 13.3 V/us          OTA 1 in its integrator: the 400 mV step, then a -1.0 V step
 TAU2, SR2               19.3 ns, 14.3 V/us          OTA 2 in its integrator: the 400 mV step, then a -0.79 V step
 T_PHASE, T_GAP, T_LEAD  10.0, 9.8, 2.9 ns           clock generator records of the step runs, 50% crossings
