@@ -237,8 +237,15 @@ estimate and the measurement code, and the tests with CI and the documents.
        were 2 to 4 times the first stage's tail current over Cc and came from
        a step that did not slew. One offset served both OTAs.
      - serious
-     - MODEL_FIX
-     - MODEL_TEST
+     - Each OTA gets an odd output law fitted over its own swing at full
+       scale. The slew rate of each comes from a second, larger step that
+       slews, and the bench fails unless it lies within 0.5 to 1.3 times the
+       tail current over Cc. VOS1 and VOS2 come from a run of both OTAs as
+       buffers with the clocks running. The datasheet names the mechanisms in
+       the model's THD, and one transistor THD run stands beside it
+       (-108.7 dB against the model's -144.1 dB).
+     - The model bench at tt in CI; its tests of the law fit, the slope
+       reading and the THD function; `make thd` outside CI.
    * - DR15
      - In the drawn OTA ph1 couples ten times more charge into xp and outp
        than into xn and outn, the control-node couplings of the two halves
