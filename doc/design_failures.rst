@@ -206,3 +206,32 @@ Settling time constant of a ringing output
     0.14 dB for a TAU2 of 100 ns (model runs with the typed-in parameters of
     tests/cases/model_params_nominal.svh), so the effect on model_error_db is far
     below its 0.2 dB.
+
+DC gain reading the step's overshoot
+    filter_dc read 0.148 to 0.155 dB at every corner, and an ideal filter
+    with exactly 0 dB read +0.15 dB in the same windows. The samples 7.5 to
+    15 us after each input step still held the Butterworth overshoot, which
+    decays by 0.803 a sample. Each level is now held 25 us and read over its
+    last quarter, where the ideal response reads 0.0007 dB. The extracted
+    filter now reads -0.0012 dB at tt (`signoff sim signoff/fossa.toml
+    filter_dc --corner tt --out build/dc_new`), near the -0.002 dB that the
+    OTA's 81 dB of gain predicts.
+
+filter_dc over its time limit
+    With its levels lengthened, filter_dc ran 60 us and did not finish
+    within its 12 minutes at tt while the rest of the machine was busy (the
+    same `signoff sim` command, first attempt). Its CPU is about 380 to 500 s,
+    and wall time on a loaded machine is up to twice that, so its limit is
+    20 minutes.
+
+Model compression, slew and offset not the transistors'
+    The model's tanh compression was set where the OTA's gain has halved,
+    far beyond OTA 1's swing, so it gave -136.9 dB of THD. Its slew rates
+    came from a 400 mV step that never slews and were 2 to 4 times the tail
+    current over Cc, and one offset served both OTAs. Each OTA now has an
+    odd law fitted over its own swing, a slew rate from a larger step checked
+    against the tail current over Cc (0.98 and 1.06 times it at tt), and its
+    own offset from a buffer run with the clocks running. The model reads
+    -144.1 dB and the transistors -108.7 dB at 400 mVpp and 10 kHz (the
+    model bench at tt and `make thd`), so the model's THD stays an optimistic
+    figure of the OTAs' output law alone.
