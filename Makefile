@@ -69,3 +69,48 @@ response: netlist pex
 
 clean:
 	rm -rf build
+
+# OPERATING RANGE, outside CI. Every point is one run of signoff sim in a folder
+# of its own under build/range (corner@period, stage@corner@period, corner@hold
+# or input common mode), and make -j2 runs two at once. signoff's verdict is ignored, since
+# these benches have no rows, and each summary reads the records again.
+SWEEPS := signoff/sweeps/fossa_sweeps.toml
+RANGE := build/range
+CLOCK_POINTS := tt@4u tt@500n tt@333.333n tt@250n ss_hot@4u ss_hot@500n ss_hot@333.333n ss_hot@250n
+SETTLE_POINTS := 1@tt@250n 2@tt@250n 1@ss_hot@333.333n 2@ss_hot@333.333n 1@ss_hot@250n 2@ss_hot@250n
+STOP_POINTS := tt@1 tt@0 ss_hot@1 ss_hot@0
+INPUT_CM_POINTS := 1.2 1.8
+word_at = $(word $(1),$(subst @, ,$(2)))
+
+.PHONY: clock_range clock_stop psrr input_cm
+
+clock_range: $(CLOCK_POINTS:%=$(RANGE)/clock_range/%/done) $(SETTLE_POINTS:%=$(RANGE)/clock_settle/%/done)
+	python3 benches/range_figures.py summary --kind clock_range $(RANGE)/clock_range $(RANGE)/clock_settle
+
+clock_stop: $(STOP_POINTS:%=$(RANGE)/clock_stop/%/done)
+	python3 benches/range_figures.py summary --kind clock_stop $(RANGE)/clock_stop
+
+psrr: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) psrr --corner tt --at ripple_freq=10k,1.99meg -j 2 --out $(RANGE)/psrr
+	python3 benches/range_figures.py summary --kind psrr $(RANGE)/psrr
+
+# the run at 1.5 V is clock_range's at tt and 2 MHz
+input_cm: $(INPUT_CM_POINTS:%=$(RANGE)/input_cm/%/done) $(RANGE)/clock_range/tt@500n/done
+	python3 benches/range_figures.py summary --kind input_cm $(RANGE)/input_cm $(RANGE)/clock_range/tt@500n
+
+$(RANGE)/clock_range/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_range --corner $(call word_at,1,$*) --at period=$(call word_at,2,$*) --out $(@D)
+	touch $@
+
+$(RANGE)/clock_settle/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_settle$(call word_at,1,$*) --corner $(call word_at,2,$*) \
+	  --at period=$(call word_at,3,$*) --out $(@D)
+	touch $@
+
+$(RANGE)/clock_stop/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_stop --corner $(call word_at,1,$*) --at hold=$(call word_at,2,$*) --out $(@D)
+	touch $@
+
+$(RANGE)/input_cm/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_range --corner tt --at incm=$* --out $(@D)
+	touch $@
