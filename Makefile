@@ -79,6 +79,7 @@ RANGE := build/range
 CLOCK_POINTS := tt@4u tt@500n tt@333.333n tt@250n ss_hot@4u ss_hot@500n ss_hot@333.333n ss_hot@250n
 SETTLE_POINTS := 1@tt@250n 2@tt@250n 1@ss_hot@333.333n 2@ss_hot@333.333n 1@ss_hot@250n 2@ss_hot@250n
 STOP_POINTS := tt@1 tt@0 ss_hot@1 ss_hot@0
+LONG_STOP_POINTS := ss_hot@2m
 INPUT_CM_POINTS := 1.2 1.8
 word_at = $(word $(1),$(subst @, ,$(2)))
 
@@ -87,8 +88,8 @@ word_at = $(word $(1),$(subst @, ,$(2)))
 clock_range: $(CLOCK_POINTS:%=$(RANGE)/clock_range/%/done) $(SETTLE_POINTS:%=$(RANGE)/clock_settle/%/done)
 	python3 benches/range_figures.py summary --kind clock_range $(RANGE)/clock_range $(RANGE)/clock_settle
 
-clock_stop: $(STOP_POINTS:%=$(RANGE)/clock_stop/%/done)
-	python3 benches/range_figures.py summary --kind clock_stop $(RANGE)/clock_stop
+clock_stop: $(STOP_POINTS:%=$(RANGE)/clock_stop/%/done) $(LONG_STOP_POINTS:%=$(RANGE)/long_stop/%/done)
+	python3 benches/range_figures.py summary --kind clock_stop $(RANGE)/clock_stop $(RANGE)/long_stop
 
 psrr: | netlist pex
 	-$(SIGNOFF) sim $(SWEEPS) psrr --corner tt --at ripple_freq=10k,1.99meg -j 2 --out $(RANGE)/psrr
@@ -109,6 +110,11 @@ $(RANGE)/clock_settle/%/done: | netlist pex
 
 $(RANGE)/clock_stop/%/done: | netlist pex
 	-$(SIGNOFF) sim $(SWEEPS) clock_stop --corner $(call word_at,1,$*) --at hold=$(call word_at,2,$*) --out $(@D)
+	touch $@
+
+# clk held high for longer (corner@stop_length)
+$(RANGE)/long_stop/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_stop --corner $(call word_at,1,$*) --at stop_length=$(call word_at,2,$*) --out $(@D)
 	touch $@
 
 $(RANGE)/input_cm/%/done: | netlist pex

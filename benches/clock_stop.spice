@@ -1,14 +1,16 @@
-FOSSA clock_stop: hold and recovery with the clock stopped for 100 us, held high or low
+FOSSA clock_stop: hold and recovery with the clock stopped, held high or low
 .include spice/fossa.spice
 .include benches/filter_ic.spice
 .option rshunt=1e15
 
-* hold=1 stops clk high (ph1 on), hold=0 stops it low (ph2 on)
+* hold=1 stops clk high (ph1 on), hold=0 stops it low (ph2 on), for stop_length;
+* a whole number of periods keeps the restart in the held level
 .param period=500n
 .param hold=1
 .param tplus={20.1*period}
 .param tstop={(60.95-0.5*hold)*period}
-.param tstart={tstop+100u}
+.param stop_length=100u
+.param tstart={tstop+stop_length}
 .csparam period={period}
 .csparam hold={hold}
 .csparam tplus={tplus}
