@@ -368,12 +368,15 @@ def runs(folders):
 
 
 def passes(point):
-    checks = {"out_cm": abs(point["vocm_v"] - CM_TARGET) <= OUT_CM_LIMIT,
-              "dc_gain": abs(point["gain_db"]) <= DC_GAIN_LIMIT,
-              "gain_fs20": abs(point["gain_fs20_db"] - SINE_GAIN_TARGET) <= SINE_GAIN_LIMIT}
+    # True or False for each check, None where its bench was not run at this point
+    def within(name, target, limit):
+        return None if name not in point else bool(abs(point[name] - target) <= limit)
+
+    checks = {"out_cm": within("vocm_v", CM_TARGET, OUT_CM_LIMIT), "dc_gain": within("gain_db", 0.0, DC_GAIN_LIMIT),
+              "gain_fs20": within("gain_fs20_db", SINE_GAIN_TARGET, SINE_GAIN_LIMIT)}
     for stage in (1, 2):
         margin = point.get(f"margin{stage}_ns")
-        checks[f"settle{stage}"] = None if margin is None else margin >= 0
+        checks[f"settle{stage}"] = None if margin is None else bool(margin >= 0)
     return checks
 
 
@@ -407,39 +410,40 @@ def summary_clock_range(folders):
                 figures = clock_range(path)
                 key = (corner, round(figures["clock_mhz"], 6))
                 points.setdefault(key, {"corner": corner}).update(figures)
-                points[key]["folder"] = str(path)
             elif bench in ("clock_settle1", "clock_settle2"):
                 figures = settle(path)
                 key = (corner, round(figures["clock_mhz"], 6))
                 stage = bench[-1]
-                points.setdefault(key, {"corner": corner, "clock_mhz": figures["clock_mhz"]}).update(
-                    {f"settle{stage}_ns": figures["settle_ns"], f"margin{stage}_ns": figures["margin_ns"]})
+                points.setdefault(key, {"corner": corner}).update(
+                    {"clock_mhz": figures["clock_mhz"], f"settle{stage}_ns": figures["settle_ns"],
+                     f"margin{stage}_ns": figures["margin_ns"]})
         except FigureError as error:
             print(f"{path}: {error}")
-            points.setdefault((corner, value), {"corner": corner, "failed": str(error)})
+
+    def shown(point, name, form):
+        return format(point[name], form) if name in point else "not run"
+
     rows = []
-    for key in sorted(points, key=lambda item: (item[0], str(item[1]))):
+    for key in sorted(points):
         point = points[key]
-        if "failed" in point or "gain_db" not in point:
-            print(f"{key[0]} {key[1]}: no whole-filter figures" + (f" ({point['failed']})" if "failed" in point else ""))
-            continue
         checks = passes(point)
-        settle_text = " ".join(f"{point[f'settle{stage}_ns']:.1f}/{point[f'margin{stage}_ns']:+.1f}"
-                               if f"settle{stage}_ns" in point else "not-run" for stage in (1, 2))
-        verdict = "pass" if all(value is True for value in checks.values()) else \
-            "fail " + ",".join(name for name, value in checks.items() if value is False) + \
-            (" (settling not run)" if any(value is None for value in checks.values()) else "")
-        print(f"{point['corner']:8s} {point['clock_mhz']:7.3f} MHz  out_cm {point['vocm_v']:.4f} V  "
-              f"dc_gain {point['gain_db']:+.3f} dB  fs/20 {point['gain_fs20_db']:+.3f} dB  "
-              f"settle/margin ns {settle_text}  {verdict}")
+        failed = [name for name, value in checks.items() if value is False]
+        missing = [name for name, value in checks.items() if value is None]
+        verdict = "fail " + ",".join(failed) if failed else "pass" if not missing else "open " + ",".join(missing)
+        print(f"{point['corner']:8s} {point['clock_mhz']:7.3f} MHz  out_cm {shown(point, 'vocm_v', '.4f')}  "
+              f"dc_gain {shown(point, 'gain_db', '+.3f')}  fs/20 {shown(point, 'gain_fs20_db', '+.3f')}  "
+              f"settle1 {shown(point, 'settle1_ns', '.1f')} margin {shown(point, 'margin1_ns', '+.1f')}  "
+              f"settle2 {shown(point, 'settle2_ns', '.1f')} margin {shown(point, 'margin2_ns', '+.1f')}  {verdict}")
         rows.append(point)
-    if rows:
-        try:
-            low, high, below, above = clock_edges(rows)
-            print(f"clock range at every corner run: {low:g} to {high:g} MHz "
-                  f"(next points {below if below is not None else 'none'} and {above if above is not None else 'none'} MHz)")
-        except FigureError as error:
-            print(f"clock range: {error}")
+    if not rows:
+        raise FigureError("no clock point could be read")
+    try:
+        low, high, below, above = clock_edges(rows)
+    except FigureError as error:
+        print(f"clock range: {error}")
+        return rows
+    print(f"clock range over the corners run: {low:g} to {high:g} MHz; next points "
+          f"{'none' if below is None else f'{below:g} MHz'} below and {'none' if above is None else f'{above:g} MHz'} above")
     return rows
 
 
@@ -479,7 +483,7 @@ def main(arguments=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--kind", choices=("clock_range", "clock_stop", "psrr", "input_cm"))
     parser.add_argument("folders", nargs="*", help="output folders of signoff sim, for summary")
-    options = parser.parse_args(arguments)
+    options = parser.parse_intermixed_args(arguments)
     if options.bench == "summary":
         if not options.kind or not options.folders:
             print("range_figures.py summary: give --kind and the output folders", file=sys.stderr)

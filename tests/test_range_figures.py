@@ -364,8 +364,9 @@ def test_unstretched_long_run_fails(tmp_path, capsys):
 
 # PICKS
 def point(corner, clock, vocm=1.503, gain=0.0, sine=-3.0, margin=20.0):
-    return {"corner": corner, "clock_mhz": clock, "vocm_v": vocm, "gain_db": gain, "gain_fs20_db": sine,
-            "margin1_ns": margin, "margin2_ns": margin}
+    # numpy figures, as the readers return them
+    return {"corner": corner, "clock_mhz": clock, "vocm_v": np.float64(vocm), "gain_db": np.float64(gain),
+            "gain_fs20_db": np.float64(sine), "margin1_ns": np.float64(margin), "margin2_ns": np.float64(margin)}
 
 
 def test_worst_deviation_in_both_orders():
@@ -389,6 +390,18 @@ def test_clock_edges_need_every_check_run():
     points[2].pop("margin2_ns")
     assert range_figures.clock_edges(points) == (2.0, 3.0, None, 4.0)
     assert range_figures.clock_edges(points[::-1]) == (2.0, 3.0, None, 4.0)
+
+
+def test_checks_of_a_point():
+    assert range_figures.passes(point("tt", 3.0, margin=-3.9)) == {
+        "out_cm": True, "dc_gain": True, "gain_fs20": True, "settle1": False, "settle2": False}
+    assert range_figures.passes(point("tt", 3.0, vocm=1.479, sine=-3.6))["out_cm"] is False
+    assert range_figures.passes(point("tt", 3.0, vocm=1.521))["out_cm"] is False
+    assert range_figures.passes(point("tt", 3.0, sine=-3.6))["gain_fs20"] is False
+    assert range_figures.passes(point("tt", 3.0, sine=-2.4))["gain_fs20"] is False
+    assert range_figures.passes(point("tt", 3.0, gain=-0.31))["dc_gain"] is False
+    assert range_figures.passes({"corner": "tt", "clock_mhz": 3.0, "margin1_ns": np.float64(2.0)}) == {
+        "out_cm": None, "dc_gain": None, "gain_fs20": None, "settle1": True, "settle2": None}
 
 
 def test_clock_edges_fail_without_a_passing_nominal_clock():
