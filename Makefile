@@ -76,12 +76,16 @@ clean:
 # these benches have no rows, and each summary reads the records again.
 SWEEPS := signoff/sweeps/fossa_sweeps.toml
 RANGE := build/range
-CLOCK_POINTS := tt@4u tt@500n tt@333.333n tt@250n ss_hot@4u ss_hot@500n ss_hot@333.333n ss_hot@250n
-SETTLE_POINTS := 1@tt@250n 2@tt@250n 1@ss_hot@333.333n 2@ss_hot@333.333n 1@ss_hot@250n 2@ss_hot@250n
+CLOCK_POINTS := tt@4u tt@500n tt@333.333n ss_hot@4u ss_hot@500n ss_hot@357.143n
+SETTLE_POINTS := 1@tt@4u 2@tt@4u 1@tt@500n 2@tt@500n 1@tt@333.333n 2@tt@333.333n 1@tt@250n \
+  1@ss_hot@4u 2@ss_hot@4u 1@ss_hot@500n 2@ss_hot@500n 1@ss_hot@357.143n 2@ss_hot@357.143n \
+  1@ss_hot@333.333n 2@ss_hot@333.333n
 STOP_POINTS := tt@1 tt@0 ss_hot@1 ss_hot@0
 LONG_STOP_POINTS := ss_hot@2m
 INPUT_CM_POINTS := 1.2 1.8
 word_at = $(word $(1),$(subst @, ,$(2)))
+# the operating point at tt needs the CI decks' rshunt
+SHUNT_tt := --at shunt=1e11
 
 .PHONY: clock_range clock_stop psrr input_cm
 
@@ -100,7 +104,8 @@ input_cm: $(INPUT_CM_POINTS:%=$(RANGE)/input_cm/%/done) $(RANGE)/clock_range/tt@
 	python3 benches/range_figures.py summary --kind input_cm $(RANGE)/input_cm $(RANGE)/clock_range/tt@500n
 
 $(RANGE)/clock_range/%/done: | netlist pex
-	-$(SIGNOFF) sim $(SWEEPS) clock_range --corner $(call word_at,1,$*) --at period=$(call word_at,2,$*) --out $(@D)
+	-$(SIGNOFF) sim $(SWEEPS) clock_range --corner $(call word_at,1,$*) --at period=$(call word_at,2,$*) \
+	  $(SHUNT_$(call word_at,1,$*)) --out $(@D)
 	touch $@
 
 $(RANGE)/clock_settle/%/done: | netlist pex
@@ -109,14 +114,16 @@ $(RANGE)/clock_settle/%/done: | netlist pex
 	touch $@
 
 $(RANGE)/clock_stop/%/done: | netlist pex
-	-$(SIGNOFF) sim $(SWEEPS) clock_stop --corner $(call word_at,1,$*) --at hold=$(call word_at,2,$*) --out $(@D)
+	-$(SIGNOFF) sim $(SWEEPS) clock_stop --corner $(call word_at,1,$*) --at hold=$(call word_at,2,$*) \
+	  $(SHUNT_$(call word_at,1,$*)) --out $(@D)
 	touch $@
 
 # clk held high for longer (corner@stop_length)
 $(RANGE)/long_stop/%/done: | netlist pex
-	-$(SIGNOFF) sim $(SWEEPS) clock_stop --corner $(call word_at,1,$*) --at stop_length=$(call word_at,2,$*) --out $(@D)
+	-$(SIGNOFF) sim $(SWEEPS) clock_stop --corner $(call word_at,1,$*) --at stop_length=$(call word_at,2,$*) \
+	  $(SHUNT_$(call word_at,1,$*)) --out $(@D)
 	touch $@
 
 $(RANGE)/input_cm/%/done: | netlist pex
-	-$(SIGNOFF) sim $(SWEEPS) clock_range --corner tt --at incm=$* --out $(@D)
+	-$(SIGNOFF) sim $(SWEEPS) clock_range --corner tt --at incm=$* $(SHUNT_tt) --out $(@D)
 	touch $@

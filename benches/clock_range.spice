@@ -4,8 +4,10 @@ FOSSA clock_range: DC gain, output common mode and gain at fs/20 at any clock
 .include benches/filter_ic.spice
 
 * rshunt of 1e15 Ohm instead of the CI decks' 1e11, so that only the devices
-* leak the floating nodes at slow clocks
-.option rshunt=1e15
+* leak the floating nodes at slow clocks. The operating point at tt needs
+* shunt=1e11.
+.param shunt=1e15
+.option rshunt={shunt}
 
 .param period=500n
 .param duty=0.5
@@ -13,6 +15,10 @@ FOSSA clock_range: DC gain, output common mode and gain at fs/20 at any clock
 .param ripple=0 ripple_freq=10k
 .csparam period={period}
 .csparam incm={incm}
+
+* a step of 800 ns at a 200 us period ran into 'timestep too small' at a clock edge
+.param tmax={min(period/250, 100n)}
+.csparam tmax={tmax}
 
 * STIMULUS: 20 periods at zero, +100 mV for 50, -100 mV for 50, then five
 * periods of a 0.5 Vpp differential sine at fs/20
@@ -33,7 +39,6 @@ save v(xdut.ph1) v(inp_source) v(inn_source) v(outp) v(outn) i(vdd) v(xdut.v1p) 
 + v(xdut.xota1.pctl) v(xdut.xota2.pctl) v(xdut.xota1.nctl) v(xdut.xota2.nctl)
 + v(xdut.vg1p) v(xdut.vg1n) v(xdut.vg2p) v(xdut.vg2n)
 let tstop = tsine + 100.1 * period
-let tmax = period / 250
 tran 1n $&tstop 0 $&tmax
 
 let ph1 = v(xdut.ph1)

@@ -1,7 +1,10 @@
 FOSSA clock_stop: hold and recovery with the clock stopped, held high or low
 .include spice/fossa.spice
 .include benches/filter_ic.spice
-.option rshunt=1e15
+* rshunt of 1e15 Ohm so that only the devices leak the floating nodes while
+* the clock stands; the operating point at tt needs shunt=1e11
+.param shunt=1e15
+.option rshunt={shunt}
 
 * hold=1 stops clk high (ph1 on), hold=0 stops it low (ph2 on), for stop_length;
 * a whole number of periods keeps the restart in the held level

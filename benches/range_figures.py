@@ -352,7 +352,8 @@ def settle(folder):
 
 
 # SUMMARIES over the run folders of one make target
-RUN_NAME = re.compile(r"^(?P<corner>.+?)_(?P<name>period|hold|incm|ripple_freq|stop_length)_(?P<value>[^_]+)$")
+RUN_NAME = re.compile(r"^(?P<corner>.+?)_(?P<name>period|hold|incm|ripple_freq|stop_length)_(?P<value>[^_]+)"
+                      r"(?:_shunt_[^_]+)?$")
 
 
 def runs(folders):
