@@ -16,8 +16,9 @@ FOSSA clock_range: DC gain, output common mode and gain at fs/20 at any clock
 .csparam period={period}
 .csparam incm={incm}
 
-* a step of 800 ns at a 200 us period ran into 'timestep too small' at a clock edge
-.param tmax={min(period/250, 100n)}
+* At periods of 25 us and more, steps above about 40 ns stop the run with
+* 'timestep too small' at iref on a clock edge, so the step is capped there.
+.param tmax={min(period/250, 40n)}
 .csparam tmax={tmax}
 
 * STIMULUS: 20 periods at zero, +100 mV for 50, -100 mV for 50, then five
