@@ -413,3 +413,17 @@ def test_folded_tone():
     assert range_figures.folded(1.99e6, 500e-9) == pytest.approx(10e3)
     assert range_figures.folded(10e3, 500e-9) == pytest.approx(10e3)
     assert range_figures.folded(2.01e6, 500e-9) == pytest.approx(10e3)
+
+
+def test_run_folders_are_named_by_corner_and_parameter(tmp_path):
+    for name in ("ss_hot_period_357.143n", "tt_period_500n_shunt_100000000000.0", "tt_ripple_freq_1.99meg",
+                 "ss_hot_stop_length_2m", "notes"):
+        (tmp_path / "point" / "spec" / "bench" / name).mkdir(parents=True)
+    found = {(corner, name, value) for _, corner, name, value, _ in range_figures.runs([tmp_path])}
+    assert found == {("ss_hot", "period", "357.143n"), ("tt", "period", "500n"), ("tt", "ripple_freq", "1.99meg"),
+                     ("ss_hot", "stop_length", "2m")}
+
+
+def test_no_run_folders_fail(tmp_path):
+    with pytest.raises(range_figures.FigureError):
+        range_figures.runs([tmp_path])
