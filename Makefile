@@ -77,7 +77,7 @@ clean:
 SWEEPS := signoff/sweeps/fossa_sweeps.toml
 RANGE := build/range
 CLOCK_POINTS := tt@25u tt@4u tt@500n tt@333.333n ss_hot@100u ss_hot@25u ss_hot@4u ss_hot@500n ss_hot@357.143n
-SETTLE_POINTS := 1@tt@4u 2@tt@4u 1@tt@500n 2@tt@500n 1@tt@333.333n 2@tt@333.333n 1@tt@250n \
+SETTLE_POINTS := 1@ss_hot@25u 2@ss_hot@25u 1@tt@4u 2@tt@4u 1@tt@500n 2@tt@500n 1@tt@333.333n 2@tt@333.333n 1@tt@250n \
   1@ss_hot@4u 2@ss_hot@4u 1@ss_hot@500n 2@ss_hot@500n 1@ss_hot@357.143n 2@ss_hot@357.143n \
   1@ss_hot@333.333n 2@ss_hot@333.333n
 STOP_POINTS := tt@1 tt@0 ss_hot@1 ss_hot@0

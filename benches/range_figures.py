@@ -381,15 +381,17 @@ def passes(point):
     return checks
 
 
-# lowest and highest clock around the nominal one at which every check holds at every corner
+# lowest and highest clock around the nominal one at which every check holds at every corner; a clock
+# that misses a corner counts as failed
 def clock_edges(points, nominal=2.0):
+    corners = {point["corner"] for point in points}
     by_clock = {}
     for point in points:
         checks = passes(point)
-        ok = all(value is True for value in checks.values())
-        by_clock.setdefault(round(point["clock_mhz"], 6), []).append(ok)
+        by_clock.setdefault(round(point["clock_mhz"], 6), {})[point["corner"]] = all(
+            value is True for value in checks.values())
     clocks = sorted(by_clock)
-    good = {clock: all(by_clock[clock]) for clock in clocks}
+    good = {clock: set(by_clock[clock]) == corners and all(by_clock[clock].values()) for clock in clocks}
     if nominal not in good or not good[nominal]:
         raise FigureError(f"the nominal {nominal} MHz clock does not pass at every corner, or was not run")
     index = clocks.index(nominal)
@@ -438,13 +440,17 @@ def summary_clock_range(folders):
         rows.append(point)
     if not rows:
         raise FigureError("no clock point could be read")
-    try:
-        low, high, below, above = clock_edges(rows)
-    except FigureError as error:
-        print(f"clock range: {error}")
-        return rows
-    print(f"clock range over the corners run: {low:g} to {high:g} MHz; next points "
-          f"{'none' if below is None else f'{below:g} MHz'} below and {'none' if above is None else f'{above:g} MHz'} above")
+    for corner in sorted({point["corner"] for point in rows}) + [None]:
+        chosen = [point for point in rows if corner is None or point["corner"] == corner]
+        label = corner or "every corner"
+        try:
+            low, high, below, above = clock_edges(chosen)
+        except FigureError as error:
+            print(f"clock range, {label}: {error}")
+            continue
+        print(f"clock range, {label}: {low:g} to {high:g} MHz; next points "
+              f"{'none' if below is None else f'{below:g} MHz'} below and "
+              f"{'none' if above is None else f'{above:g} MHz'} above")
     return rows
 
 

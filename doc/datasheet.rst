@@ -449,12 +449,159 @@ The model leaves out switch charge injection and on-resistance, noise, the
 supply and iref, and the OTA's own dynamics beyond one time constant and one
 slew rate. Its THD therefore reflects the OTA's compression only.
 
+Clock range
+-----------
+
+The response is set by capacitor ratios, so it scales with the clock and fc is
+fs/20. We ran the whole filter at other clocks to find where the rows that the
+specification sets at 2 MHz still hold:
+
+- out_cm within 1.5 V +-20 mV;
+- dc_gain within 0 +-0.3 dB;
+- the gain at fs/20 within -3 +-0.5 dB;
+- each integrator settled to 0.1% of a 400 mV step before its early phase
+  falls, with the measured phase at 48% duty.
+
+Every clock point runs the same 220 periods (bench clock_range, 50% duty): a
+20-period pre-roll at zero input, +100 mV differential for 50 periods, -100 mV
+for 50, then five periods of a 0.5 Vpp differential sine at fs/20 of which the
+first two are discarded. The DC gain comes from the mean of the end-of-ph1
+samples in the last quarter of each level, which an ideal filter reads within
+0.001 dB of its DC gain. out_cm is the worst end-of-ph1 common mode in those
+windows and in the sine's fit window. Settling comes from clock_settle1 and
+clock_settle2, which are int1_settle and int2_settle with their times scaled
+to the period. The margin is the time from the rise of the measured phase to
+the fall of its early phase, less the settling time.
+
+======  ========  ========  =========  =============  ===================  ===================  =====================
+corner  clock     out_cm    dc_gain    gain at fs/20  OTA 1 settles        OTA 2 settles        result
+                                                      (margin)             (margin)
+======  ========  ========  =========  =============  ===================  ===================  =====================
+tt      0.25 MHz  1.5025 V  -0.001 dB  -3.030 dB      95.5 ns (+1811.8)    123.2 ns (+1784.1)   holds
+tt      2 MHz     1.5041 V  -0.001 dB  -3.030 dB      109.5 ns (+117.7)    92.6 ns (+134.7)     holds
+tt      3 MHz     1.5047 V  -0.001 dB  -3.030 dB      109.6 ns (+37.6)     92.6 ns (+54.7)      holds
+tt      4 MHz     not run   not run    not run        109.7 ns (-2.5)      92.6 ns (+14.7)      misses OTA 1 settling
+ss_hot  10 kHz    1.4955 V  0.000 dB   -3.029 dB      not run              not run              settling not run
+ss_hot  40 kHz    1.5015 V  0.000 dB   -3.029 dB      123.4 ns (+11857.5)  187.1 ns (+11793.7)  holds
+ss_hot  0.25 MHz  1.5029 V  0.000 dB   -3.029 dB      135.6 ns (+1765.3)   161.6 ns (+1739.2)   holds
+ss_hot  2 MHz     1.5035 V  0.000 dB   -3.029 dB      144.7 ns (+76.2)     145.4 ns (+75.3)     holds
+ss_hot  2.8 MHz   1.5039 V  +0.001 dB  -3.026 dB      144.8 ns (+7.5)      144.9 ns (+7.3)      holds
+ss_hot  3 MHz     not run   not run    not run        144.8 ns (-3.9)      144.9 ns (-4.1)      misses settling
+======  ========  ========  =========  =============  ===================  ===================  =====================
+
+The margin, in ns, is the time left before the early phase falls.
+
+All points come from `make clock_range` on the extracted view. Each point has
+its own folder, build/range/clock_range/CORNER@PERIOD for the filter and
+build/range/clock_settle/STAGE@CORNER@PERIOD for settling, made by the
+command in the Makefile for that folder (for example `signoff sim
+signoff/sweeps/fossa_sweeps.toml clock_range --corner ss_hot --at period=357.143n
+--out build/range/clock_range/ss_hot@357.143n`).
+
+At both corners every check holds at every point run from 0.25 to 2 MHz.
+Each corner alone goes further:
+
+- ss_hot holds from 40 kHz to 2.8 MHz. At 3 MHz each OTA still needs about
+  145 ns, but the 48% phase leaves only 140.8 ns before its early phase
+  falls, so the upper edge lies near 2.9 MHz. The whole-filter figures hardly
+  move up to 2.8 MHz, so settling, not the response, limits a faster clock.
+- tt holds from 0.25 to 3 MHz. At 4 MHz OTA 1 needs 109.7 ns against
+  107.2 ns.
+
+tt was not run at 2.8 MHz. It holds at 2 and 3 MHz with more margin than
+ss_hot at every check, so we take 0.25 to 2.8 MHz as the clock range of both
+corners, of which 0.25 to 2 MHz was run at both.
+
+No lower edge was found. At ss_hot the leakage of the floating nodes (see
+the stopped clock in the integration notes) lowers the output common mode as
+the period grows: 1.5035 V at 2 MHz, 1.5029 V at 0.25 MHz, 1.5015 V at
+40 kHz and 1.4955 V at 10 kHz, while the DC gain and the gain at fs/20 stay
+within 0.003 dB of their 2 MHz values. Continued at the slope between 40 and
+10 kHz (0.08 mV for each us of period), out_cm would leave its band at a
+period near 300 us, about 3 kHz. That is an estimate, not a run. A run at a
+300 us period would cost about 3600 CPU-s with the time step that it needs
+(1587 CPU-s at 100 us), and was not made. Settling was not run at 10 kHz, and tt was not run below
+0.25 MHz (its run at 40 kHz stopped with "timestep too small" at iref after
+180 us).
+
+The clock_range runs hold the floating nodes with rshunt of 1e15 Ohm, so that
+only the devices leak them, except at tt, where the operating point does not
+converge with less than the CI decks' 1e11 Ohm. With steps of period/250,
+runs at ss_hot with periods of 25, 100 and 200 us and 1 ms stopped with
+"timestep too small" at iref on a clock edge, after 6 to 8 periods. The step
+is therefore capped at 40 ns, with which ss_hot ran at 25 and 100 us, while tt
+at 25 us still stopped.
+
+Supply rejection
+----------------
+
+We put 50 mV peak (100 mVpp) of sine ripple on vdd at 10 kHz and at
+1.99 MHz, which the 2 MHz clock folds to 10 kHz, with both inputs at 1.5 V at
+tt. The bench's clock driver swings with vdd, as a gate on the same supply
+would, while vcm comes from a clean 1.5 V source and iref from a 10 uA source
+with 10 MOhm to vdd. The outputs are read at the end of ph1 over 100 us (one
+whole period of the 10 kHz tone) after a 20-period pre-roll, and a sine at
+10 kHz with an offset and a slope is fitted to the samples. PSRR is the supply
+amplitude over the output amplitude. The residual of the fit stays below
+0.5 uV differential and 50 uV common mode.
+
+================  =============  ==========  =============  ==========
+supply ripple     differential   PSRR        output CM      PSRR
+                  at 10 kHz      (diff)      at 10 kHz      (CM)
+================  =============  ==========  =============  ==========
+10 kHz, 50 mV     5.3 uV         79.4 dB     63 uV          58.0 dB
+1.99 MHz, 50 mV   28.2 uV        65.0 dB     33.1 mV        3.6 dB
+================  =============  ==========  =============  ==========
+
+Both runs are `make psrr` (`signoff sim signoff/sweeps/fossa_sweeps.toml psrr
+--corner tt --at ripple_freq=10k,1.99meg -j 2 --out build/range/psrr`), on
+the extracted view.
+
+The differential output rejects both tones well. The output common mode does
+not reject ripple near the clock frequency: at 1.99 MHz it follows vdd with
+31.8 mV peak (0.64 of the ripple) in continuous time, and so does OTA 1's
+output, because the output CMFB loop has little gain left at 2 MHz. The
+end-of-ph1 samples then swing from 1.461 to 1.548 V, outside 1.5 V +-20 mV.
+The ADC must reject that common mode, or the supply must be kept clean near
+the clock frequency and its multiples (see the integration notes).
+
+Input common-mode range
+-----------------------
+
+The input branches sample the inputs against vcm, so an input common mode
+away from vcm puts common-mode charge on OTA 1's virtual grounds every
+period. We ran clock_range at 2 MHz and tt with the input common mode at 1.2
+and 1.8 V (vcm stays at 1.5 V), against the same run at 1.5 V:
+
+============  ==========  ============  ===============  ==========  ===================
+input CM      dc_gain     output        gain at          out_cm      OTA 1 input CM
+                          offset        100 kHz                      (end of ph1)
+============  ==========  ============  ===============  ==========  ===================
+1.2 V         +0.002 dB   -0.019 mV     -3.027 dB        1.5040 V    1.643 V
+1.5 V         -0.001 dB   +0.005 mV     -3.030 dB        1.5042 V    1.498 V
+1.8 V         -0.001 dB   +0.011 mV     -3.030 dB        1.5043 V    1.353 V
+============  ==========  ============  ===============  ==========  ===================
+
+Against 1.5 V, the DC gain moves by +0.0035 dB at 1.2 V and +0.0001 dB at
+1.8 V, the output offset by -0.023 and +0.006 mV, and the gain at 100 kHz by
++0.003 dB and less than 0.001 dB. The offset is that of the nominal die
+(no mismatch sample). The common-mode charge moves OTA 1's virtual grounds
+by about half the input's distance from vcm, in the opposite direction,
+which its input pair takes without a change in gain.
+
+The runs are `make input_cm` (build/range/input_cm/1.2 and 1.8, and
+build/range/clock_range/tt@500n at 1.5 V, all with rshunt of 1e11 Ohm as
+every tt run), extracted view.
+
 Integration notes
 -----------------
 
 - Clock: clk high is ph1. The output must be sampled while clk is high, at or
   after 200 ns into ph1 and before clk falls. Our benches read it 1 ns before
-  the fall of ph1, which follows the fall of clk by about 10 ns.
+  the fall of ph1, which follows the fall of clk by about 10 ns. The
+  filter keeps its response (fc = fs/20) and every row from 0.25 to 2.8 MHz
+  (see Clock range). Above about 2.9 MHz the OTAs no longer settle within the
+  phase at ss_hot.
 - Reference current: 10 uA sunk from iref. The bias cell filters it with an
   rppd resistor into 2 pF, and every OTA current is a ratio to it.
 - vcm: each switched branch charges its plate to vcm every phase, so vcm must
@@ -464,6 +611,54 @@ Integration notes
   whatever charge they hold. The CMFB loops recover from any output state
   within the 20 us shown above, so the first 20 us of output after power-up or
   after the clock starts should be discarded.
-- Input common mode: 1.5 V, equal to vcm. The input branches sample against
-  vcm, so an input common mode away from vcm reaches the virtual grounds. The
-  filter was run only with the input common mode at 1.5 V.
+- Input common mode: 1.5 V, equal to vcm, nominally. The input branches
+  sample against vcm, so an input common mode away from vcm reaches OTA 1's
+  virtual grounds. From 1.2 to 1.8 V the gain and offset move by less than
+  0.004 dB and 0.03 mV (see Input common-mode range). Wider input common
+  modes were not run.
+- Stopped clock: clk may stand high or low for up to 1 ms at 125 C. The
+  output holds its differential value while the clock stands, and the filter
+  is back within 20 mV of common mode and 0.1% of its differential output
+  within 4 periods of the restart, so the first 2 us after a restart should
+  be discarded. The table gives the runs of `make clock_stop` with +100 mV
+  differential held at the input, from 2 us after the stop to the restart:
+
+  ======  ======  ======  =============  =====================  ==============
+  corner  clk     stop    drift of       drift of output CM,    back within
+          held            outp - outn    OTA 1 and OTA 2        band after
+  ======  ======  ======  =============  =====================  ==============
+  ss_hot  high    100 us  +1.7 uV        -1.7 mV, -1.6 mV       0.14 us
+  ss_hot  low     100 us  +1.5 uV        -1.6 mV, -1.7 mV       0.39 us
+  ss_hot  high    2 ms    +33 uV         -32.4 mV, -31.8 mV     1.64 us
+  tt      high    100 us  -19 uV         -49.7 mV, -49.7 mV     0.64 us
+  tt      low     100 us  -49 uV         -49.5 mV, -49.9 mV     0.89 us
+  ======  ======  ======  =============  =====================  ==============
+
+  The run folders are build/range/clock_stop/CORNER@HOLD (hold 1 is clk
+  high) and build/range/long_stop/ss_hot@2m, all on the extracted view.
+  While the clock stands, no switch refreshes the CMFB control nodes, and at
+  125 C leakage moves them. nctl of both OTAs rises by 19.5 mV/ms, because
+  the PMOS halves of the four CMFB switches on nctl leak into it from their
+  n-well at vdd (9.3 pA each at 0.8 V and ss_hot, against 0.03 pA from each
+  NMOS half to the substrate, in `signoff sim signoff/sweeps/fossa_sweeps.toml
+  switch_leakage -j 1 --corner ss_hot,tt --at vnode=0.8,1.5,2.1 --out
+  build/range/switch_leakage`, schematic geometry). The higher nctl turns up
+  the output current sinks, so the output common mode of both OTAs falls by
+  about 16 mV/ms and the first-stage common mode by 19 mV/ms, while pctl
+  hardly moves. The virtual grounds rise by 10 to 48 mV/ms through the
+  switches of the networks, which the input pairs tolerate over that time.
+  In the 2 ms run at ss_hot the output common mode leaves 1.5 V - 20 mV after
+  1.18 ms, which sets the 1 ms limit. The tt rows show the
+  bench, not the circuit: the operating point at tt converges only with the
+  CI decks' rshunt of 1e11 Ohm from every node to ground, which drains 8 pA
+  from nctl against about 0.1 pA that its four PMOS switch halves leak into
+  it at tt (switch_leakage), and moves the output common mode out of its
+  band within 41 us. The device
+  leakage at tt is some 400 times below that at ss_hot, so the ss_hot limit
+  covers tt.
+- Supply ripple: ripple within about 10 kHz of the clock frequency or its
+  multiples reaches the sampled output common mode almost unattenuated (PSRR
+  3.6 dB at 1.99 MHz, see Supply rejection), while the differential output
+  rejects it by 65 dB. Scaled from the 50 mV run, such ripple must stay below
+  about 20 mV peak for the output common mode to stay within 1.5 V +-20 mV.
+  This is an estimate, not a run.

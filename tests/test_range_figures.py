@@ -385,6 +385,13 @@ def test_clock_edges_take_the_worst_corner_in_both_orders():
         assert range_figures.clock_edges(order) == (0.5, 3.0, 0.25, 4.0)
 
 
+def test_clock_edges_need_every_corner():
+    points = [point("tt", 2.0), point("ss_hot", 2.0), point("tt", 3.0), point("ss_hot", 2.8), point("ss_hot", 3.0),
+              point("ss_hot", 0.04), point("tt", 0.25), point("ss_hot", 0.25)]
+    for order in (points, points[::-1]):
+        assert range_figures.clock_edges(order) == (0.25, 2.0, 0.04, 2.8)
+
+
 def test_clock_edges_need_every_check_run():
     points = [point("tt", 2.0), point("tt", 3.0), point("tt", 4.0)]
     points[2].pop("margin2_ns")
