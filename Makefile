@@ -72,8 +72,9 @@ clean:
 
 # OPERATING RANGE, outside CI. Every point is one run of signoff sim in a folder
 # of its own under build/range (corner@period, stage@corner@period, corner@hold
-# or input common mode), and make -j2 runs two at once. signoff's verdict is ignored, since
-# these benches have no rows, and each summary reads the records again.
+# or input common mode), and make -j2 runs two at once. signoff's verdict is
+# ignored, since these benches have no rows, and each summary reads the records
+# again.
 SWEEPS := signoff/sweeps/fossa_sweeps.toml
 RANGE := build/range
 CLOCK_POINTS := tt@25u tt@4u tt@500n tt@333.333n ss_hot@100u ss_hot@25u ss_hot@4u ss_hot@500n ss_hot@357.143n
@@ -92,8 +93,14 @@ SHUNT_tt := --at shunt=1e11
 clock_range: $(CLOCK_POINTS:%=$(RANGE)/clock_range/%/done) $(SETTLE_POINTS:%=$(RANGE)/clock_settle/%/done)
 	python3 benches/range_figures.py summary --kind clock_range $(RANGE)/clock_range $(RANGE)/clock_settle
 
-clock_stop: $(STOP_POINTS:%=$(RANGE)/clock_stop/%/done) $(LONG_STOP_POINTS:%=$(RANGE)/long_stop/%/done)
+clock_stop: $(STOP_POINTS:%=$(RANGE)/clock_stop/%/done) $(LONG_STOP_POINTS:%=$(RANGE)/long_stop/%/done) \
+  $(RANGE)/switch_leakage/done
 	python3 benches/range_figures.py summary --kind clock_stop $(RANGE)/clock_stop $(RANGE)/long_stop
+
+# leakage of one CMFB switch half into a held node, printed by signoff
+$(RANGE)/switch_leakage/done: | netlist
+	$(SIGNOFF) sim $(SWEEPS) switch_leakage -j 1 --corner ss_hot,tt --at vnode=0.8,1.5,2.1 --out $(@D)
+	touch $@
 
 psrr: | netlist pex
 	-$(SIGNOFF) sim $(SWEEPS) psrr --corner tt --at ripple_freq=10k,1.99meg -j 2 --out $(RANGE)/psrr
