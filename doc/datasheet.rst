@@ -640,9 +640,8 @@ Integration notes
   125 C leakage moves them. nctl of both OTAs rises by 19.5 mV/ms, because
   the PMOS halves of the four CMFB switches on nctl leak into it from their
   n-well at vdd (9.3 pA each at 0.8 V and ss_hot, against 0.03 pA from each
-  NMOS half to the substrate, in `signoff sim signoff/sweeps/fossa_sweeps.toml
-  switch_leakage -j 1 --corner ss_hot,tt --at vnode=0.8,1.5,2.1 --out
-  build/range/switch_leakage`, schematic geometry). The higher nctl turns up
+  NMOS half to the substrate, from bench switch_leakage of `make clock_stop`
+  in build/range/switch_leakage, with the schematic's junction areas). The higher nctl turns up
   the output current sinks, so the output common mode of both OTAs falls by
   about 16 mV/ms and the first-stage common mode by 19 mV/ms, while pctl
   hardly moves. The virtual grounds rise by 10 to 48 mV/ms through the
