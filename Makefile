@@ -73,3 +73,68 @@ clean:
 # the whole filter at 10 kHz and 400 mVpp, outside CI: 240 us of simulated time, about an hour of CPU
 thd: netlist pex
 	$(SIGNOFF) sim signoff/sweeps/fossa_sweeps.toml filter_thd --corner tt --out build/thd
+
+# OPERATING RANGE, outside CI. Every point is one run of signoff sim in a folder
+# of its own under build/range (corner@period, stage@corner@period, corner@hold
+# or input common mode), and make -j2 runs two at once. signoff's verdict is
+# ignored, since these benches have no rows, and each summary reads the records
+# again.
+SWEEPS := signoff/sweeps/fossa_sweeps.toml
+RANGE := build/range
+CLOCK_POINTS := tt@25u tt@4u tt@500n tt@333.333n ss_hot@100u ss_hot@25u ss_hot@4u ss_hot@500n ss_hot@357.143n
+SETTLE_POINTS := 1@ss_hot@25u 2@ss_hot@25u 1@tt@4u 2@tt@4u 1@tt@500n 2@tt@500n 1@tt@333.333n 2@tt@333.333n 1@tt@250n \
+  1@ss_hot@4u 2@ss_hot@4u 1@ss_hot@500n 2@ss_hot@500n 1@ss_hot@357.143n 2@ss_hot@357.143n \
+  1@ss_hot@333.333n 2@ss_hot@333.333n
+STOP_POINTS := tt@1 tt@0 ss_hot@1 ss_hot@0
+LONG_STOP_POINTS := ss_hot@2m
+INPUT_CM_POINTS := 1.2 1.8
+word_at = $(word $(1),$(subst @, ,$(2)))
+# the operating point at tt needs the CI decks' rshunt
+SHUNT_tt := --at shunt=1e11
+
+.PHONY: clock_range clock_stop psrr input_cm
+
+clock_range: $(CLOCK_POINTS:%=$(RANGE)/clock_range/%/done) $(SETTLE_POINTS:%=$(RANGE)/clock_settle/%/done)
+	python3 benches/range_figures.py summary --kind clock_range $(RANGE)/clock_range $(RANGE)/clock_settle
+
+clock_stop: $(STOP_POINTS:%=$(RANGE)/clock_stop/%/done) $(LONG_STOP_POINTS:%=$(RANGE)/long_stop/%/done) \
+  $(RANGE)/switch_leakage/done
+	python3 benches/range_figures.py summary --kind clock_stop $(RANGE)/clock_stop $(RANGE)/long_stop
+
+# leakage of one CMFB switch half into a held node, printed by signoff
+$(RANGE)/switch_leakage/done: | netlist
+	-$(SIGNOFF) sim $(SWEEPS) switch_leakage -j 1 --corner ss_hot,tt --at vnode=0.8,1.5,2.1 --out $(@D)
+	touch $@
+
+psrr: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) psrr --corner tt --at ripple_freq=10k,1.99meg -j 2 --out $(RANGE)/psrr
+	python3 benches/range_figures.py summary --kind psrr $(RANGE)/psrr
+
+# the run at 1.5 V is clock_range's at tt and 2 MHz
+input_cm: $(INPUT_CM_POINTS:%=$(RANGE)/input_cm/%/done) $(RANGE)/clock_range/tt@500n/done
+	python3 benches/range_figures.py summary --kind input_cm $(RANGE)/input_cm $(RANGE)/clock_range/tt@500n
+
+$(RANGE)/clock_range/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_range --corner $(call word_at,1,$*) --at period=$(call word_at,2,$*) \
+	  $(SHUNT_$(call word_at,1,$*)) --out $(@D)
+	touch $@
+
+$(RANGE)/clock_settle/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_settle$(call word_at,1,$*) --corner $(call word_at,2,$*) \
+	  --at period=$(call word_at,3,$*) --out $(@D)
+	touch $@
+
+$(RANGE)/clock_stop/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_stop --corner $(call word_at,1,$*) --at hold=$(call word_at,2,$*) \
+	  $(SHUNT_$(call word_at,1,$*)) --out $(@D)
+	touch $@
+
+# clk held high for longer (corner@stop_length)
+$(RANGE)/long_stop/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_stop --corner $(call word_at,1,$*) --at stop_length=$(call word_at,2,$*) \
+	  $(SHUNT_$(call word_at,1,$*)) --out $(@D)
+	touch $@
+
+$(RANGE)/input_cm/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) clock_range --corner tt --at incm=$* $(SHUNT_tt) --out $(@D)
+	touch $@
