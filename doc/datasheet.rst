@@ -60,7 +60,11 @@ quantity                range                  note
 ======================  =====================  ========================================
 supply vdd              3.0 to 3.6 V
 junction temperature    -40 to 125 C
-clock                   2 MHz, 48 to 52% duty  2 ns edges through 50 Ohm in the benches
+clock                   2 MHz, 48 to 52% duty  2 ns edges through 50 Ohm in the benches;
+                                               fc = fs/20, rows hold from 0.25 to
+                                               2.8 MHz (see Clock range)
+input common mode       1.2 to 1.8 V           1.5 V nominal (see Input common-mode
+                                               range)
 reference current iref  10 uA                  from a source with 10 MOhm or more
 vcm                     1.5 V                  source of 100 Ohm or less
 input source            1 kOhm or less         each side
@@ -683,9 +687,9 @@ Integration notes
   come from a low-impedance buffer (the benches use 1.5 V through 100 Ohm).
   2 pF of cap_cmim decouples it inside.
 - Start-up: the CMFB control nodes have no DC path, and the filter starts from
-  whatever charge they hold. The CMFB loops recover from any output state
-  within the 20 us shown above, so the first 20 us of output after power-up or
-  after the clock starts should be discarded.
+  whatever charge they hold. The CMFB loops recover from an output at either
+  rail within 5.4 us (see Common-mode recovery), so the first 10 us of output
+  after power-up or after the clock starts should be discarded.
 - Input common mode: 1.5 V, equal to vcm, nominally. The input branches
   sample against vcm, so an input common mode away from vcm reaches OTA 1's
   virtual grounds. From 1.2 to 1.8 V the gain and offset move by less than

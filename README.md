@@ -150,8 +150,13 @@ source, runs the project's own tests (pytest in tests/, which also run the
 model's self-checking testbench in Icarus and Verilator) and then `signoff
 run` on every configuration in signoff/, the whole filter's last. .ci/run
 installs the Python packages and calls `make test`. Outside CI, `make
-mismatch` runs the filter on five fixed seeds, and `make response` runs
-filter_sine at 150, 200 and 500 kHz for the datasheet's magnitude response.
+mismatch` runs the filter on five fixed seeds, `make response` runs
+filter_sine at 150, 200 and 500 kHz for the datasheet's magnitude response,
+`make thd` runs the whole filter at 10 kHz and 400 mVpp for its distortion,
+and `make clock_range`, `make clock_stop`, `make psrr` and `make input_cm`
+chart the clock range, a stopped clock, supply rejection and the input
+common-mode range (signoff/sweeps/fossa_sweeps.toml, results in the
+datasheet).
 doc/plots.py draws the datasheet's plots from a run's records and needs
 matplotlib.
 
