@@ -90,190 +90,202 @@ shows no typical figure.
      - run
    * - out_cm
      - 1.48 to 1.52 V
-     - 1.5038 V
+     - 1.5037 V
      - 1.5040 V, ff_cold
      - extracted
-     - A, filter_dc
+     - E, filter_dc
    * - dc_gain
      - -0.3 to 0.3 dB
-     - 0.149 dB
-     - 0.150 dB, ss_hot
+     - -0.0012 dB
+     - -0.0012 dB, ff_cold
      - extracted
-     - A, filter_dc
+     - E, filter_dc
    * - gain_100k
      - -3.5 to -2.5 dB
      - -3.030 dB
      - tt only
      - extracted
-     - A, filter_sine
+     - E, filter_sine
    * - idd
      - 650 uA or less
      - 608.4 uA
      - tt only
      - extracted
-     - A, filter_dc
+     - E, filter_dc
    * - startup_cm
      - 1.48 to 1.52 V
      - 1.5030 V
-     - 1.5045 V, ff_cold, rail 0
+     - 1.5045 V, ff_cold, rail 1
      - extracted
-     - A, filter_startup
+     - E, filter_startup
    * - ota_offset
      - sigma 2.5 mV or less, 30 seeds
      - 1.52 mV
      - tt only
      - extracted
-     - A and C, ota_offset
+     - E, ota_offset
    * - pm_diff_int1
      - 60 deg or more
      -
      - 77.4 deg, ss_hot, phase 1
      - extracted
-     - A, int1_loop
+     - E, int1_loop
    * - pm_cmfb_int1
      - 45 deg or more
      -
      - 89.9 deg, ss_hot, phase 1
      - extracted OTA, averaged SC-CMFB
-     - A, int1_loop
+     - E, int1_loop
    * - pm_cmout_int1
      - 45 deg or more
      -
      - 114.6 deg, ss_hot, phase 1
      - extracted OTA, averaged SC-CMFB
-     - A, int1_loop
+     - E, int1_loop
    * - pm_diff_int2
      - 60 deg or more
      -
      - 69.5 deg, ss_hot, phase 1
      - extracted
-     - A, int2_loop
+     - E, int2_loop
    * - pm_cmfb_int2
      - 45 deg or more
      -
      - 89.9 deg, ss_hot, phase 2
      - extracted OTA, averaged SC-CMFB
-     - A, int2_loop
+     - E, int2_loop
    * - pm_cmout_int2
      - 45 deg or more
      -
      - 110.8 deg, ss_hot, phase 1
      - extracted OTA, averaged SC-CMFB
-     - A, int2_loop
+     - E, int2_loop
    * - settle_int1
      - 200 ns or less
      -
      - 144.7 ns, ss_hot
      - extracted
-     - A, int1_settle
+     - E, int1_settle
    * - settle_int2
      - 200 ns or less
      -
      - 145.4 ns, ss_hot
      - extracted
-     - A, int2_settle
+     - E, int2_settle
    * - model_gain_100k (stretch) and model_gain_tt
      - -3.5 to -2.5 dB
      - -3.030 dB
      - tt only
      - model
-     - A, model
+     - E, model
    * - model_error_db (goal)
      - 0.2 dB or less
      - 0.0002 dB
      - tt only
      - model against extracted
-     - A, model and filter_sine
+     - E, model and filter_sine
    * - thd (stretch)
      - -60 dB or less
      - -144.1 dB; transistors -108.7 dB
      - tt only
      - model; extracted
-     - M, model; T, filter_thd
+     - E, model; T, filter_thd
    * - noise (stretch)
      - 150 uVrms or less
      - 102.3 uVrms, an estimate
      - tt only
      - extracted, estimate
-     - A, filter_noise
+     - E, filter_noise
    * - ota_out_cm_mismatch
      - -20 to 20 mV, every seed
      - -7.23 to 11.57 mV
      - tt only
      - extracted
-     - A, ota_offset
+     - E, ota_offset
    * - ota_out_cm_sigma
      - 4 mV or less, 30 seeds
      - 4.19 mV, missed, open
      - tt only
      - extracted
-     - A, ota_offset
+     - E, ota_offset
    * - cm_step_pctl
      - 1% or less after 40 phases
      -
-     - 0.0015%, ss_cold, site 1
+     - 0.0031%, ss_cold, site 1
      - extracted
-     - A, cm_step
+     - E, cm_step
+   * - cm_step_pctl_overshoot
+     - 10% or less
+     -
+     - 0.020%, ss_cold, site 2
+     - extracted
+     - E, cm_step
    * - cm_step_nctl
      - 1% or less after 40 phases
      -
-     - 0.0046%, ss_cold, site 2
+     - 0.0057%, ss_cold, site 2
      - extracted
-     - A, cm_step
+     - E, cm_step
+   * - cm_step_nctl_overshoot
+     - 10% or less
+     -
+     - 0.017%, ss_cold, site 1
+     - extracted
+     - E, cm_step
    * - loop_xcm_int1, loop_xcm_int2
      - -50 to 50 mV
      -
      - 0.08 mV, ss_cold
      - extracted
-     - A, int1_loop, int2_loop
+     - E, int1_loop, int2_loop
    * - loop_outcm_int1, loop_outcm_int2
      - -50 to 50 mV
      -
      - 1.74 mV, ss_hot, phase 1
      - extracted
-     - A, int1_loop, int2_loop
+     - E, int1_loop, int2_loop
    * - gm_low_cmfb_int2
      - 6 dB or more
      -
      - 50.0 dB, ss_cold, phase 1
      - extracted OTA, averaged SC-CMFB
-     - A, int2_loop
+     - E, int2_loop
    * - tg_ron
      - 1000 Ohm or less, 0.9 to 2.1 V
      -
      - 916 Ohm, ss_hot
      - schematic
-     - A, tg_ron
+     - E, tg_ron
    * - clk_gap_min, clk_gap_max
      - 4 to 12 ns
      - 6.59 ns
      - 4.59 ns, ff_cold; 10.27 ns, ss_hot
      - schematic
-     - A, clkgen
+     - E, clkgen
    * - clk_lead_min, clk_lead_max
      - 2 to 5 ns
      - 3.05 ns
      - 2.25 ns, ff_cold; 4.49 ns, ss_hot
      - schematic
-     - A, clkgen
+     - E, clkgen
    * - clk_edge
      - 3 ns or less
      - 1.58 ns
      - 2.33 ns, ss_hot
      - schematic
-     - A, clkgen
+     - E, clkgen
    * - clk_overlap
      - 1
      - 1
      - 1
      - schematic
-     - A, clkgen
+     - E, clkgen
    * - clk_idd
      - 60 uA or less
      - 38.4 uA
      - tt only
      - schematic
-     - A, clkgen
+     - E, clkgen
 
 Every figure names its view. "Extracted" is the drawn fossa_ota from its
 layout, with parallel fingers merged (`make pex`), and the other cells
@@ -284,18 +296,22 @@ noise figure is an estimate, because ngspice has no periodic noise analysis.
 
 The runs are:
 
-- A: `signoff run signoff/fossa.toml`, whole, on 8 cores on 2026-12-25, on a
-  tree that differs from the one carrying this datasheet only in the order of
-  the benches in signoff/fossa.toml and in the documents.
-- B: `signoff run signoff/fossa_ota.toml`, the drawn OTA alone.
-- C: `signoff sim signoff/fossa.toml ota_offset --corner tt -j 8`, the 30
-  mismatch seeds with the transistor clock generator (the same seeds also ran
-  in A).
-- D: `make response`, filter_sine at tt at 150, 200 and 500 kHz.
+- E: `.ci/run` on a fresh clone with an empty HOME, on 8 cores on
+  2026-12-26, which runs `signoff run` on signoff/fossa_ota.toml (the drawn
+  OTA alone) and on signoff/fossa.toml. Its tree differs from the one
+  carrying this datasheet only in the documents.
+- D: `make response`, filter_sine at tt at 150, 200 and 500 kHz, run again
+  on the tree of run E with the same figures as before.
+- M: `signoff sim signoff/fossa.toml model --corner tt --out
+  build/model_check`, the model bench alone, with the same parameters as
+  run E.
+- T: `make thd`, the whole filter at 10 kHz and 400 mVpp (see Distortion).
+
+The operating-range figures name their make targets.
 
 The plots were drawn from those runs' records by
-`python3 doc/plots.py build/runs/runA/spec doc --response build/response/spec/filter_sine/tt_freq_*`,
-where build/runs/runA is a copy of run A's folder build/signoff/fossa, and
+`python3 doc/plots.py build/runs/runE/spec doc --response build/response/spec/filter_sine/tt_freq_*`,
+where build/runs/runE is a copy of run E's folder build/signoff/fossa, and
 the layout plot by layout/plot_layout.py from the GDS of `make layout`.
 
 Magnitude response
@@ -303,26 +319,26 @@ Magnitude response
 
 .. image:: datasheet_response.png
 
-The line is the model at tt (run A's parameters, drawn by doc/plots.py with
+The line is the model at tt (run E's parameters, drawn by doc/plots.py with
 filter_sine's stimulus and reading at each frequency), the dotted line the
 ideal z-domain response of the same capacitor counts, and the points the
-transistors with the extracted OTA: filter_dc and filter_sine from run A and
+transistors with the extracted OTA: filter_dc and filter_sine from run E and
 the other frequencies from run D. The model and the transistors agree
-within 0.001 dB at 100 kHz (model_error_db 0.00015 dB, run A) and within
+within 0.001 dB at 100 kHz (model_error_db 0.00015 dB, run E) and within
 0.01 dB up to 200 kHz:
 
 =============  =================  ===================  ==========
 frequency      transistors        model                run
 =============  =================  ===================  ==========
-DC             0.149 dB           not run              A
-100 kHz        -3.030 dB          -3.030 dB            A
+DC             -0.0012 dB         not run              E
+100 kHz        -3.030 dB          -3.030 dB            E
 150 kHz        -7.829 dB          -7.829 dB            D
 200 kHz        -12.178 dB         -12.171 dB           D
 500 kHz        -27.386 dB         -27.129 dB           D
 =============  =================  ===================  ==========
 
 The model's figures at 150, 200 and 500 kHz are printed by doc/plots.py from
-run A's parameters. At 500 kHz both lie about 1 dB below the ideal response
+run E's parameters. At 500 kHz both lie about 1 dB below the ideal response
 (-26.35 dB). Two discarded periods are only 4 us there, and the filter's
 start transient, which decays with a time constant of 2.3 us, is still in the
 fit window. The model shows the same transient, and the remaining 0.26 dB is
@@ -335,7 +351,7 @@ Settling
 .. image:: datasheet_settling.png
 
 Each OTA in its integrator, with its switched-capacitor load and the
-transistor clock, settles a 400 mV differential output step at ss_hot (run A,
+transistor clock, settles a 400 mV differential output step at ss_hot (run E,
 int1_settle and int2_settle, the stretched phase). The dashed line is 0.1% of
 the step.
 
@@ -345,7 +361,7 @@ Common-mode recovery
 .. image:: datasheet_cm_recovery.png
 
 Every OTA output starts at ground or at vdd, with the CMFB control nodes at
-their nominal values (run A, filter_startup at tt). Both CMFB loops bring the
+their nominal values (run E, filter_startup at tt). Both CMFB loops bring the
 output common mode of both OTAs back within 20 mV of 1.5 V within 5.4 us.
 
 Noise
@@ -353,7 +369,7 @@ Noise
 
 .. image:: datasheet_noise.png
 
-The output noise in 0 to 100 kHz at 27 C is estimated at 102.3 uVrms (run A,
+The output noise in 0 to 100 kHz at 27 C is estimated at 102.3 uVrms (run E,
 filter_noise at tt). ngspice has no periodic noise analysis, so the estimate
 is built from two frozen-phase .noise runs of the whole filter, with the OTAs
 extracted, plus kT/C:
@@ -394,22 +410,22 @@ Layout
 .. image:: fossa_ota_layout.png
 
 fossa_ota, drawn in Magic by layout/fossa_ota.tcl with the kit's device
-generators (run B: DRC and LVS clean, 23334 um2). The input pair is a
+generators (run E: DRC and LVS clean, 23334 um2). The input pair is a
 common-centroid quad with dummies, loads and second-stage devices are
 interdigitated, and the two fossa_cmfb sit symmetric about the OTA's axis.
 
 Area and supply current
 -----------------------
 
-The drawn fossa_ota measures 23334 um2 (run B). The rest of FOSSA is not drawn,
+The drawn fossa_ota measures 23334 um2 (run E). The rest of FOSSA is not drawn,
 so the filter's area is an estimate only: two OTAs 46700 um2, 142 unit
 capacitors of cap_cmim at an assumed 12 um pitch 20400 um2, the 32
 transmission gates of the networks, the bias cell and the clock generator about 10000 um2, and
 30% for routing, about 0.10 mm2 in all.
 
-The supply current is 608.4 uA at 3.3 V and tt with the clock running (run A,
+The supply current is 608.4 uA at 3.3 V and tt with the clock running (run E,
 filter_dc), of which the clock generator with its whole switch load takes
-38.4 uA (run A, clkgen).
+38.4 uA (run E, clkgen).
 
 Real-number model
 -----------------

@@ -236,7 +236,8 @@ first filter, with the replicas shared in the bias cell, had a sigma of
 The second table is from the extracted fossa_ota with refresh capacitors of
 151 fF and fossa_clkgen in every deck. The ota_offset figures are from
 `signoff sim signoff/fossa.toml ota_offset --corner tt -j 8` (30 seeds) and
-the same command with `--samples 0`, and filter_dc from the README's run A.
+the same command with `--samples 0`, and filter_dc from `signoff run
+signoff/fossa.toml` on 2026-12-25, with the filter_dc windows of that time.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +270,7 @@ The filter on five seeds
 --samples 5 -j 5 --out build/mismatch`, the whole filter with the extracted
 fossa_ota on seeds 1 to 5 and once without mismatch. Each seed's figures are
 in build/mismatch/spec/filter_dc/tt_sample_N/post.log. The run on the tree of
-the README's run A gave:
+the `signoff run signoff/fossa.toml` of 2026-12-25 gave:
 
 =========  ==========  ========  =======
 seed       out_cm (V)  dc_gain   idd

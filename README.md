@@ -50,38 +50,37 @@ second-stage sinks (node nctl).
 
 The datasheet (doc/datasheet.rst) gives the ports, operating conditions, every
 row with its view and run, the plots, the noise estimate, the area and the
-real-number model. The figures below come from run A, `signoff run
-signoff/fossa.toml` on 8 cores on 2026-12-25, whose spec group took 1474 s.
-Its tree differs from the one that carries this table only in the order of
-the benches in signoff/fossa.toml and in the documents. fossa_ota is the
+real-number model. The figures below come from run E, `.ci/run` on a fresh
+clone with an empty HOME on 8 cores on 2026-12-26, which ran `signoff run` on
+signoff/fossa_ota.toml and signoff/fossa.toml. Its tree differs from the one
+that carries this table only in the documents. fossa_ota is the
 extracted view, the netlist of `make pex` from the drawn layout with parallel
 fingers merged, and fossa_bias, fossa_clkgen, fossa_tg, fossa_sc1 and
 fossa_sc2 are schematics. "Extracted" below means exactly that mix. "Model"
 is the real-number model in Icarus, with its parameters from block runs of the
-same netlists at the same corner. Run B is `signoff run
-signoff/fossa_ota.toml`, the drawn OTA alone. The worst figure is over the
+same netlists at the same corner. The worst figure is over the
 row's own corners, and a row whose corners leave out tt shows no tt figure.
 
 | row | limit | figure at tt | worst over its corners | view | run |
 |---|---|---|---|---|---|
-| dc_gain | -0.3 to 0.3 dB | 0.149 dB | 0.150 dB (ss_hot) | extracted | A, filter_dc |
-| out_cm | 1.48 to 1.52 V | 1.5038 V | 1.5040 V (ff_cold) | extracted | A, filter_dc |
-| idd | 650 uA or less | 608.4 uA | tt only | extracted | A, filter_dc |
-| gain_100k | -3.5 to -2.5 dB | -3.030 dB | tt only | extracted | A, filter_sine |
-| startup_cm | 1.48 to 1.52 V | 1.5030 V (rail 0 and 1) | 1.5045 V (ff_cold, rail 0) | extracted | A, filter_startup |
-| ota_offset | sigma 2.5 mV or less, 30 seeds | 1.52 mV | tt only | extracted | A, ota_offset |
-| pm_diff_int1 | 60 deg or more | | 77.4 deg (ss_hot, phase 1) | extracted | A, int1_loop |
-| pm_cmfb_int1 | 45 deg or more | | 89.9 deg (ss_hot, phase 1) | extracted OTA, averaged SC-CMFB | A, int1_loop |
-| pm_cmout_int1 | 45 deg or more | | 114.6 deg (ss_hot, phase 1) | extracted OTA, averaged SC-CMFB | A, int1_loop |
-| pm_diff_int2 | 60 deg or more | | 69.5 deg (ss_hot, phase 1) | extracted | A, int2_loop |
-| pm_cmfb_int2 | 45 deg or more | | 89.9 deg (ss_hot, phase 2) | extracted OTA, averaged SC-CMFB | A, int2_loop |
-| pm_cmout_int2 | 45 deg or more | | 110.8 deg (ss_hot, phase 1) | extracted OTA, averaged SC-CMFB | A, int2_loop |
-| settle_int1 | 200 ns or less | | 144.7 ns (ss_hot) | extracted | A, int1_settle |
-| settle_int2 | 200 ns or less | | 145.4 ns (ss_hot) | extracted | A, int2_settle |
-| model_gain_100k (stretch) | -3.5 to -2.5 dB | -3.030 dB | tt only | model | A, model |
-| model_error_db (goal) | 0.2 dB or less | 0.00015 dB | tt only | model against extracted | A, model and filter_sine |
-| thd (stretch) | -60 dB or less | -136.9 dB | tt only | model | A, model |
-| noise (stretch) | 150 uVrms or less | 102.3 uVrms, an estimate | tt only | extracted, estimate from .noise and kT/C | A, filter_noise |
+| dc_gain | -0.3 to 0.3 dB | -0.0012 dB | -0.0012 dB (ff_cold) | extracted | E, filter_dc |
+| out_cm | 1.48 to 1.52 V | 1.5037 V | 1.5040 V (ff_cold) | extracted | E, filter_dc |
+| idd | 650 uA or less | 608.4 uA | tt only | extracted | E, filter_dc |
+| gain_100k | -3.5 to -2.5 dB | -3.030 dB | tt only | extracted | E, filter_sine |
+| startup_cm | 1.48 to 1.52 V | 1.5030 V (rail 0 and 1) | 1.5045 V (ff_cold, rail 1) | extracted | E, filter_startup |
+| ota_offset | sigma 2.5 mV or less, 30 seeds | 1.52 mV | tt only | extracted | E, ota_offset |
+| pm_diff_int1 | 60 deg or more | | 77.4 deg (ss_hot, phase 1) | extracted | E, int1_loop |
+| pm_cmfb_int1 | 45 deg or more | | 89.9 deg (ss_hot, phase 1) | extracted OTA, averaged SC-CMFB | E, int1_loop |
+| pm_cmout_int1 | 45 deg or more | | 114.6 deg (ss_hot, phase 1) | extracted OTA, averaged SC-CMFB | E, int1_loop |
+| pm_diff_int2 | 60 deg or more | | 69.5 deg (ss_hot, phase 1) | extracted | E, int2_loop |
+| pm_cmfb_int2 | 45 deg or more | | 89.9 deg (ss_hot, phase 2) | extracted OTA, averaged SC-CMFB | E, int2_loop |
+| pm_cmout_int2 | 45 deg or more | | 110.8 deg (ss_hot, phase 1) | extracted OTA, averaged SC-CMFB | E, int2_loop |
+| settle_int1 | 200 ns or less | | 144.7 ns (ss_hot) | extracted | E, int1_settle |
+| settle_int2 | 200 ns or less | | 145.4 ns (ss_hot) | extracted | E, int2_settle |
+| model_gain_100k (stretch) | -3.5 to -2.5 dB | -3.030 dB | tt only | model | E, model |
+| model_error_db (goal) | 0.2 dB or less | 0.00015 dB | tt only | model against extracted | E, model and filter_sine |
+| thd (stretch) | -60 dB or less | -144.1 dB (the transistors read -108.7 dB in `make thd`) | tt only | model | E, model |
+| noise (stretch) | 150 uVrms or less | 102.3 uVrms, an estimate | tt only | extracted, estimate from .noise and kT/C | E, filter_noise |
 
 The loop margins are read by the Nyquist criterion (doc/cmfb_loops.rst). In
 those runs each SC-CMFB is replaced by its averaged DC law (a controlled source
@@ -94,22 +93,24 @@ at 100 kHz, which gates where the stretch row on the same figure does not.
 
 | row | limit | figure at tt | worst over its corners | view | run |
 |---|---|---|---|---|---|
-| model_gain_tt | -3.5 to -2.5 dB | -3.030 dB | tt only | model | A, model |
-| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | from -7.23 to 11.57 mV | tt only | extracted | A, ota_offset |
-| ota_out_cm_sigma | 4 mV or less, 30 seeds | 4.19 mV, missed, on signoff/pending | tt only | extracted | A, ota_offset |
-| cm_step_pctl | 1% or less left after 40 phases | | 0.0015% (ss_cold, site 1) | extracted | A, cm_step |
-| cm_step_nctl | 1% or less left after 40 phases | | 0.0046% (ss_cold, site 2) | extracted | A, cm_step |
-| loop_xcm_int1, loop_xcm_int2 | -50 to 50 mV | | 0.08 mV (ss_cold) | extracted | A, int1_loop, int2_loop |
-| loop_outcm_int1, loop_outcm_int2 | -50 to 50 mV | | 1.74 mV (ss_hot) | extracted | A, int1_loop, int2_loop |
-| gm_low_cmfb_int2 | 6 dB or more | | 50.0 dB (ss_cold) | extracted OTA, averaged SC-CMFB | A, int2_loop |
-| tg_ron | 1000 Ohm or less, 0.9 to 2.1 V | | 916 Ohm (ss_hot) | schematic | A, tg_ron |
-| clk_gap_min, clk_gap_max | 4 ns or more, 12 ns or less | 6.59 ns | 4.59 ns (ff_cold), 10.27 ns (ss_hot) | schematic | A, clkgen |
-| clk_lead_min, clk_lead_max | 2 to 5 ns | 3.05 ns | 2.25 ns (ff_cold), 4.49 ns (ss_hot) | schematic | A, clkgen |
-| clk_edge | 3 ns or less | 1.58 ns | 2.33 ns (ss_hot) | schematic | A, clkgen |
-| clk_overlap | 1 | 1 | 1 | schematic | A, clkgen |
-| clk_idd | 60 uA or less | 38.4 uA | tt only | schematic | A, clkgen |
+| model_gain_tt | -3.5 to -2.5 dB | -3.030 dB | tt only | model | E, model |
+| ota_out_cm_mismatch | -20 to 20 mV, every one of 30 seeds | from -7.23 to 11.57 mV | tt only | extracted | E, ota_offset |
+| ota_out_cm_sigma | 4 mV or less, 30 seeds | 4.19 mV, missed, on signoff/pending | tt only | extracted | E, ota_offset |
+| cm_step_pctl | 1% or less left after 40 phases | | 0.0031% (ss_cold, site 1) | extracted | E, cm_step |
+| cm_step_pctl_overshoot | 10% or less | | 0.020% (ss_cold, site 2) | extracted | E, cm_step |
+| cm_step_nctl | 1% or less left after 40 phases | | 0.0057% (ss_cold, site 2) | extracted | E, cm_step |
+| cm_step_nctl_overshoot | 10% or less | | 0.017% (ss_cold, site 1) | extracted | E, cm_step |
+| loop_xcm_int1, loop_xcm_int2 | -50 to 50 mV | | 0.08 mV (ss_cold) | extracted | E, int1_loop, int2_loop |
+| loop_outcm_int1, loop_outcm_int2 | -50 to 50 mV | | 1.74 mV (ss_hot) | extracted | E, int1_loop, int2_loop |
+| gm_low_cmfb_int2 | 6 dB or more | | 50.0 dB (ss_cold) | extracted OTA, averaged SC-CMFB | E, int2_loop |
+| tg_ron | 1000 Ohm or less, 0.9 to 2.1 V | | 916 Ohm (ss_hot) | schematic | E, tg_ron |
+| clk_gap_min, clk_gap_max | 4 ns or more, 12 ns or less | 6.59 ns | 4.59 ns (ff_cold), 10.27 ns (ss_hot) | schematic | E, clkgen |
+| clk_lead_min, clk_lead_max | 2 to 5 ns | 3.05 ns | 2.25 ns (ff_cold), 4.49 ns (ss_hot) | schematic | E, clkgen |
+| clk_edge | 3 ns or less | 1.58 ns | 2.33 ns (ss_hot) | schematic | E, clkgen |
+| clk_overlap | 1 | 1 | 1 | schematic | E, clkgen |
+| clk_idd | 60 uA or less | 38.4 uA | tt only | schematic | E, clkgen |
 
-The drawn OTA alone (run B):
+The drawn OTA alone (run E, signoff/fossa_ota.toml):
 
 | row or figure | limit | figure | view |
 |---|---|---|---|
@@ -119,11 +120,10 @@ The drawn OTA alone (run B):
 | fossa_ota.area_um2 | | 23334 um2 | layout |
 | fossa_ota.wiring_fF | | 1143 fF | extracted |
 
-.ci/run on a clean clone with an empty HOME took 1552 s on 8 cores on
-2026-12-25, on the tree that carries this table apart from this paragraph.
-The spec group of signoff/fossa.toml took 1334 s, with the same figures as run
-A, and its two planted faults 150 s. The longest deck is filter_sine at 674 s
-of ngspice analysis time.
+Run E took 1012 s on 8 cores. The spec group of signoff/fossa.toml took
+810 s, and its two planted faults 142 s. The ngspice CPU table that .ci/run
+prints sums to 5699 s (doc/ci_time.rst gives it deck by deck, before and after
+the shortened runs), and the longest deck is filter_sine at 388 s.
 
 The crossings of the specification's ranges and the power-up runs are in
 doc/crossings.rst, the mismatch budget in doc/mismatch.rst, and each design
@@ -162,9 +162,10 @@ matplotlib.
 
 The real-number model is model/fossa.sv. The bench "model" (benches/model.py)
 runs the block simulations that give its parameters at a corner (capacitor
-counts from the netlists, a DC run of fossa_ota, a 400 mV step of each
-integrator), writes them into params.svh and runs the model in Icarus
-(benches/model_run.py). The bench "filter_noise" (benches/noise.py) makes the
+counts from the netlists, a DC run and an operating point of fossa_ota, a
+400 mV step and a larger slewing step of each integrator, and both OTAs as
+buffers with the clocks running for their offsets), writes them into
+params.svh and runs the model in Icarus (benches/model_run.py). The bench "filter_noise" (benches/noise.py) makes the
 noise estimate from two frozen-phase .noise runs plus kT/C.
 
 signoff/fossa.toml judges the filter, with the extracted fossa_ota in every
