@@ -331,6 +331,33 @@ def pulses(table):
     return np.array(found)
 
 
+def settling_exit(normal, long, rise, fall, normal_fall):
+    """Last exit from the band around the stretched run's final value, with the step and that value."""
+    time = long["time"]
+    output = long["outp"] - long["outn"]
+    final = np.interp(fall - SAMPLE_LEAD, time, output)
+    step = final - np.interp(rise, time, output)
+    if abs(abs(step) - SETTLE_STEP) > SETTLE_STEP_TOLERANCE * SETTLE_STEP:
+        raise FigureError(f"step is {1e3 * step:.1f} mV, not about {1e3 * SETTLE_STEP:.0f} mV")
+
+    end = normal_fall - SAMPLE_LEAD
+    grid = np.union1d(time, normal["time"])
+    grid = np.concatenate(([rise], grid[(grid > rise) & (grid < end)], [end]))
+    apart = np.interp(grid, normal["time"], normal["outp"] - normal["outn"]) - np.interp(grid, time, output)
+    if np.max(np.abs(apart)) > TRACK_TOLERANCE:
+        raise FigureError(f"the normal run leaves the stretched one by {1e3 * np.max(np.abs(apart)):.2f} mV")
+
+    inside = (time > rise) & (time < fall - SAMPLE_LEAD)
+    points = np.concatenate(([rise], time[inside], [fall - SAMPLE_LEAD]))
+    error = np.abs(np.interp(points, time, output) - final)
+    outside = np.nonzero(error > SETTLE_BAND)[0]
+    if not len(outside):
+        raise FigureError("the output never leaves the settling band")
+    last = outside[-1]
+    fraction = (error[last] - SETTLE_BAND) / (error[last] - error[last + 1])
+    return points[last] + fraction * (points[last + 1] - points[last]), step, final
+
+
 def settle(folder):
     normal = read_table(folder / "settle_normal.txt", FILES["settle"]["settle_normal.txt"] + state_columns("ota"))
     long = read_table(folder / "settle_long.txt", FILES["settle"]["settle_long.txt"])
@@ -346,30 +373,7 @@ def settle(folder):
     if match[1] - match[0] >= LONG_PHASE_MIN:
         raise FigureError("the normal run's measured phase is stretched too")
 
-    time = long["time"]
-    output = long["outp"] - long["outn"]
-    final = np.interp(fall - SAMPLE_LEAD, time, output)
-    initial = np.interp(rise, time, output)
-    step = final - initial
-    if abs(abs(step) - SETTLE_STEP) > SETTLE_STEP_TOLERANCE * SETTLE_STEP:
-        raise FigureError(f"step is {1e3 * step:.1f} mV, not about {1e3 * SETTLE_STEP:.0f} mV")
-
-    end = match[1] - SAMPLE_LEAD
-    grid = np.union1d(time, normal["time"])
-    grid = np.concatenate(([rise], grid[(grid > rise) & (grid < end)], [end]))
-    apart = np.interp(grid, normal["time"], normal["outp"] - normal["outn"]) - np.interp(grid, time, output)
-    if np.max(np.abs(apart)) > TRACK_TOLERANCE:
-        raise FigureError(f"the normal run leaves the stretched one by {1e3 * np.max(np.abs(apart)):.2f} mV")
-
-    inside = (time > rise) & (time < fall - SAMPLE_LEAD)
-    points = np.concatenate(([rise], time[inside], [fall - SAMPLE_LEAD]))
-    error = np.abs(np.interp(points, time, output) - final)
-    outside = np.nonzero(error > SETTLE_BAND)[0]
-    if not len(outside):
-        raise FigureError("the output never leaves the settling band")
-    last = outside[-1]
-    fraction = (error[last] - SETTLE_BAND) / (error[last] - error[last + 1])
-    exit_time = points[last] + fraction * (points[last + 1] - points[last])
+    exit_time, step, final = settling_exit(normal, long, rise, fall, match[1])
     return {**preroll(normal, "ota"), "settle_ns": 1e9 * (exit_time - rise), "step_mv": 1e3 * step,
             "final_mv": 1e3 * final}
 

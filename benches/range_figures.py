@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from figures import FigureError, crossings, end_of_ph1, pulses, read_parameters, read_table, sample, sine_amplitude, \
-    window_mean
+from figures import FigureError, crossings, end_of_ph1, pulses, read_parameters, read_table, sample, settling_exit, \
+    sine_amplitude, window_mean
 
 # TARGETS
 CM_TARGET = 1.5
@@ -17,7 +17,6 @@ OUT_CM_LIMIT = 0.02
 DC_GAIN_LIMIT = 0.3
 SINE_GAIN_TARGET = -3.0
 SINE_GAIN_LIMIT = 0.5
-SETTLE_BAND = 0.4e-3
 
 # CLOCK RANGE STIMULUS, in clock periods
 PREROLL_PERIODS = 20
@@ -41,12 +40,9 @@ STOP_SETTLE = 2e-6
 RECOVERY_BAND = 1e-3
 RECOVERY_HOLD_SAMPLES = 10
 
-# SETTLING
-SETTLE_STEP = 0.4
-SETTLE_STEP_TOLERANCE = 0.05
+# SETTLING, band and step as in the CI settling benches
 LONG_PHASE_PERIODS = 2
 EDGE_MATCH = 5e-9
-TRACK_TOLERANCE = 2e-3
 
 COLUMNS = {
     "clock_range": ("time", "ph1", "inp", "inn", "outp", "outn", "idd", "v1p", "v1n", "x1p", "x1n", "x2p", "x2n",
@@ -320,29 +316,7 @@ def settle(folder):
     if not len(early):
         raise FigureError("the early phase does not fall within the measured phase")
 
-    time = long["time"]
-    output = long["outp"] - long["outn"]
-    final = np.interp(fall - SAMPLE_LEAD, time, output)
-    step = final - np.interp(rise, time, output)
-    if abs(abs(step) - SETTLE_STEP) > SETTLE_STEP_TOLERANCE * SETTLE_STEP:
-        raise FigureError(f"step is {1e3 * step:.1f} mV, not about {1e3 * SETTLE_STEP:.0f} mV")
-
-    end = match[1] - SAMPLE_LEAD
-    grid = np.union1d(time, normal["time"])
-    grid = np.concatenate(([rise], grid[(grid > rise) & (grid < end)], [end]))
-    apart = np.interp(grid, normal["time"], normal["outp"] - normal["outn"]) - np.interp(grid, time, output)
-    if np.max(np.abs(apart)) > TRACK_TOLERANCE:
-        raise FigureError(f"the normal run leaves the stretched one by {1e3 * np.max(np.abs(apart)):.2f} mV")
-
-    inside = (time > rise) & (time < fall - SAMPLE_LEAD)
-    points = np.concatenate(([rise], time[inside], [fall - SAMPLE_LEAD]))
-    error = np.abs(np.interp(points, time, output) - final)
-    outside = np.nonzero(error > SETTLE_BAND)[0]
-    if not len(outside):
-        raise FigureError("the output never leaves the settling band")
-    last = outside[-1]
-    fraction = (error[last] - SETTLE_BAND) / (error[last] - error[last + 1])
-    exit_time = points[last] + fraction * (points[last + 1] - points[last])
+    exit_time, step, _ = settling_exit(normal, long, rise, fall, match[1])
 
     instant = PREROLL_PERIODS * period
     state = np.interp(instant, normal["time"], common(normal, "xp", "xn") - normal["xref"])
