@@ -363,6 +363,9 @@ Common-mode recovery
 Every OTA output starts at ground or at vdd, with the CMFB control nodes at
 their nominal values (run E, filter_startup at tt). Both CMFB loops bring the
 output common mode of both OTAs back within 20 mV of 1.5 V within 5.4 us.
+The row startup_cm is read over the last clock period before 10 us, earlier
+than the 20 us that the row names. In 20 us runs at every corner the reading
+at 10 us stood within 0.06 mV of the one at 20 us (see the note on CI time).
 
 Noise
 -----

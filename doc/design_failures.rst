@@ -235,3 +235,36 @@ Model compression, slew and offset not the transistors'
     -144.1 dB and the transistors -108.7 dB at 400 mVpp and 10 kHz (the
     model bench at tt and `make thd`), so the model's THD stays an optimistic
     figure of the OTAs' output law alone.
+
+Output common mode drifting while the clock is stopped
+    With the clock held for 2 ms at ss_hot, the output common mode of both
+    OTAs fell by about 16 mV/ms and left 1.5 V - 20 mV after 1.18 ms (`make
+    clock_stop`, extracted OTA). No switch refreshes the CMFB control nodes
+    while the clock stands, and the PMOS halves of the four CMFB switches on
+    nctl leak into it from their n-well at vdd (9.3 pA each at ss_hot), which
+    raises nctl by 19.5 mV/ms and turns up the output sinks. The circuit is
+    unchanged, and the datasheet limits a stopped clock to 1 ms at 125 C.
+
+Supply ripple near the clock in the output common mode
+    50 mV of ripple on vdd at 1.99 MHz moved the sampled output common mode
+    from 1.461 to 1.548 V at tt, a PSRR of 3.6 dB, while the differential
+    output rejected it by 65 dB (`make psrr`, extracted OTA). The output CMFB
+    loop has little gain left at the clock frequency, so the outputs follow
+    vdd there, and sampling folds that to 10 kHz. No row covers it, the
+    circuit is unchanged, and the datasheet asks for supply ripple near the
+    clock and its multiples below about 20 mV peak.
+
+Slow-clock runs stopping in ngspice
+    The clock_range runs at ss_hot with periods of 25 us and longer stopped
+    with "timestep too small" at iref on a clock edge after 6 to 8 periods,
+    with a time step of a 250th of the period, and neither a larger itl4 nor
+    1 pF on iref helped. Capping the step at 40 ns let ss_hot run at 25 and
+    100 us. tt at 25 us still stops after 180 us, so tt was not run below
+    0.25 MHz.
+
+Operating point at tt with a small shunt conductance
+    The range decks hold the floating nodes with rshunt of 1e15 Ohm, so that
+    only the devices leak them. At tt the operating point did not converge
+    with 1e15, 1e13 or 1e12 Ohm, so every tt run of the operating-range
+    targets uses the CI decks' 1e11 Ohm, which itself drains nctl and makes
+    the tt stopped-clock runs show the bench rather than the circuit.
