@@ -449,17 +449,22 @@ def main(arguments=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    return print_figures("figures.py", options.bench, BENCHES[options.bench], options.dir)
+
+
+# one bench's figures from its run folder, as signoff reads them; the exit code for the script
+def print_figures(script, bench, measure, folder=None):
+    folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("figures.py: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
+        print(f"{script}: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[options.bench](Path(folder))
+        figures = measure(Path(folder))
     except FigureError as error:
-        print(f"figures.py {options.bench}: {error}", file=sys.stderr)
+        print(f"{script} {bench}: {error}", file=sys.stderr)
         return 1
     if not all(math.isfinite(value) for value in figures.values()):
-        print(f"figures.py {options.bench}: a figure is not finite", file=sys.stderr)
+        print(f"{script} {bench}: a figure is not finite", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

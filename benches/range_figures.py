@@ -1,14 +1,13 @@
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from figures import FigureError, crossings, end_of_ph1, pulses, read_parameters, read_table, sample, settling_exit, \
-    sine_amplitude, window_mean
+from figures import FigureError, crossings, end_of_ph1, print_figures, pulses, read_parameters, read_table, sample, \
+    settling_exit, sine_amplitude, window_mean
 
 # TARGETS
 CM_TARGET = 1.5
@@ -475,21 +474,7 @@ def main(arguments=None):
             print(f"range_figures.py summary: {error}", file=sys.stderr)
             return 1
         return 0
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("range_figures.py: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[options.bench](Path(folder))
-    except FigureError as error:
-        print(f"range_figures.py {options.bench}: {error}", file=sys.stderr)
-        return 1
-    if not all(math.isfinite(value) for value in figures.values()):
-        print(f"range_figures.py {options.bench}: a figure is not finite", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("range_figures.py", options.bench, BENCHES[options.bench], options.dir)
 
 
 if __name__ == "__main__":
