@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS := fossa_tg fossa_cmfb fossa_ota fossa_bias fossa_clkgen fossa_sc1 fossa_sc2
+CELLS := fossa_tg fossa_cmfb fossa_ota fossa_bias fossa_clkgen fossa_sc1 fossa_sc2 fossa_trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SIGNOFF := signoff

@@ -45,7 +45,8 @@ xwph1e ph1e vss cparasitic c=30f
 xwph1eb ph1eb vss cparasitic c=30f
 xwph2e ph2e vss cparasitic c=30f
 xwph2eb ph2eb vss cparasitic c=30f
-xsc1 inp inn outp outn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg1p vg1n v1p v1n fossa_sc1
+* trim outputs at vcm, as at code 0
+xsc1 inp inn outp outn vcm vcm vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg1p vg1n v1p v1n fossa_sc1
 xota1 vg1p vg1n vcm nbias ph1 ph1b ph2 ph2b vdd vss v1p v1n fossa_ota
 xsc2 k5p k5n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg2p vg2n outp outn fossa_sc2
 xota2 vg2p vg2n vcm nbias ph1 ph1b ph2 ph2b vdd vss outp outn fossa_ota

@@ -20,8 +20,8 @@ rclk clk_source clk 50
 rinp vcm_source inp 1k
 rinn vcm_source inn 1k
 
-* FILTER AND ADC LOAD
-xdut inp inn outp outn clk iref vcm vdd vss fossa
+* FILTER AND ADC LOAD, trim code 0 (every trim bit at vss)
+xdut inp inn outp outn clk iref vcm vdd vss vss vss vss vss vss vss vss fossa
 xclp outp vss cap_cmim w=25.8u l=25.8u
 xcln outn vss cap_cmim w=25.8u l=25.8u
 

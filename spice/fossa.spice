@@ -1,10 +1,13 @@
 * FOSSA switched-capacitor Butterworth low-pass, 100 kHz at fs 2 MHz
 
-.subckt fossa inp inn outp outn clk iref vcm vdd vss
+.subckt fossa inp inn outp outn clk iref vcm vdd vss trim6 trim5 trim4 trim3 trim2 trim1 trim0
 
 * BIAS AND CLOCKS
 xbias iref vcm vdd vss nbias fossa_bias
 xclk clk vdd vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb fossa_clkgen
+
+* OFFSET TRIM, static code set at test; trim6 is the sign
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vdd vss trimp trimn fossa_trim
 
 * CLOCK LINES, wire load estimates
 * Full phases run about 1.5 mm past both SC networks and all four CMFB cells,
@@ -19,7 +22,7 @@ xwph2e ph2e vss cparasitic c=30f
 xwph2eb ph2eb vss cparasitic c=30f
 
 * FIRST INTEGRATOR, integrates in ph2
-xsc1 inp inn outp outn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg1p vg1n v1p v1n fossa_sc1
+xsc1 inp inn outp outn trimp trimn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vg1p vg1n v1p v1n fossa_sc1
 xota1 vg1p vg1n vcm nbias ph1 ph1b ph2 ph2b vdd vss v1p v1n fossa_ota
 
 * SECOND INTEGRATOR, integrates in ph1, output valid at the end of ph1

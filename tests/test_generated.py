@@ -13,7 +13,7 @@ def regenerate(*arguments):
 def test_symbols(tmp_path):
     regenerate("xschem/symbols.py", str(tmp_path))
     written = sorted(tmp_path.glob("*.sym"))
-    assert len(written) == 7
+    assert len(written) == 8
     for symbol in written:
         assert symbol.read_text() == (XSCHEM / symbol.name).read_text(), symbol.name
 
@@ -28,3 +28,9 @@ def test_clkgen(tmp_path):
     output = tmp_path / "fossa_clkgen.sch"
     regenerate("xschem/clkgen_sheet.py", "xschem/clkgen_sizes.json", str(output))
     assert output.read_text() == (XSCHEM / "fossa_clkgen.sch").read_text()
+
+
+def test_trim(tmp_path):
+    output = tmp_path / "fossa_trim.sch"
+    regenerate("xschem/trim_sheet.py", str(output))
+    assert output.read_text() == (XSCHEM / "fossa_trim.sch").read_text()

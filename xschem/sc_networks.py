@@ -56,6 +56,19 @@ def branch(sheet, x, y, node, units, ratio, source, vg, left_phase, right_vg_pha
     sheet.text(x - 60, y + 240, "switches sized in fossa_tg", 0.2)
 
 
+def trim_branch(sheet, x, y, node, source, top):
+    """One unit whose bottom plate samples a trim output in ph1 and vcm in ph2, sharing the top plate of K1."""
+    left = node + "_l"
+    sheet.text(x - 100, y - 130, f"{node.upper()} BRANCH, offset trim", 0.3)
+    sheet.tg(x, y, f"x{node}_left_in", source, "ph1", left)
+    sheet.tg(x, y + 160, f"x{node}_left_cm", "vcm", "ph2", left)
+    sheet.cap(x + 220, y + 60, f"C{node}", top, left)
+    sheet.text(x + 240, y + 100, "1 unit, Ct, on the top plate of K1 and its two switches")
+    sheet.wire(x + 220, y + 220, f"Cw_{left}", left, UNIT_FF + BRANCH_FF)
+    sheet.text(x + 240, y + 260, f"wire load estimate, {UNIT_FF} fF per unit plate", 0.2)
+    sheet.text(x + 240, y + 280, f"and {BRANCH_FF} fF switch routing", 0.2)
+
+
 def integrator(sheet, x, y, name, vg, out, label):
     sheet.cap(x, y, f"{name}[19:0]", vg, out)
     sheet.text(x + 20, y + 40, f"20 units, {label}")
@@ -78,13 +91,16 @@ SUPPLY = [("vdd", "iopin"), ("vss", "iopin")]
 def sc1():
     s = Sheet()
     s.text(-600, -700, "FIRST INTEGRATOR NETWORK, OTA 1 integrates in ph2", 0.4)
-    pins(s, [(p, "ipin") for p in ("inp", "inn", "fbp", "fbn", "vcm")] + CLOCKS + SUPPLY,
+    pins(s, [(p, "ipin") for p in ("inp", "inn", "fbp", "fbn", "trimp", "trimn", "vcm")] + CLOCKS + SUPPLY,
          ["vgp", "vgn", "o1p", "o1n"])
     s.text(-600, -180, "The vgn side samples inn to make the filter non-inverting at DC.", 0.25)
     branch(s, 0, 0, "k1n", 6, "K1 = 0.30", "inn", "vgn", "ph1", "ph2e")
     branch(s, 0, 500, "k1p", 6, "K1 = 0.30", "inp", "vgp", "ph1", "ph2e")
     branch(s, 900, 0, "k6n", 6, "K6 = 0.30", "fbp", "vgn", "ph1", "ph2e")
     branch(s, 900, 500, "k6p", 6, "K6 = 0.30", "fbn", "vgp", "ph1", "ph2e")
+    s.text(0, 1000, "At DC each trim unit moves the output by Ct/K6 = 1/6 of trimp - trimn.", 0.25)
+    trim_branch(s, 0, 1200, "ktn", "trimn", "k1n_r")
+    trim_branch(s, 900, 1200, "ktp", "trimp", "k1p_r")
     s.text(1800, -130, "INTEGRATING CAPACITORS", 0.3)
     integrator(s, 1900, 60, "Cint1n", "vgn", "o1p", "CA")
     integrator(s, 1900, 560, "Cint1p", "vgp", "o1n", "CA")

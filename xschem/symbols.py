@@ -13,12 +13,14 @@ CELLS = {
     "fossa_clkgen": (["clk:in", "vdd:inout", "vss:inout"],
                      ["ph1:out", "ph1b:out", "ph1e:out", "ph1eb:out", "ph2:out", "ph2b:out", "ph2e:out",
                       "ph2eb:out"]),
-    "fossa_sc1": (["inp:in", "inn:in", "fbp:in", "fbn:in", "vcm:in", "ph1:in", "ph1b:in", "ph1e:in",
+    "fossa_sc1": (["inp:in", "inn:in", "fbp:in", "fbn:in", "trimp:in", "trimn:in", "vcm:in", "ph1:in", "ph1b:in", "ph1e:in",
                    "ph1eb:in", "ph2:in", "ph2b:in", "ph2e:in", "ph2eb:in", "vdd:inout", "vss:inout"],
                   ["vgp:inout", "vgn:inout", "o1p:inout", "o1n:inout"]),
     "fossa_sc2": (["v1p:in", "v1n:in", "vcm:in", "ph1:in", "ph1b:in", "ph1e:in", "ph1eb:in", "ph2:in",
                    "ph2b:in", "ph2e:in", "ph2eb:in", "vdd:inout", "vss:inout"],
                   ["vgp:inout", "vgn:inout", "o2p:inout", "o2n:inout"]),
+    "fossa_trim": (["trim6:in", "trim5:in", "trim4:in", "trim3:in", "trim2:in", "trim1:in", "trim0:in", "vcm:inout",
+                    "vdd:inout", "vss:inout"], ["trimp:out", "trimn:out"]),
 }
 
 
