@@ -24,7 +24,13 @@ let icm0_ua = 1e6*i(vsense0)
 let icm_plus_ua = 1e6*i(vsenseplus)
 let icm_minus_ua = 1e6*i(vsenseminus)
 let icm_most_ua = 1e6*i(vsensemost)
-print code0_mv plus_mv minus_mv icm0_ua icm_plus_ua icm_minus_ua icm_most_ua
+
+* the smaller full-code level, negative where a sign fails
+let span_mv = plus_mv
+if -minus_mv < plus_mv
+  let span_mv = -minus_mv
+end
+print code0_mv plus_mv minus_mv span_mv icm0_ua icm_plus_ua icm_minus_ua icm_most_ua
 rusage everything > cpu_time.txt
 .endc
 .end
