@@ -16,16 +16,20 @@ CELLS = {
     "fossa_sc1": {
         "integrating": {("vgn", "o1p"): ("CA", "n"), ("vgp", "o1n"): ("CA", "p")},
         "branches": {("inn", "vgn"): ("K1", "n"), ("inp", "vgp"): ("K1", "p"),
-                     ("fbp", "vgn"): ("K6", "n"), ("fbn", "vgp"): ("K6", "p")},
+                     ("fbp", "vgn"): ("K6", "n"), ("fbn", "vgp"): ("K6", "p"),
+                     ("trimn", "vgn"): ("KT", "n"), ("trimp", "vgp"): ("KT", "p")},
         "transfer": "ph2e",
+        "shared": {"KT": "K1"},  # the trim unit switches its top plate with K1's
     },
     "fossa_sc2": {
         "integrating": {("vgn", "o2p"): ("CB", "n"), ("vgp", "o2n"): ("CB", "p")},
         "branches": {("v1p", "vgn"): ("K5", "n"), ("v1n", "vgp"): ("K5", "p"),
                      ("o2p", "vgn"): ("K4", "n"), ("o2n", "vgp"): ("K4", "p")},
         "transfer": "ph1e",
+        "shared": {},
     },
 }
+COEFFICIENTS = ("CA", "CB", "K1", "K4", "K5", "K6", "KT")
 
 
 def spice_number(text):
@@ -114,6 +118,7 @@ def read_cell(path, cell):
     hold = "ph1e" if transfer == "ph2e" else "ph2e"
     groups, switches = unit_groups(path, cell)
     counts = Counter()
+    top_plates = {}
     for (top, bottom), units in groups.items():
         if (top, bottom) in table["integrating"]:
             counts[table["integrating"][(top, bottom)]] += units
@@ -128,6 +133,14 @@ def read_cell(path, cell):
             raise ValueError(f"{path}: branch {source} into {virtual_ground} has phases "
                              f"{sample}/{reset} and {dump}/{rest}")
         counts[table["branches"][key]] += units
+        top_plates.setdefault(table["branches"][key], set()).add(top)
+
+    # SHARED TOP PLATES
+    for (name, side), plates in top_plates.items():
+        host = table["shared"].get(name)
+        if host and not plates <= top_plates.get((host, side), set()):
+            raise ValueError(f"{path}: {name} {side} side on {', '.join(sorted(plates))} does not share the top "
+                             f"plate of {host}")
     return counts
 
 
@@ -135,7 +148,7 @@ def unit_counts(sc1_path, sc2_path):
     """Units per coefficient, after checking that both sides of each are built alike."""
     counts = read_cell(sc1_path, "fossa_sc1") + read_cell(sc2_path, "fossa_sc2")
     result = {}
-    for name in ("CA", "CB", "K1", "K4", "K5", "K6"):
+    for name in COEFFICIENTS:
         n_side, p_side = counts[(name, "n")], counts[(name, "p")]
         if n_side == 0 or p_side == 0:
             raise ValueError(f"{name} is missing (n side {n_side}, p side {p_side} units)")

@@ -18,6 +18,9 @@ HIGH_IN_PHASE = {1: {"ph1", "ph1e", "ph2b", "ph2eb"}, 2: {"ph2", "ph2e", "ph1b",
 SWITCH_PHASE = {"ph1": 1, "ph1e": 1, "ph2": 2, "ph2e": 2}
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 SC_CELLS = ("fossa_sc1", "fossa_sc2")
+TRIM_CELL = "fossa_trim"
+TRIM_CODE = ("trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+TRIM_OUTPUTS = ("trimp", "trimn")
 CUT_NETS = ("pctl", "nctl")
 LOOPS = (("diff", True), ("cmfb", False), ("cmout", False))
 LABELS = {"rhp_poles": "rhp_poles_{}", "encirclements": "encirclements_{}", "pm_deg": "pm_{}_deg",
@@ -287,6 +290,36 @@ def top_instances(top_text):
     return found
 
 
+def trim_instance(top_text, netlist_text):
+    """Name of the fossa_trim instance and the filter nodes on its ports, after checking its wiring."""
+    trim_ports = subckt(netlist_text, TRIM_CELL)[0]
+    for port in TRIM_CODE + TRIM_OUTPUTS + ("vcm", "vss"):
+        if port not in trim_ports:
+            raise LoopError(f"{TRIM_CELL} has no port {port}")
+    top_ports = subckt(top_text, "fossa")[0]
+    found = top_instances(top_text)
+    trims = [(name, nodes) for _, name, cell, nodes in found if cell == TRIM_CELL]
+    if len(trims) != 1:
+        raise LoopError(f"fossa holds {len(trims)} {TRIM_CELL} instances, not one")
+    name, nodes = trims[0]
+    if len(nodes) != len(trim_ports):
+        raise LoopError(f"{name} has {len(nodes)} nodes, {TRIM_CELL} has {len(trim_ports)} ports")
+    wired = dict(zip(trim_ports, nodes))
+    loose = [port for port in TRIM_CODE if wired[port] not in top_ports]
+    if loose:
+        raise LoopError(f"{name}: code bits {', '.join(loose)} are not driven from the ports of fossa")
+
+    # each trim output must reach the trim unit of its own side in fossa_sc1
+    sc1_ports = subckt(netlist_text, "fossa_sc1")[0]
+    sc1 = [nodes for _, _, cell, nodes in found if cell == "fossa_sc1"]
+    if len(sc1) != 1 or len(sc1[0]) != len(sc1_ports):
+        raise LoopError("fossa has no single fossa_sc1 instance with its ports")
+    for port in TRIM_OUTPUTS:
+        if port not in sc1_ports or dict(zip(sc1_ports, sc1[0]))[port] != wired[port]:
+            raise LoopError(f"{name}: {port} does not reach the {port} port of fossa_sc1")
+    return name, wired
+
+
 def level_circuit(top_text, netlist_text):
     """A lone OTA beside the bias cell, with each CMFB control held at its bias, for the replica levels."""
     ota_ports = subckt(netlist_text, "fossa_ota")[0]
@@ -343,11 +376,16 @@ def frozen_filter(top_text, netlist_text, phase, levels, under_test=None, quiet=
     connections = cmfb_connections(netlist_text)
     refresh = refresh_resistance(netlist_text)
 
+    trim, trim_nodes = trim_instance(top_text, netlist_text)
     lines, otas, clock, networks, outputs = [], {}, None, [], None
     for line, name, cell, nodes in top_instances(top_text):
         if cell == "fossa_clkgen":
             clock = nodes
             continue
+        if name == trim:
+            # code 0, every bit tied to the trim cell's own vss
+            code = {trim_nodes[port] for port in TRIM_CODE}
+            line = " ".join([name] + [trim_nodes["vss"] if node in code else node for node in nodes] + [cell])
         if cell in SC_CELLS:
             networks.append((cell, nodes))
         if cell == "fossa_ota":
@@ -380,7 +418,7 @@ def frozen_filter(top_text, netlist_text, phase, levels, under_test=None, quiet=
         lines.append(f"vphase_{net} {rails[net]} {rails['vdd'] if net in HIGH_IN_PHASE[phase] else rails['vss']} 0")
 
     # REFRESH BANKS
-    count, guesses = 0, {}
+    count, guesses = 0, {trim_nodes[port]: CM_TARGET for port in TRIM_OUTPUTS}
     for name, nodes in otas.items():
         ports = cut_ports if name == under_test else ota_ports
         for _, connection in connections:

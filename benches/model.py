@@ -65,17 +65,32 @@ OFFSET_SAMPLES = 4  # last end-of-ph1 samples
 OFFSET_SPREAD = (2e-6, 0.01)  # V and fraction of the offset, the drift allowed across them
 OFFSET_LOAD = "cap_cmim w=25.8u l=25.8u"
 
+# TRIM DAC RUN
+TRIM_FULL = 63
+TRIM_COPIES = {"zero": 0, "plus": TRIM_FULL, "minus": -TRIM_FULL, "loaded": TRIM_FULL}
+TRIM_LOAD = 10e-9  # A drawn from each output of the loaded copy, about 3 mV across 300 kOhm
+TRIM_VCM = 1.5
+# Each figure is a difference taken inside ngspice, so that the printed digits resolve it and not the levels.
+# At a positive code the tap is on trimn and trimp sits on vcm.
+TRIM_FIGURES = {"trim_v0": "v(zerop) - v(zeron)", "trim_vpos": "v(plusp) - v(plusn)",
+                "trim_vneg": "v(minusp) - v(minusn)", "trim_r_tap": f"(v(plusn) - v(loadedn)) / {TRIM_LOAD:g}",
+                "trim_r_zero": f"(v(plusp) - v(loadedp)) / {TRIM_LOAD:g}"}
+
 # MODEL PARAMETERS
-UNITS = ("CA", "CB", "K1", "K4", "K5", "K6")
-POSITIVE = ("A0", "SPAN1", "SPAN2", "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD")
-SIGNED = ("VOS1", "VOS2", "CUBIC1", "QUINTIC1", "CUBIC2", "QUINTIC2", "VOCM")
-RESULTS = ("gain_100k_db", "thd_db")
+UNITS = ("CA", "CB", "K1", "K4", "K5", "K6", "KT")
+POSITIVE = ("A0", "SPAN1", "SPAN2", "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD", "TRIM_R_TAP",
+            "TRIM_R_ZERO", "TRIM_HOLD", "TRIM_SHARE")
+SIGNED = ("VOS1", "VOS2", "CUBIC1", "QUINTIC1", "CUBIC2", "QUINTIC2", "VOCM", "TRIM_V0", "TRIM_VPOS", "TRIM_VNEG")
+RESULTS = ("gain_100k_db", "thd_db", "trim_step_mv")
 FIGURES = (("a0_db", "A0", lambda value: 20 * math.log10(value)), ("vos1_uv", "VOS1", 1e6),
            ("vos2_uv", "VOS2", 1e6), ("span1_v", "SPAN1", 1), ("cubic1_per_v2", "CUBIC1", 1),
            ("quintic1_per_v4", "QUINTIC1", 1), ("span2_v", "SPAN2", 1), ("cubic2_per_v2", "CUBIC2", 1),
            ("quintic2_per_v4", "QUINTIC2", 1), ("vocm_mv", "VOCM", 1e3), ("tau1_ns", "TAU1", 1e9),
            ("tau2_ns", "TAU2", 1e9), ("sr1_v_us", "SR1", 1e-6), ("sr2_v_us", "SR2", 1e-6),
-           ("t_phase_ns", "T_PHASE", 1e9), ("t_gap_ns", "T_GAP", 1e9), ("t_lead_ns", "T_LEAD", 1e9))
+           ("t_phase_ns", "T_PHASE", 1e9), ("t_gap_ns", "T_GAP", 1e9), ("t_lead_ns", "T_LEAD", 1e9),
+           ("trim_v0_mv", "TRIM_V0", 1e3), ("trim_vpos_mv", "TRIM_VPOS", 1e3), ("trim_vneg_mv", "TRIM_VNEG", 1e3),
+           ("trim_r_tap_kohm", "TRIM_R_TAP", 1e-3), ("trim_r_zero_kohm", "TRIM_R_ZERO", 1e-3),
+           ("trim_hold_pf", "TRIM_HOLD", 1e12), ("trim_share_ff", "TRIM_SHARE", 1e15))
 
 
 class ModelError(Exception):
@@ -260,6 +275,82 @@ def offsets(table, a0):
             raise ModelError(f"OTA {ota} offset still moves by {1e6 * spread:.3g} uV over its last samples")
         found[f"VOS{ota}"] = vos
     return found
+
+
+# TRIM DAC
+def trim_levels(code):
+    """Rails of trim6 (the sign) to trim0 for a signed code."""
+    if not -TRIM_FULL <= code <= TRIM_FULL:
+        raise ModelError(f"trim code {code} is outside -{TRIM_FULL}..{TRIM_FULL}")
+    bits = [code < 0] + [bool(abs(code) >> bit & 1) for bit in range(5, -1, -1)]
+    return {port: "vdd" if high else "vss" for port, high in zip(loop.TRIM_CODE, bits)}
+
+
+def trim_circuit(netlist_text):
+    """Copies of fossa_trim at code 0, at both full codes and at +63 with a small load on each output."""
+    ports = loop.subckt(netlist_text, loop.TRIM_CELL)[0]
+    known = set(loop.TRIM_CODE + loop.TRIM_OUTPUTS) | {"vcm", "vdd", "vss"}
+    if set(ports) != known or len(ports) != len(known):
+        raise ModelError(f"{loop.TRIM_CELL} has ports {' '.join(ports)}, expected {' '.join(sorted(known))}")
+    lines = ["vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vvcm vcm 0 {TRIM_VCM:g}"]
+    for name, code in TRIM_COPIES.items():
+        nodes = {**trim_levels(code), "vcm": "vcm", "vdd": "vdd", "vss": "vss", "trimp": f"{name}p",
+                 "trimn": f"{name}n"}
+        lines.append(" ".join([f"x{name}"] + [nodes[port] for port in ports] + [loop.TRIM_CELL]))
+    lines += [f"iloadp loadedp 0 {TRIM_LOAD:g}", f"iloadn loadedn 0 {TRIM_LOAD:g}"]
+    return lines
+
+
+def trim_dac(point):
+    """Trim voltages at code 0 and both full codes, and the resistance of the tap side and the vcm side."""
+    found = {name.upper(): point[name] for name in TRIM_FIGURES}
+    for name in ("TRIM_R_TAP", "TRIM_R_ZERO"):
+        if not found[name] > 0:
+            raise ModelError(f"{name} is {found[name]:.4g} Ohm: the loaded output did not fall")
+    return found
+
+
+def node_capacitance(body, node, cell):
+    """Capacitance of the cap_cmim and cparasitic instances on a node of a cell, F."""
+    total = 0.0
+    for line in body:
+        tokens, positional = loop.instance(line)
+        model, nodes = positional[-1].lower(), [word.lower() for word in positional[1:-1]]
+        if node not in nodes:
+            continue
+        if model == "cap_cmim":
+            total += loop.cmim(line)
+        elif model == "cparasitic":
+            value = loop.parameters(line).get("c")
+            if value is None:
+                raise ModelError(f"{cell}: {tokens[0]} has no C")
+            total += loop.spice_number(value)
+    return total
+
+
+def trim_capacitances(netlist_text):
+    """Hold capacitance of each trim output, and the bottom plate of the trim unit that attaches to it in ph1."""
+    _, trim_body = loop.subckt(netlist_text, loop.TRIM_CELL)
+    sc1_ports, sc1_body = loop.subckt(netlist_text, "fossa_sc1")
+    hold, share = [], []
+    for output in loop.TRIM_OUTPUTS:
+        hold.append(node_capacitance(trim_body, output, loop.TRIM_CELL))
+        if output not in sc1_ports:
+            raise ModelError(f"fossa_sc1 has no port {output}")
+        plates = []
+        for line in sc1_body:
+            _, positional = loop.instance(line)
+            nodes = [word.lower() for word in positional[1:-1]]
+            if positional[-1].lower() == "fossa_tg" and len(nodes) == 6 and output in (nodes[0], nodes[5]):
+                plates.append(nodes[5] if nodes[0] == output else nodes[0])
+        if len(plates) != 1:
+            raise ModelError(f"fossa_sc1: {output} should reach one bottom plate through one switch, found {plates}")
+        share.append(node_capacitance(sc1_body, plates[0], "fossa_sc1"))
+    for name, sides in (("hold", hold), ("trim unit", share)):
+        if not min(sides) > 0 or max(sides) > 1.01 * min(sides):
+            raise ModelError(f"the {name} capacitances of trimp and trimn differ or are missing "
+                             f"({1e15 * sides[0]:.4g} fF, {1e15 * sides[1]:.4g} fF)")
+    return {"TRIM_HOLD": float(np.mean(hold)), "TRIM_SHARE": float(np.mean(share))}
 
 
 # INTEGRATOR STEPS
@@ -593,9 +684,24 @@ def step_run(folder, header, netlist, ota):
     return complete(read_record(folder / outputs[0], CLOCK_COLUMNS + MEASURED[ota]), "time", 0.0, RECORD_END[ota])
 
 
+def trim_run(folder, header, netlist):
+    deck = ["* FOSSA trim DAC levels and output resistance", f".include {header}", f".include {netlist}"]
+    deck += trim_circuit(netlist.read_text())
+    deck += [".control", "op"] + [f"let {name} = {expression}" for name, expression in TRIM_FIGURES.items()]
+    deck += [f"print {' '.join(TRIM_FIGURES)} > trim_op.txt", "rusage everything > cpu_time_trim.txt", ".endc",
+             ".end"]
+    loop.simulate(folder, "trim_dac", "\n".join(deck) + "\n", ["trim_op.txt"])
+    try:
+        point = loop.read_operating_point(folder / "trim_op.txt", TRIM_FIGURES)
+    except loop.LoopError as error:
+        raise ModelError(str(error)) from None
+    return trim_dac(point)
+
+
 def block_parameters(folder, header, netlist):
     units = capcount.unit_counts(netlist, netlist)
     parameters = {f"{name}_UNITS": count for name, count in units.items()}
+    parameters.update(trim_capacitances(netlist.read_text()))
     spans = swings(units)
 
     # the two long step runs first, the short ones behind them
@@ -604,8 +710,10 @@ def block_parameters(folder, header, netlist):
         direct = pool.submit(ota_dc_run, folder, header, netlist, spans)
         point = pool.submit(ota_point_run, folder, header, netlist)
         buffers = pool.submit(offset_run, folder, header, netlist)
+        dac = pool.submit(trim_run, folder, header, netlist)
         records = {ota: job.result() for ota, job in steps.items()}
         transfer, expected, offset_record = direct.result(), point.result(), buffers.result()
+        parameters.update(dac.result())
 
     parameters.update({name: value for name, value in transfer.items() if name != "VOS_DC"})
     parameters.update(offsets(offset_record, transfer["A0"]))

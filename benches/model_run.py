@@ -16,10 +16,12 @@ MODEL = ROOT / "model"
 SOURCES = ("fossa.sv", "fossa_record.sv")
 
 # PARAMETERS
-UNITS = ("CA_UNITS", "CB_UNITS", "K1_UNITS", "K4_UNITS", "K5_UNITS", "K6_UNITS")
-POSITIVE = ("A0", "SPAN1", "SPAN2", "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD")
+UNITS = ("CA_UNITS", "CB_UNITS", "K1_UNITS", "K4_UNITS", "K5_UNITS", "K6_UNITS", "KT_UNITS")
+POSITIVE = ("A0", "SPAN1", "SPAN2", "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD", "TRIM_R_TAP",
+            "TRIM_R_ZERO", "TRIM_HOLD", "TRIM_SHARE")
 NAMES = UNITS + ("A0", "VOS1", "VOS2", "CUBIC1", "QUINTIC1", "SPAN1", "CUBIC2", "QUINTIC2", "SPAN2", "VOCM",
-                 "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD")
+                 "TAU1", "TAU2", "SR1", "SR2", "T_PHASE", "T_GAP", "T_LEAD", "TRIM_V0", "TRIM_VPOS", "TRIM_VNEG",
+                 "TRIM_R_TAP", "TRIM_R_ZERO", "TRIM_HOLD", "TRIM_SHARE")
 LAWS = ((1, "CUBIC1", "QUINTIC1", "SPAN1"), (2, "CUBIC2", "QUINTIC2", "SPAN2"))
 
 # GAIN RUN, the stimulus of filter_sine
@@ -34,6 +36,12 @@ THD_START = 10e-6
 THD_SKIP_PERIODS = 1
 THD_PERIODS = 5
 THD_STOP = THD_START + (THD_SKIP_PERIODS + THD_PERIODS) / THD_FREQUENCY + figures.PERIOD
+# TRIM RUNS, both full codes with the input at rest
+TRIM_FULL = 63
+TRIM_STOP = 50e-6
+TRIM_SETTLED = 40e-6  # 80 samples, over which the filter's poles (0.8 a sample) fall below 1e-7
+TRIM_SPREAD = 1e-6  # V, the most that the settled samples may move
+
 SPACING_TOLERANCE = 1e-3  # of the clock period; the transistor records place their samples by interpolation
 WHOLE_TOLERANCE = 1e-6  # of one period
 
@@ -112,11 +120,12 @@ def compile_record(folder, model=MODEL):
     return executable
 
 
-def record_sine(executable, folder, name, frequency, amplitude, start, stop):
+def record_sine(executable, folder, name, frequency, amplitude, start, stop, trim=0):
     path = folder / f"{name}.txt"
     path.unlink(missing_ok=True)
     text = tool(["vvp", "-n", str(executable), f"+frequency={float(frequency)!r}", f"+amplitude={float(amplitude)!r}",
-                 f"+start={float(start)!r}", f"+stop={float(stop)!r}", f"+record={path}"], folder, f"{name}.log")
+                 f"+start={float(start)!r}", f"+stop={float(stop)!r}", f"+record={path}", f"+trim={int(trim)}"],
+                folder, f"{name}.log")
     if "fossa_record:" not in text:
         raise ModelError(f"{name}: the record testbench did not finish")
     return path
@@ -181,6 +190,22 @@ def model_thd(record):
     return thd_db(*coherent_window(record["time"], record["vo"], start, THD_PERIODS, THD_FREQUENCY), THD_FREQUENCY)
 
 
+def settled_output(record, settled=TRIM_SETTLED):
+    """Mean output after settled, which must hold still."""
+    chosen = record["time"] >= settled
+    if np.count_nonzero(chosen) < 4:
+        raise ModelError(f"only {np.count_nonzero(chosen)} samples after {settled:.4g} s")
+    output = record["vo"][chosen]
+    if np.ptp(output) > TRIM_SPREAD:
+        raise ModelError(f"the output still moves by {1e6 * np.ptp(output):.3g} uV after {settled:.4g} s")
+    return float(np.mean(output))
+
+
+def trim_step_mv(levels):
+    """Output step per code from the settled outputs at both full codes."""
+    return 1e3 * (levels[TRIM_FULL] - levels[-TRIM_FULL]) / (2 * TRIM_FULL)
+
+
 # TRANSISTOR THD
 def filter_thd(folder):
     """THD of the whole filter from the end-of-ph1 samples of filter_thd, with the model's own reading."""
@@ -218,9 +243,15 @@ def run(folder, parameters, model=MODEL):
     sine = record_sine(executable, folder, "model_sine", figures.SINE_FREQUENCY, SINE_AMPLITUDE,
                        SINE_START, SINE_STOP)
     distortion = record_sine(executable, folder, "model_thd", THD_FREQUENCY, THD_AMPLITUDE, THD_START, THD_STOP)
+    levels = {}
+    for code in (TRIM_FULL, -TRIM_FULL):
+        trimmed = record_sine(executable, folder, f"model_trim{code:+d}", figures.SINE_FREQUENCY, 0.0, 0.0, TRIM_STOP,
+                              trim=code)
+        levels[code] = settled_output(read_record(trimmed))
     results = {
         "gain_100k_db": gain_db(read_record(sine), SINE_START),
         "thd_db": model_thd(read_record(distortion)),
+        "trim_step_mv": trim_step_mv(levels),
     }
     for name, value in results.items():
         if not math.isfinite(value):

@@ -39,14 +39,17 @@ NOISE_OPTIONS = ".option rshunt=1e15 itl1=1000 sparse"
 # are on while it integrates move that charge but hardly the virtual ground, and above 100 MHz the virtual ground
 # carries the output stage's noise, which leaves the charge alone. OTA 2's own noise is read on its virtual ground
 # as well, because the output sample is the charge on CB plus that voltage.
+# The trim outputs are read in phase 1, where the trim unit samples them, and the output takes each sample through
+# KT as it takes an input sample through K1.
 RUNS = {
     "ground1": (2, 1, "ground"),  # only for the check against capacitor1
     "capacitor1": (2, 1, "capacitor"),
     "ground2": (1, 2, "ground"),
     "capacitor2": (1, 2, "capacitor"),
+    "trim": (1, None, "trim"),
 }
-PARTS = ("ota1", "ota2", "switch", "ktc", "other")
-BRANCHES = ("K1", "K6", "K4", "K5")
+PARTS = ("ota1", "ota2", "switch", "trim", "ktc", "other")
+BRANCHES = ("K1", "K6", "KT", "K4", "K5")
 
 # Shot noise of the junction and gate leakage charges a floating net without bound in a frozen phase, while the
 # clocked filter adds only what leaks in one period, so it is counted by its increment over a period.
@@ -59,7 +62,7 @@ class NoiseError(Exception):
 
 # TRANSFER TO THE OUTPUT
 def ratios(units):
-    return {"k1": units["K1"] / units["CA"], "k6": units["K6"] / units["CA"],
+    return {"k1": units["K1"] / units["CA"], "k6": units["K6"] / units["CA"], "kt": units["KT"] / units["CA"],
             "k4": units["K4"] / units["CB"], "k5": units["K5"] / units["CB"]}
 
 
@@ -75,6 +78,8 @@ def transfers(k, frequency, fs=CLOCK_HZ):
         "period": difference,
         "K1": k["k1"] * k["k5"] / denominator,
         "K6": k["k6"] * k["k5"] / denominator,
+        "KT": k["kt"] * k["k5"] / denominator,
+        "trim": k["kt"] * k["k5"] / denominator,
         "K4": k["k4"] * difference / denominator,
         "K5": k["k5"] * difference / denominator,
     }
@@ -292,13 +297,21 @@ def select(table, keep):
 
 
 # BENCH CIRCUIT
-def poly_resistors(netlist_text):
-    """Instance paths of every rppd in each OTA."""
-    _, body = loop.subckt(netlist_text, "fossa_ota")
+def cell_resistors(netlist_text, cell):
+    _, body = loop.subckt(netlist_text, cell)
     inside = [line.split()[0].lower() for line in body if loop.instance(line)[1][-1].lower() == "rppd"]
     if not inside:
-        raise NoiseError("fossa_ota holds no rppd")
-    return {name: [(name, resistor) for resistor in inside] for name in loop.OTA_INSTANCES.values()}
+        raise NoiseError(f"{cell} holds no rppd")
+    return inside
+
+
+def poly_resistors(top_text, netlist_text):
+    """Instance paths of every rppd in each OTA and in the trim cell, by the instance whose run must show them."""
+    inside = cell_resistors(netlist_text, "fossa_ota")
+    found = {name: [(name, resistor) for resistor in inside] for name in loop.OTA_INSTANCES.values()}
+    trim, _ = loop.trim_instance(top_text, netlist_text)
+    found[trim] = [(trim, resistor) for resistor in cell_resistors(netlist_text, loop.TRIM_CELL)]
+    return found
 
 
 def networks(top_text):
@@ -309,7 +322,11 @@ def networks(top_text):
 
 
 def sense_lines(top_text, netlist_text, ota, kind):
-    """Lines that put the differential voltage of an OTA's virtual ground or integrating capacitor on a node."""
+    """Lines that put the differential voltage of an OTA's virtual ground or integrating capacitor, or of the trim
+    outputs, on a node."""
+    if kind == "trim":
+        _, wired = loop.trim_instance(top_text, netlist_text)
+        return [f"esense_trim sense_trim 0 {wired['trimp']} {wired['trimn']} 1"], "sense_trim"
     ota_ports = loop.subckt(netlist_text, "fossa_ota")[0]
     name = loop.OTA_INSTANCES[ota]
     nodes = next(nodes for _, instance, cell, nodes in loop.top_instances(top_text) if instance == name)
@@ -400,34 +417,37 @@ def branch_capacitances(netlist_path, netlist_text):
     return units, {branch: units[branch] * unit for branch in BRANCHES}
 
 
-def routes(sc_instances):
+def routes(instances):
     """For each run, which devices it counts and the part that they belong to."""
-    sc1, sc2 = sc_instances["fossa_sc1"], sc_instances["fossa_sc2"]
+    sc1, sc2, trim = instances["fossa_sc1"], instances["fossa_sc2"], instances[loop.TRIM_CELL]
     ota1, ota2 = loop.OTA_INSTANCES[1], loop.OTA_INSTANCES[2]
 
     def part(instance):
-        return {ota1: "ota1", ota2: "ota2", sc1: "switch", sc2: "switch"}.get(instance, "other")
+        return {ota1: "ota1", ota2: "ota2", sc1: "switch", sc2: "switch", trim: "trim"}.get(instance, "other")
 
-    # The sampling branches of a phase (K4 and K5 reset in phase 2, K1 and K6 in phase 1) are left out of its
+    # The sampling branches of a phase (K4 and K5 reset in phase 2, K1, K6 and KT in phase 1) are left out of its
     # runs, because their noise is the kT/C that they hold at the end of the phase. OTA 2's own noise is taken
-    # from its virtual ground, which both its charge and the output sample follow.
+    # from its virtual ground, which both its charge and the output sample follow. The trim cell reaches the
+    # output only through the samples of the trim unit, so only the trim run counts it.
     return part, {
-        "capacitor1": lambda instance: instance != sc2,
-        "capacitor2": lambda instance: instance not in (sc1, ota2),
+        "capacitor1": lambda instance: instance not in (sc2, trim),
+        "capacitor2": lambda instance: instance not in (sc1, ota2, trim),
         "ground2": lambda instance: instance == ota2,
+        "trim": lambda instance: instance == trim,
     }
 
 
-def estimate(tables, k, capacitances, kelvin, sc_instances, grid):
+def estimate(tables, k, capacitances, kelvin, instances, grid):
     """Output density of each part on the grid, V2/Hz."""
     transfer = transfers(k, grid)
-    part, chosen = routes(sc_instances)
+    part, chosen = routes(instances)
     densities = {name: np.zeros_like(grid) for name in PARTS}
     for run, keep in chosen.items():
         table = tables[run]
         for name in PARTS:
             steady, leakage = select(table, lambda instance: keep(instance) and part(instance) == name)
-            if RUNS[run][2] == "ground":
+            # the trim outputs sit on resistors, so their leakage noise does not build up over a period either
+            if RUNS[run][2] in ("ground", "trim"):
                 steady, leakage = steady + leakage, np.zeros_like(leakage)
             for spectrum, weight in ((steady, 1), (leakage, transfer["period"] ** 2)):
                 if np.any(spectrum):
@@ -437,11 +457,11 @@ def estimate(tables, k, capacitances, kelvin, sc_instances, grid):
     return densities, branches
 
 
-def check_convergence(tables, k, capacitances, kelvin, sc_instances, grid, densities):
+def check_convergence(tables, k, capacitances, kelvin, instances, grid, densities):
     """Aliases beyond the sweep are left out, which is sound only if the top decade adds little."""
     top = min(table["frequency"][-1] for table in tables.values()) / 10
     shorter, _ = estimate({run: truncated(table, top) for run, table in tables.items()}, k, capacitances, kelvin,
-                          sc_instances, grid)
+                          instances, grid)
     whole, short = (integrate(grid, sum(found.values()), BAND_HZ) for found in (densities, shorter))
     change = math.sqrt(whole / short) - 1
     if abs(change) > FOLD_TOLERANCE:
@@ -463,8 +483,8 @@ def capacitor_gain(tables, ota, band=GROUND_BAND):
 
 def check_capacitor_gains(tables, k):
     """Charge conservation on each virtual ground with its parasitic capacitance Cp sets the OTA's own noise on
-    its capacitor: (K1 + K6 + Cp/CA) times the ground voltage for OTA 1, (K5 + Cp/CB) / (1 + K4) for OTA 2."""
-    expected = {1: k["k1"] + k["k6"], 2: k["k5"] / (1 + k["k4"])}
+    its capacitor: (K1 + K6 + KT + Cp/CA) times the ground voltage for OTA 1, (K5 + Cp/CB) / (1 + K4) for OTA 2."""
+    expected = {1: k["k1"] + k["k6"] + k["kt"], 2: k["k5"] / (1 + k["k4"])}
     for ota, gain in expected.items():
         ratio = capacitor_gain(tables, ota) / gain
         if not GAIN_RANGE[0] <= ratio <= GAIN_RANGE[1]:
@@ -506,8 +526,9 @@ def main():
         top, netlist_text = loop.TOP.read_text(), netlist.read_text()
         units, capacitances = branch_capacitances(netlist, netlist_text)
         k = ratios(units)
-        resistors = poly_resistors(netlist_text)
-        sc_instances = {cell: name for cell, (name, _) in networks(top).items()}
+        resistors = poly_resistors(top, netlist_text)
+        instances = {cell: name for cell, (name, _) in networks(top).items()}
+        instances[loop.TRIM_CELL] = loop.trim_instance(top, netlist_text)[0]
 
         includes = [f".include {header}", f".include {netlist}"]
         levels = loop.replica_levels(folder, includes + [LEVEL_OPTIONS], top, netlist_text)
@@ -524,9 +545,10 @@ def main():
             lines += found
             void = void or off
             for name in names:
-                _, ota, _ = RUNS[name]
+                _, ota, kind = RUNS[name]
+                owner = instances[loop.TRIM_CELL] if kind == "trim" else loop.OTA_INSTANCES[ota]
                 table = device_table(*read_raw(folder / f"noise_{name}.raw"), source=name)
-                check_table(table, resistors[loop.OTA_INSTANCES[ota]], source=name)
+                check_table(table, resistors[owner], source=name)
                 tables[name] = table
         print("\n".join(lines), flush=True)
         if void:
@@ -535,8 +557,8 @@ def main():
         check_capacitor_gains(tables, k)
         grid = sampled_grid()
         kelvin = temperature + ZERO_CELSIUS
-        densities, branches = estimate(tables, k, capacitances, kelvin, sc_instances, grid)
-        check_convergence(tables, k, capacitances, kelvin, sc_instances, grid, densities)
+        densities, branches = estimate(tables, k, capacitances, kelvin, instances, grid)
+        check_convergence(tables, k, capacitances, kelvin, instances, grid, densities)
         write_density(folder / DENSITY_FILE, grid, densities, branches, temperature)
         results = figures(grid, densities, branches)
     except (NoiseError, loop.LoopError, ValueError, OSError) as error:

@@ -4,16 +4,20 @@
   localparam real VCM = 1.5;
 
   logic clk;
+  logic [6:0] trim;
   real inp, inn, vcm;
   real outp, outn;
 
-  fossa #(
-    .CA_UNITS(CA_UNITS), .CB_UNITS(CB_UNITS), .K1_UNITS(K1_UNITS), .K4_UNITS(K4_UNITS),
-    .K5_UNITS(K5_UNITS), .K6_UNITS(K6_UNITS), .A0(A0), .VOS1(VOS1), .VOS2(VOS2), .CUBIC1(CUBIC1),
-    .QUINTIC1(QUINTIC1), .SPAN1(SPAN1), .CUBIC2(CUBIC2), .QUINTIC2(QUINTIC2), .SPAN2(SPAN2), .VOCM(VOCM),
-    .TAU1(TAU1), .TAU2(TAU2), .SR1(SR1), .SR2(SR2), .T_PHASE(T_PHASE), .T_GAP(T_GAP), .T_LEAD(T_LEAD)
-  ) dut (
-    .clk(clk), .inp(inp), .inn(inn), .vcm(vcm), .outp(outp), .outn(outn)
+  `define FOSSA_PARAMETERS \
+    .CA_UNITS(CA_UNITS), .CB_UNITS(CB_UNITS), .K1_UNITS(K1_UNITS), .K4_UNITS(K4_UNITS), \
+    .K5_UNITS(K5_UNITS), .K6_UNITS(K6_UNITS), .KT_UNITS(KT_UNITS), .A0(A0), .VOS1(VOS1), .VOS2(VOS2), \
+    .CUBIC1(CUBIC1), .QUINTIC1(QUINTIC1), .SPAN1(SPAN1), .CUBIC2(CUBIC2), .QUINTIC2(QUINTIC2), .SPAN2(SPAN2), \
+    .VOCM(VOCM), .TAU1(TAU1), .TAU2(TAU2), .SR1(SR1), .SR2(SR2), .T_PHASE(T_PHASE), .T_GAP(T_GAP), \
+    .T_LEAD(T_LEAD), .TRIM_V0(TRIM_V0), .TRIM_VPOS(TRIM_VPOS), .TRIM_VNEG(TRIM_VNEG), \
+    .TRIM_R_TAP(TRIM_R_TAP), .TRIM_R_ZERO(TRIM_R_ZERO), .TRIM_HOLD(TRIM_HOLD), .TRIM_SHARE(TRIM_SHARE)
+
+  fossa #(`FOSSA_PARAMETERS) dut (
+    .clk(clk), .trim(trim), .inp(inp), .inn(inn), .vcm(vcm), .outp(outp), .outn(outn)
   );
 
   // END-OF-PH1 SAMPLE, SAMPLE_LEAD before each ph1 fall

@@ -10,6 +10,7 @@ module fossa_record;
   localparam real PI = 3.14159265358979323846;
 
   real frequency, amplitude, start, stop;  // Hz, V differential peak, s, s
+  int code;  // signed trim code
   string path;
   int file;
   int lines;
@@ -21,8 +22,11 @@ module fossa_record;
     if (!$value$plusargs("start=%f", start)) $fatal(1, "no +start=");
     if (!$value$plusargs("stop=%f", stop)) $fatal(1, "no +stop=");
     if (!$value$plusargs("record=%s", path)) $fatal(1, "no +record=");
-    if (!(frequency > 0.0) || !(amplitude > 0.0) || !(start >= 0.0) || !(stop > start))
+    if (!$value$plusargs("trim=%d", code)) $fatal(1, "no +trim=");
+    if (!(frequency > 0.0) || !(amplitude >= 0.0) || !(start >= 0.0) || !(stop > start))
       $fatal(1, "bad sine: %g Hz, %g V, from %g s to %g s", frequency, amplitude, start, stop);
+    if (code < -63 || code > 63) $fatal(1, "trim code %0d outside -63..63", code);
+    trim = {code < 0, 6'(code < 0 ? -code : code)};
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "cannot write %s", path);
     $fwrite(file, "time vin vo\n");

@@ -11,12 +11,16 @@ module fossa_tb;
   localparam real STEP_AT = 40100.0;  // ns, in ph2, away from every sampling edge
   localparam real STEP = 0.2;  // V differential
   localparam real DC_GAIN_LIMIT_DB = 0.3;  // the specification's DC gain window
+  localparam int TRIM_UP = 45;  // codes of the two trimmed copies, unequal so that a swap of the full codes shows
+  localparam int TRIM_DOWN = -21;
+  localparam real TRIM_TOLERANCE = 1.0e-3;  // of the expected shift, beside the finite gain
 
   // IDEAL RESPONSE
   localparam real CA = CA_UNITS;
   localparam real CB = CB_UNITS;
   localparam real K1 = K1_UNITS / CA;
   localparam real K6 = K6_UNITS / CA;
+  localparam real KT = KT_UNITS / CA;
   localparam real K4 = K4_UNITS / CB;
   localparam real K5 = K5_UNITS / CB;
   localparam real IDEAL_DC = K1 * K5 / ((1.0 + K4) + (K5 * K6 - K4 - 2.0) + 1.0);  // H(z = 1)
@@ -25,7 +29,7 @@ module fossa_tb;
   // The finite gain A0 lowers the DC gain by this fraction. The step response
   // overshoots that first-order error by about 30%, so it is allowed twice.
   localparam real GAIN_ERROR =
-      (K1_UNITS + K6_UNITS) * (K4_UNITS + (K4_UNITS + K5_UNITS) / A0) / (K5_UNITS * K6_UNITS * A0);
+      (K1_UNITS + K6_UNITS + KT_UNITS) * (K4_UNITS + (K4_UNITS + K5_UNITS) / A0) / (K5_UNITS * K6_UNITS * A0);
   localparam real SWING = 2.0 * STEP * IDEAL_DC;
   localparam real SETTLE_TIME = 1.0e-9 * (0.5 * CLOCK_PERIOD) - T_GAP - T_LEAD;  // s, shortest phase in use
   localparam real TAU = TAU1 > TAU2 ? TAU1 : TAU2;
@@ -36,6 +40,7 @@ module fossa_tb;
   int samples;
   real baseline, response, plus_level, minus_level, tolerance, residual;
   real ideal_v1, ideal_vo;
+  real up_sample, down_sample, up_shift, down_shift;
 
   function automatic bit finite(real value);
     return (value - value) == 0.0;
@@ -44,6 +49,30 @@ module fossa_tb;
   function automatic real magnitude(real value);
     return value < 0.0 ? -value : value;
   endfunction
+
+  function automatic logic [6:0] trim_code(int code);
+    return {code < 0, 6'(code < 0 ? -code : code)};
+  endfunction
+
+  // trimp - trimn at a code, from the block parameters
+  function automatic real trim_voltage(int code);
+    real full = code < 0 ? TRIM_VNEG : TRIM_VPOS;
+    return TRIM_V0 + (full - TRIM_V0) * magnitude(code) / 63.0;
+  endfunction
+
+  // The model computes what its trim unit loses to the hold capacitor's charge sharing in steady state.
+  task automatic check_trim(int code, real shift, real loss);
+    real ideal = KT / K6 * trim_voltage(code);
+    real expected = ideal * (1.0 - loss);
+    real allowed = (2.0 * GAIN_ERROR + TRIM_TOLERANCE) * magnitude(expected);
+    if (!finite(loss) || loss <= 0.0 || loss >= 0.5)
+      $fatal(1, "trim loading: the model loses %g of the trim voltage at code %0d", loss, code);
+    if (shift * ideal <= 0.0)
+      $fatal(1, "trim sign: code %0d moves the output by %g V, expected %g V", code, shift, expected);
+    if (magnitude(shift - expected) > allowed)
+      $fatal(1, "trim shift: code %0d moves the output by %g V, expected %g V within %g V (ideal %g V)", code,
+             shift, expected, allowed, ideal);
+  endtask
 
   // Error left after one phase of slewing and settling from a move of size.
   function automatic real leftover(real size);
@@ -58,9 +87,27 @@ module fossa_tb;
              $realtime - clock_edge, 1.0e9 * expected);
   endtask
 
+  // TRIMMED COPIES, sampled with the untrimmed one
+  real up_outp, up_outn, down_outp, down_outn;
+  fossa #(`FOSSA_PARAMETERS) trimmed_up (
+    .clk(clk), .trim(trim_code(TRIM_UP)), .inp(inp), .inn(inn), .vcm(vcm), .outp(up_outp), .outn(up_outn)
+  );
+  fossa #(`FOSSA_PARAMETERS) trimmed_down (
+    .clk(clk), .trim(trim_code(TRIM_DOWN)), .inp(inp), .inn(inn), .vcm(vcm), .outp(down_outp), .outn(down_outn)
+  );
+
+  /* verilator lint_off BLKSEQ */
+  always @(negedge clk) begin
+    #(1.0e9 * T_PHASE - SAMPLE_LEAD);
+    up_sample = up_outp - up_outn;
+    down_sample = down_outp - down_outn;
+  end
+  /* verilator lint_on BLKSEQ */
+
   // CLOCK AND INPUT
   initial begin
     clk = 1'b0;
+    trim = trim_code(0);
     vcm = VCM;
     inp = VCM;
     inn = VCM;
@@ -114,6 +161,8 @@ module fossa_tb;
 
     if (sample_time < STEP_AT) begin
       baseline = vo_sample;
+      up_shift = up_sample - vo_sample;
+      down_shift = down_sample - vo_sample;
     end else begin
       response = vo_sample - baseline;
       if (magnitude(ideal_vo) > tolerance && response * ideal_vo < 0.0)
@@ -146,8 +195,12 @@ module fossa_tb;
       $fatal(1, "DC gain %g, ideal %g, allowed error %g from A0", gain, IDEAL_DC, 2.0 * GAIN_ERROR);
     if (magnitude(gain_db) > DC_GAIN_LIMIT_DB)
       $fatal(1, "DC gain %g dB outside +-%g dB", gain_db, DC_GAIN_LIMIT_DB);
-    $display("PASS fossa_tb: DC gain %.6f (ideal %.6f), %0d samples within %.3g V of the ideal response",
-             gain, IDEAL_DC, samples, tolerance);
+    check_trim(TRIM_UP, up_shift, trimmed_up.trim_loss);
+    check_trim(TRIM_DOWN, down_shift, trimmed_down.trim_loss);
+    $display("PASS fossa_tb: DC gain %.6f (ideal %.6f), %0d samples within %.3g V of the ideal response", gain,
+             IDEAL_DC, samples, tolerance);
+    $display("fossa_tb: trim codes %0d and %0d move the output by %.5g and %.5g mV, %.3g%% below ideal",
+             TRIM_UP, TRIM_DOWN, 1.0e3 * up_shift, 1.0e3 * down_shift, 100.0 * trimmed_up.trim_loss);
     $finish;
   end
 

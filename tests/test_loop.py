@@ -367,23 +367,70 @@ def test_unclocked_switch_raises():
 
 def filter_netlist():
     folder = ROOT / "build/netlist"
-    return "\n".join((folder / f"{cell}.spice").read_text() for cell in ("fossa_ota", "fossa_sc1", "fossa_sc2"))
+    return "\n".join((folder / f"{cell}.spice").read_text()
+                     for cell in ("fossa_ota", "fossa_sc1", "fossa_sc2", "fossa_trim"))
+
+
+LEVELS = {name: {net: 1.0 for net in ("vcm", "nbias", "pbias", "xref")} for name in loop.OTA_INSTANCES.values()}
 
 
 def test_filter_fixture():
     top, netlist = (ROOT / "spice/fossa.spice").read_text(), filter_netlist()
-    levels = {name: {net: 1.0 for net in ("vcm", "nbias", "pbias", "xref")} for name in loop.OTA_INSTANCES.values()}
-    _, lines = loop.bench(top, netlist, 2, 1, levels)
+    _, lines = loop.bench(top, netlist, 2, 1, LEVELS)
     fixture = [line.split() for line in lines if line.startswith(("rfix", "rfeedback", "lfix"))]
     unit = 1.5e-3 * 9.95e-6 ** 2 + 40e-12 * 4 * 9.95e-6
-    branches = {(words[1], words[2]): float(words[3]) for words in fixture if words[1].startswith("vg")}
-    assert branches[("vg1n", "vcm")] == pytest.approx(1 / (6 * unit * 2e6), rel=1e-4)
-    assert branches[("vg2n", "v1p")] == pytest.approx(1 / (8 * unit * 2e6), rel=1e-4)
-    assert branches[("vg2p", "outn")] == pytest.approx(1 / (11 * unit * 2e6), rel=1e-4)
-    assert len([words for words in fixture if words[1].startswith("vg")]) == 8
+    branches = {}
+    for words in fixture:
+        if words[1].startswith("vg"):
+            branches[(words[1], words[2])] = branches.get((words[1], words[2]), 0.0) + 1 / float(words[3])
+    # K1, K6 and the trim unit all return OTA 1's virtual grounds to vcm
+    assert branches[("vg1n", "vcm")] == pytest.approx(13 * unit * 2e6, rel=1e-4)
+    assert branches[("vg1p", "vcm")] == pytest.approx(13 * unit * 2e6, rel=1e-4)
+    assert branches[("vg2n", "v1p")] == pytest.approx(8 * unit * 2e6, rel=1e-4)
+    assert branches[("vg2p", "outn")] == pytest.approx(11 * unit * 2e6, rel=1e-4)
+    assert len([words for words in fixture if words[1].startswith("vg")]) == 10
     assert len([words for words in fixture if words[0].startswith("rfix") and words[1].startswith("fix")]) == 8
     assert sorted(words[0] for words in fixture if words[0].startswith(("rfeedback", "lfix"))) == [
         "rfeedback_xota1n", "rfeedback_xota1p"]
+
+
+# TRIM AT CODE 0
+def test_trim_code_is_tied_to_vss():
+    top, netlist = (ROOT / "spice/fossa.spice").read_text(), filter_netlist()
+    for phase in (1, 2):
+        lines, guesses, _, _ = loop.frozen_filter(top, netlist, phase, LEVELS)
+        trims = [line.split() for line in lines if line.split()[-1] == "fossa_trim"]
+        assert trims == [["xtrim"] + ["vss"] * 7 + ["vcm", "vdd", "vss", "trimp", "trimn", "fossa_trim"]]
+        assert not [line for line in lines if "trim6" in line or "trim0" in line.split()]
+        assert guesses["trimp"] == guesses["trimn"] == 1.5
+        assert any(line.split()[1:6] == ["inp", "inn", "outp", "outn", "trimp"] for line in lines
+                   if line.startswith("xsc1 "))
+
+
+def trim_damage(top, old, new):
+    assert old in top
+    return top.replace(old, new)
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("xtrim trim6", "* xtrim trim6", "0 fossa_trim instances"),
+    ("trim1 trim0 vcm vdd vss trimp trimn fossa_trim", "trim1 trim0 vcm vdd vss trimp fossa_trim", "has 11 nodes"),
+    ("vss trimp trimn fossa_trim", "vss trimn trimp fossa_trim", "trimp does not reach"),
+    ("xtrim trim6 trim5", "xtrim trim6 trim5x", "trim5 are not driven"),
+    (".ends fossa", "xtrim2 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcm vdd vss t2p t2n fossa_trim\n.ends fossa",
+     "2 fossa_trim instances"),
+])
+def test_missing_or_garbled_trim_fails(old, new, message):
+    top = trim_damage((ROOT / "spice/fossa.spice").read_text(), old, new)
+    with pytest.raises(loop.LoopError, match=message):
+        loop.frozen_filter(top, filter_netlist(), 1, LEVELS)
+
+
+def test_netlist_without_the_trim_cell_fails():
+    netlist = "\n".join((ROOT / f"build/netlist/{cell}.spice").read_text()
+                        for cell in ("fossa_ota", "fossa_sc1", "fossa_sc2"))
+    with pytest.raises(loop.LoopError, match="no subckt fossa_trim"):
+        loop.frozen_filter((ROOT / "spice/fossa.spice").read_text(), netlist, 2, LEVELS)
 
 
 # OTA CUT

@@ -21,9 +21,13 @@ PERIOD = figures.PERIOD
 SAMPLE_OFFSET = 2.5e-9  # where the model's samples sit in each period
 
 
+def case_text(name):
+    """A parameter case, with the trim parameters that every case shares."""
+    return (CASES / f"model_params_{name}.svh").read_text() + (CASES / "model_params_trim.svh").read_text()
+
+
 def case_parameters(name):
-    text = (CASES / f"model_params_{name}.svh").read_text()
-    found = re.findall(r"^localparam (int|real) (\w+) = ([^;]+);$", text, flags=re.MULTILINE)
+    found = re.findall(r"^localparam (int|real) (\w+) = ([^;]+);$", case_text(name), flags=re.MULTILINE)
     return {key: int(value) if kind == "int" else float(value) for kind, key, value in found}
 
 
@@ -297,7 +301,7 @@ def test_slope_floor_known_answer():
 
 # TESTBENCH IN ICARUS AND VERILATOR
 def copy_case(tmp_path, case, model=MODEL, changes=None):
-    text = (CASES / f"model_params_{case}.svh").read_text()
+    text = case_text(case)
     for name, value in (changes or {}).items():
         text, count = re.subn(rf"^localparam real {name} = [^;]+;$", f"localparam real {name} = {value!r};", text,
                               flags=re.MULTILINE)
@@ -319,7 +323,25 @@ def test_testbench_passes_the_nominal_case(tmp_path):
     code, text = icarus_testbench(tmp_path, "nominal")
     assert code == 0, text
     assert [line for line in text.splitlines() if line.startswith("PASS")] == [text.splitlines()[0]]
+    assert text.splitlines()[1].startswith("fossa_tb: trim codes 45 and -21 move the output by")
     assert "FATAL" not in text
+
+
+def patched_model(tmp_path, name):
+    shutil.copytree(MODEL, tmp_path / "model")
+    patch = (CASES / name).read_text()
+    subprocess.run(["patch", "-p1", "-d", str(tmp_path)], input=patch, check=True, capture_output=True, text=True)
+    return tmp_path / "model"
+
+
+@pytest.mark.parametrize("name, message", [("model_trim_sign.patch", "trim sign: code 45"),
+                                           ("model_trim_double.patch", "trim shift: code 45"),
+                                           ("model_trim_unloaded.patch", "trim shift: code 45")])
+def test_testbench_stops_on_a_wrong_trim(tmp_path, name, message):
+    code, text = icarus_testbench(tmp_path, "nominal", patched_model(tmp_path, name))
+    assert code != 0
+    assert "FATAL" in text and message in text
+    assert "PASS" not in text
 
 
 def test_testbench_stops_on_a0_far_too_low(tmp_path):
@@ -330,10 +352,7 @@ def test_testbench_stops_on_a0_far_too_low(tmp_path):
 
 
 def test_testbench_stops_on_a_crossed_output(tmp_path):
-    shutil.copytree(MODEL, tmp_path / "model")
-    patch = (CASES / "model_swapped_sign.patch").read_text()
-    subprocess.run(["patch", "-p1", "-d", str(tmp_path)], input=patch, check=True, capture_output=True, text=True)
-    code, text = icarus_testbench(tmp_path, "nominal", tmp_path / "model")
+    code, text = icarus_testbench(tmp_path, "nominal", patched_model(tmp_path, "model_swapped_sign.patch"))
     assert code != 0
     assert "FATAL" in text and "output sign" in text
     assert "PASS" not in text
@@ -372,24 +391,93 @@ def test_runner_matches_the_ideal_response(tmp_path):
     ideal = capcount.response_db(capcount.coefficients(units), figures.SINE_FREQUENCY)
     assert results["gain_100k_db"] == pytest.approx(ideal, abs=0.02)
     assert -200 < results["thd_db"] < -60
+    # the full codes lie 2.5% apart, so a step read from one of them alone would show
+    step = (NOMINAL["TRIM_VPOS"] - NOMINAL["TRIM_VNEG"]) / 126 * NOMINAL["KT_UNITS"] / NOMINAL["K6_UNITS"]
+    assert results["trim_step_mv"] == pytest.approx(1e3 * step * (1 - steady_loss(NOMINAL)), rel=2e-3)
     assert (tmp_path / "params.svh").read_text().startswith("// Written by benches/model_run.py")
 
 
-def dc_output(tmp_path, changes):
-    folder = tmp_path / "_".join(f"{name}{value:g}" for name, value in changes.items())
+def dc_output(tmp_path, changes, trim=0):
+    folder = tmp_path / "_".join([f"{name}{value:g}" for name, value in changes.items()] + [f"trim{trim}"])
     folder.mkdir()
     (folder / "params.svh").write_text(model_run.header_text(model_run.validate({**NOMINAL, **changes})))
-    # a sine of 1 nV stands in for no input
-    path = model_run.record_sine(model_run.compile_record(folder), folder, "dc", 10e3, 1e-9, 10e-6, 40e-6)
+    path = model_run.record_sine(model_run.compile_record(folder), folder, "dc", 10e3, 0.0, 10e-6, 40e-6, trim=trim)
     record = model_run.read_record(path)
     return float(np.mean(record["vo"][record["time"] > 30e-6]))
 
 
 @pytest.mark.parametrize("vos", [1e-3, -0.5e-3])
-def test_output_offset_is_twice_the_first_ota_offset(tmp_path, vos):
-    # (1 + K1/K6) VOS1, while OTA 2's offset is absorbed by the first integrator
-    assert dc_output(tmp_path, {"VOS1": vos, "VOS2": 0.0}) == pytest.approx(2 * vos, rel=1e-3)
-    assert abs(dc_output(tmp_path, {"VOS1": 0.0, "VOS2": vos})) < 1e-3 * abs(vos)
+def test_output_offset_follows_the_first_ota_offset(tmp_path, vos):
+    # (K1 + K6 + KT) / K6 VOS1, while OTA 2's offset is absorbed by the first integrator
+    gain = (NOMINAL["K1_UNITS"] + NOMINAL["K6_UNITS"] + NOMINAL["KT_UNITS"]) / NOMINAL["K6_UNITS"]
+    assert gain == pytest.approx(13 / 6)
+    assert dc_output(tmp_path, {"VOS1": vos, "VOS2": 0.0, "TRIM_V0": 0.0}) == pytest.approx(gain * vos, rel=1e-3)
+    assert abs(dc_output(tmp_path, {"VOS1": 0.0, "VOS2": vos, "TRIM_V0": 0.0})) < 1e-3 * abs(vos)
+
+
+# TRIM
+def steady_loss(parameters, period=PERIOD):
+    """Fraction of the tap side's voltage that the trim unit misses, from the charge balance of one period.
+
+    Written out again here, apart from the model: x is the hold capacitor's error before each ph1 rise."""
+    hold, share, resistance = parameters["TRIM_HOLD"], parameters["TRIM_SHARE"], parameters["TRIM_R_TAP"]
+    attached = period / 2 - parameters["T_GAP"]
+    sampled, detached = attached - parameters["T_LEAD"], period - attached
+    kept = hold / (hold + share)
+    attached_tau, detached_tau = resistance * (hold + share), resistance * hold
+    # x = (kept (1 + x) - 1) exp(-attached / attached_tau) exp(-detached / detached_tau), for a source of 1
+    cycle = math.exp(-attached / attached_tau - detached / detached_tau)
+    x = (kept - 1) * cycle / (1 - kept * cycle)
+    return -(kept * (1 + x) - 1) * math.exp(-sampled / attached_tau)
+
+
+def trim_voltage(parameters, code):
+    full = parameters["TRIM_VNEG"] if code < 0 else parameters["TRIM_VPOS"]
+    return parameters["TRIM_V0"] + (full - parameters["TRIM_V0"]) * abs(code) / 63
+
+
+def test_steady_loss_known_answers():
+    # a source that recovers at once loses nothing, one that never recovers is drained to nothing
+    assert steady_loss({**NOMINAL, "TRIM_R_TAP": 1e3}) < 1e-12
+    assert steady_loss({**NOMINAL, "TRIM_R_TAP": 1e15}) == pytest.approx(1.0, abs=1e-6)
+    # by hand for the nominal case: kept 0.862944, cycle 0.21985, error before the rise -0.037187, sample error
+    # -0.169147 decaying by 0.51002 until the ph1e fall
+    assert steady_loss(NOMINAL) == pytest.approx(0.08627, abs=1e-5)
+
+
+@pytest.mark.parametrize("code", [37, -52, 63, -63])
+def test_trimmed_output_follows_the_sampled_trim_voltage(tmp_path, code):
+    shift = dc_output(tmp_path, {}, trim=code) - dc_output(tmp_path, {}, trim=0)
+    base = trim_voltage(NOMINAL, 0) * (1 - steady_loss(NOMINAL)) * NOMINAL["KT_UNITS"] / NOMINAL["K6_UNITS"]
+    expected = trim_voltage(NOMINAL, code) * (1 - steady_loss(NOMINAL)) * NOMINAL["KT_UNITS"] / NOMINAL["K6_UNITS"]
+    assert shift == pytest.approx(expected - base, rel=2e-3)
+    assert (shift > 0) == (code > 0)
+
+
+def test_trim_unit_without_a_share_samples_the_whole_voltage(tmp_path):
+    changes = {"TRIM_SHARE": 1e-18}
+    shift = dc_output(tmp_path, changes, trim=63) - dc_output(tmp_path, changes, trim=-63)
+    ideal = (NOMINAL["TRIM_VPOS"] - NOMINAL["TRIM_VNEG"]) * NOMINAL["KT_UNITS"] / NOMINAL["K6_UNITS"]
+    assert shift == pytest.approx(ideal, rel=1e-3)
+
+
+@pytest.mark.parametrize("code", [64, -64])
+def test_record_refuses_a_code_out_of_range(tmp_path, code):
+    (tmp_path / "params.svh").write_text(model_run.header_text(model_run.validate(NOMINAL)))
+    with pytest.raises(ModelError, match="outside -63..63"):
+        model_run.record_sine(model_run.compile_record(tmp_path), tmp_path, "dc", 10e3, 0.0, 0.0, 2e-6, trim=code)
+
+
+def test_settled_output_and_step():
+    time = sample_times(50e-6)
+    record = {"time": time, "vo": 0.02 + 0 * time}
+    assert model_run.settled_output(record) == pytest.approx(0.02)
+    assert model_run.trim_step_mv({63: 0.025, -63: -0.0254}) == pytest.approx(1e3 * 0.0504 / 126)
+    record["vo"] = 0.02 + 1e-4 * (time > 45e-6)
+    with pytest.raises(ModelError, match="still moves"):
+        model_run.settled_output(record)
+    with pytest.raises(ModelError, match="only 0 samples"):
+        model_run.settled_output({"time": time[time < 30e-6], "vo": record["vo"][time < 30e-6]})
 
 
 def test_third_harmonic_follows_the_cubic_term(tmp_path):

@@ -512,9 +512,11 @@ def test_record_without_a_column_fails(tmp_path):
 
 # PARAMETERS
 NOMINAL = {"CA_UNITS": 20, "CB_UNITS": 20, "K1_UNITS": 6, "K4_UNITS": 11, "K5_UNITS": 8, "K6_UNITS": 6,
-           "A0": 1e4, "VOS1": -2e-4, "VOS2": 3e-4, "CUBIC1": 0.0128, "QUINTIC1": 0.0013, "SPAN1": 0.71,
-           "CUBIC2": 0.02, "QUINTIC2": -0.001, "SPAN2": 0.5, "VOCM": 3e-3, "TAU1": 14e-9, "TAU2": 19e-9,
-           "SR1": 13e6, "SR2": 14e6, "T_PHASE": 10e-9, "T_GAP": 9e-9, "T_LEAD": 3e-9}
+           "KT_UNITS": 1, "A0": 1e4, "VOS1": -2e-4, "VOS2": 3e-4, "CUBIC1": 0.0128, "QUINTIC1": 0.0013,
+           "SPAN1": 0.71, "CUBIC2": 0.02, "QUINTIC2": -0.001, "SPAN2": 0.5, "VOCM": 3e-3, "TAU1": 14e-9,
+           "TAU2": 19e-9, "SR1": 13e6, "SR2": 14e6, "T_PHASE": 10e-9, "T_GAP": 9e-9, "T_LEAD": 3e-9,
+           "TRIM_V0": -1e-6, "TRIM_VPOS": 0.164, "TRIM_VNEG": -0.162, "TRIM_R_TAP": 301e3, "TRIM_R_ZERO": 302e3,
+           "TRIM_HOLD": 1.02e-12, "TRIM_SHARE": 0.162e-12}
 
 
 def test_nominal_parameters_print():
@@ -526,7 +528,14 @@ def test_nominal_parameters_print():
     assert float(lines["tau2_ns"]) == pytest.approx(19)
     assert float(lines["sr1_v_us"]) == pytest.approx(13)
     assert float(lines["t_lead_ns"]) == pytest.approx(3)
-    assert lines["k4_units"] == "11"
+    assert lines["k4_units"] == "11" and lines["kt_units"] == "1"
+    assert float(lines["trim_v0_mv"]) == pytest.approx(-1e-3)
+    assert float(lines["trim_vpos_mv"]) == pytest.approx(164)
+    assert float(lines["trim_vneg_mv"]) == pytest.approx(-162)
+    assert float(lines["trim_r_tap_kohm"]) == pytest.approx(301)
+    assert float(lines["trim_r_zero_kohm"]) == pytest.approx(302)
+    assert float(lines["trim_hold_pf"]) == pytest.approx(1.02)
+    assert float(lines["trim_share_ff"]) == pytest.approx(162)
 
 
 def test_law_lines_known_answer():
@@ -547,10 +556,114 @@ def test_missing_parameter_fails(name):
 
 @pytest.mark.parametrize("name,value", [("A0", math.nan), ("VOS2", math.inf), ("TAU1", -14e-9), ("SR2", 0.0),
                                         ("T_GAP", -1e-9), ("K5_UNITS", 8.0), ("CA_UNITS", 0), ("VOCM", None),
-                                        ("SPAN1", 0.0), ("CUBIC2", True)])
+                                        ("SPAN1", 0.0), ("CUBIC2", True), ("KT_UNITS", 0),
+                                        ("TRIM_R_TAP", -3e5), ("TRIM_HOLD", 0.0), ("TRIM_VPOS", math.nan),
+                                        ("TRIM_SHARE", None)])
 def test_bad_parameter_fails(name, value):
     with pytest.raises(model.ModelError, match=name):
         model.checked({**NOMINAL, name: value})
+
+
+# TRIM DAC
+TOY_TRIM = CASES / "model_trim_toy.spice"
+
+
+@pytest.mark.parametrize("code,levels", [(0, "0000000"), (43, "0101011"), (-43, "1101011"), (63, "0111111"),
+                                         (-1, "1000001")])
+def test_trim_levels(code, levels):
+    rails = model.trim_levels(code)
+    assert "".join("1" if rails[port] == "vdd" else "0" for port in loop.TRIM_CODE) == levels
+
+
+@pytest.mark.parametrize("code", [64, -64])
+def test_trim_code_out_of_range_fails(code):
+    with pytest.raises(model.ModelError, match="outside"):
+        model.trim_levels(code)
+
+
+def test_trim_circuit_wires_each_copy():
+    lines = model.trim_circuit(TOY_TRIM.read_text())
+    assert "xzero vss vss vss vss vss vss vss vcm vdd vss zerop zeron fossa_trim" in lines
+    assert "xplus vss vdd vdd vdd vdd vdd vdd vcm vdd vss plusp plusn fossa_trim" in lines
+    assert "xminus vdd vdd vdd vdd vdd vdd vdd vcm vdd vss minusp minusn fossa_trim" in lines
+    assert "iloadn loadedn 0 1e-08" in lines
+
+
+def test_trim_circuit_follows_the_port_order():
+    text = TOY_TRIM.read_text().replace("fossa_trim trim6 trim5", "fossa_trim trim5 trim6")
+    assert "xminus vdd vdd vdd vdd vdd vdd vdd vcm vdd vss minusp minusn fossa_trim" in model.trim_circuit(text)
+    assert "xplus vdd vss vdd vdd vdd vdd vdd vcm vdd vss plusp plusn fossa_trim" in model.trim_circuit(text)
+
+
+@pytest.mark.parametrize("old,new", [("vss trimp trimn", "vss trimp"), ("trimp trimn", "trimp trimx")])
+def test_trim_cell_with_other_ports_fails(old, new):
+    with pytest.raises(model.ModelError, match="has ports"):
+        model.trim_circuit(TOY_TRIM.read_text().replace(old, new, 1))
+
+
+def test_trim_dac_known_answer(toy_dc, tmp_path):
+    _, header = toy_dc
+    found = model.trim_run(tmp_path, header, TOY_TRIM)
+    assert found["TRIM_VPOS"] == pytest.approx(0.1575, rel=1e-6)
+    assert found["TRIM_VNEG"] == pytest.approx(-0.1575, rel=1e-6)
+    assert abs(found["TRIM_V0"]) < 1e-9
+    # 1 Ohm of each toy switch in series
+    assert found["TRIM_R_TAP"] == pytest.approx(200001, rel=1e-5)
+    assert found["TRIM_R_ZERO"] == pytest.approx(100001, rel=1e-5)
+
+
+def test_trim_dac_with_swapped_sides(toy_dc, tmp_path):
+    # the sign inverted in the toy puts the tap on trimp at positive codes
+    _, header = toy_dc
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(TOY_TRIM.read_text().replace("v = v(vdd) - v(trim6)", "v = v(trim6)")
+                       .replace("stap_p tap trimp trim6 0", "stap_p tap trimp trim6x 0")
+                       .replace("szero_n zero trimn trim6 0", "szero_n zero trimn trim6x 0")
+                       .replace("bsign trim6b", "bsignx trim6x 0 v = v(vdd) - v(trim6)\nbsign trim6b"))
+    found = model.trim_run(tmp_path, header, swapped)
+    assert found["TRIM_VPOS"] == pytest.approx(-0.1575, rel=1e-6)
+    assert found["TRIM_R_TAP"] == pytest.approx(100001, rel=1e-5)
+
+
+def test_trim_dac_reading_fails_on_a_garbled_point():
+    point = {"trim_v0": 0.0, "trim_vpos": 0.16, "trim_vneg": -0.16, "trim_r_tap": 3e5, "trim_r_zero": -1.0}
+    with pytest.raises(model.ModelError, match="TRIM_R_ZERO"):
+        model.trim_dac(point)
+    with pytest.raises(model.ModelError, match="TRIM_R_TAP"):
+        model.trim_dac({**point, "trim_r_tap": 0.0, "trim_r_zero": 3e5})
+
+
+def test_trim_run_on_a_broken_deck_fails(toy_dc, tmp_path):
+    _, header = toy_dc
+    broken = tmp_path / "broken.spice"
+    broken.write_text(TOY_TRIM.read_text().replace("btap tap_source 0 v =", "btap tap_source 0 v = 1 +* "))
+    with pytest.raises(loop.LoopError, match="ngspice failed"):
+        model.trim_run(tmp_path, header, broken)
+
+
+def built_cells():
+    return "\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in ("fossa_sc1", "fossa_trim"))
+
+
+def test_trim_capacitances_from_the_netlist():
+    found = model.trim_capacitances(built_cells())
+    hold = 1.5e-3 * 25.8e-6 ** 2 + 40e-12 * 4 * 25.8e-6 + 20e-15
+    unit = 1.5e-3 * 9.95e-6 ** 2 + 40e-12 * 4 * 9.95e-6
+    assert found["TRIM_HOLD"] == pytest.approx(hold, rel=1e-9)
+    assert found["TRIM_SHARE"] == pytest.approx(unit + 12e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("XCw_trimn trimn vss cparasitic C=20f", "XCw_trimn trimn vss cparasitic C=120f", "hold capacitances"),
+    ("XCw_ktp_l ktp_l vss cparasitic C=12f", "XCw_ktp_l ktp_l vss cparasitic C=42f", "trim unit capacitances"),
+    ("xktn_left_in trimn ph1", "xktn_left_in trimx ph1", "trimn should reach one bottom plate"),
+    ("XCw_trimp trimp vss cparasitic C=20f", "XCw_trimp trimp vss cparasitic", "has no C"),
+])
+def test_trim_capacitances_that_differ_or_miss_fail(old, new, message):
+    text = built_cells()
+    assert old in text
+    with pytest.raises(model.ModelError, match=message):
+        model.trim_capacitances(text.replace(old, new))
 
 
 # STEP DECKS

@@ -16,7 +16,7 @@ import noise  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 FS = 2e6
-UNITS = {"CA": 20, "CB": 20, "K1": 6, "K6": 6, "K4": 11, "K5": 8}
+UNITS = {"CA": 20, "CB": 20, "K1": 6, "K6": 6, "K4": 11, "K5": 8, "KT": 1}
 K = noise.ratios(UNITS)
 
 
@@ -79,14 +79,15 @@ def test_grid_beyond_half_the_sampling_rate_fails():
 
 
 # TRANSFERS
-# By hand, with k1 = k6 = 0.3, k5 = 0.4 and k4 = 0.55: at DC the denominator is k5 k6 = 0.12, at fs/2 it is
-# 2.55 x 2 - 0.12 = 4.98, and at fs/4 it is |0.55 + 2.43j| = 2.491466.
+# By hand, with k1 = k6 = 0.3, kt = 0.05, k5 = 0.4 and k4 = 0.55: at DC the denominator is k5 k6 = 0.12, at fs/2
+# it is 2.55 x 2 - 0.12 = 4.98, and at fs/4 it is |0.55 + 2.43j| = 2.491466.
 HAND = {
-    0.0: {"capacitor1": 3.333333, "capacitor2": 0.0, "ground2": 0.0, "K1": 1.0, "K6": 1.0, "K4": 0.0, "K5": 0.0},
+    0.0: {"capacitor1": 3.333333, "capacitor2": 0.0, "ground2": 0.0, "K1": 1.0, "K6": 1.0, "KT": 0.166667,
+          "trim": 0.166667, "K4": 0.0, "K5": 0.0},
     FS / 4: {"capacitor1": 0.160548, "capacitor2": 0.879816, "ground2": 1.243924, "K1": 0.048164,
-             "K6": 0.048164, "K4": 0.312193, "K5": 0.227049},
+             "K6": 0.048164, "KT": 0.008027, "trim": 0.008027, "K4": 0.312193, "K5": 0.227049},
     FS / 2: {"capacitor1": 0.080321, "capacitor2": 0.622490, "ground2": 1.184739, "K1": 0.024096,
-             "K6": 0.024096, "K4": 0.220884, "K5": 0.160643},
+             "K6": 0.024096, "KT": 0.004016, "trim": 0.004016, "K4": 0.220884, "K5": 0.160643},
 }
 
 
@@ -99,21 +100,23 @@ def test_transfers_by_hand(frequency):
 
 def recursion(source, count=4096):
     """Output at the end of phase 1 for a unit impulse on one source, by the filter's charge equations."""
-    impulse = {name: np.zeros(count) for name in ("d2", "u", "c1", "e1", "e6", "e4", "e5")}
+    impulse = {name: np.zeros(count) for name in ("d2", "u", "c1", "e1", "e6", "et", "e4", "e5")}
     impulse[source][0] = 1.0
-    k1, k4, k5, k6 = K["k1"], K["k4"], K["k5"], K["k6"]
+    k1, k4, k5, k6, kt = K["k1"], K["k4"], K["k5"], K["k6"], K["kt"]
     vo, v1 = np.zeros(count), np.zeros(count)
     for n in range(count):
         previous_vo, previous_v1 = (vo[n - 1], v1[n - 1]) if n else (0.0, 0.0)
         previous_d2 = impulse["d2"][n - 1] if n else 0.0
         vo[n] = (previous_vo - k5 * (previous_v1 + impulse["e5"][n]) - k4 * impulse["e4"][n]
                  + (1 + k4 + k5) * impulse["d2"][n] - previous_d2 + (1 + k4) * impulse["u"][n]) / (1 + k4)
-        v1[n] = previous_v1 - k1 * impulse["e1"][n] + k6 * (vo[n] + impulse["e6"][n]) + impulse["c1"][n]
+        v1[n] = (previous_v1 - k1 * impulse["e1"][n] - kt * impulse["et"][n] + k6 * (vo[n] + impulse["e6"][n])
+                 + impulse["c1"][n])
     return vo
 
 
 @pytest.mark.parametrize("source,name", [("c1", "capacitor1"), ("u", "capacitor2"), ("d2", "ground2"),
-                                         ("e1", "K1"), ("e6", "K6"), ("e4", "K4"), ("e5", "K5")])
+                                         ("e1", "K1"), ("e6", "K6"), ("et", "KT"), ("et", "trim"), ("e4", "K4"),
+                                         ("e5", "K5")])
 def test_transfers_follow_the_charge_equations(source, name):
     response = recursion(source)
     assert abs(response[-1]) < 1e-12
@@ -150,10 +153,12 @@ def test_ktc_needs_positive_values(capacitance, kelvin):
         noise.ktc_density(capacitance, kelvin)
 
 
+CELLS = ("fossa_ota", "fossa_bias", "fossa_sc1", "fossa_sc2", "fossa_trim")
+
+
 def combined_netlist(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text()
-                              for cell in ("fossa_ota", "fossa_bias", "fossa_sc1", "fossa_sc2")))
+    path.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
     return path
 
 
@@ -162,7 +167,7 @@ def test_branch_capacitances_from_the_netlist(tmp_path):
     units, capacitances = noise.branch_capacitances(path, path.read_text())
     unit = 1.5e-3 * 9.95e-6 ** 2 + 40e-12 * 4 * 9.95e-6
     assert units == UNITS
-    assert capacitances == close({"K1": 6 * unit, "K6": 6 * unit, "K4": 11 * unit, "K5": 8 * unit})
+    assert capacitances == close({"K1": 6 * unit, "K6": 6 * unit, "KT": unit, "K4": 11 * unit, "K5": 8 * unit})
 
 
 # INTEGRATION
@@ -383,16 +388,20 @@ def flat_table(columns, top=1e6):
     return {"frequency": frequency, "total": sum(devices.values()), "devices": devices, "parts": parts}
 
 
-SC = {"fossa_sc1": "xsc1", "fossa_sc2": "xsc2"}
-CAPACITANCES = {"K1": 0.9e-12, "K6": 0.9e-12, "K4": 1.65e-12, "K5": 1.2e-12}
+SC = {"fossa_sc1": "xsc1", "fossa_sc2": "xsc2", "fossa_trim": "xtrim"}
+CAPACITANCES = {"K1": 0.9e-12, "K6": 0.9e-12, "KT": 0.15e-12, "K4": 1.65e-12, "K5": 1.2e-12}
+QUIET = {"trim": flat_table({"n.xtrim.xrterm.nr1": 1e-30})}
 
 
 def test_routes_and_parts():
     tables = {
-        "capacitor1": flat_table({"n.xota1.xm1.n": 4e-16, "n.xsc1.xk1.xmn.n": 1e-16, "n.xsc2.xk4.xmn.n": 9e-16}),
+        "capacitor1": flat_table({"n.xota1.xm1.n": 4e-16, "n.xsc1.xk1.xmn.n": 1e-16, "n.xsc2.xk4.xmn.n": 9e-16,
+                                  "n.xtrim.xrterm.nr1": 8e-16}),
         "capacitor2": flat_table({"n.xota1.xm1.n": 2e-16, "n.xota2.xm1.n": 5e-16, "n.xsc1.xk6.xmn.n": 9e-16,
-                                  "n.xsc2.xk5.xmn.n": 3e-16}),
+                                  "n.xsc2.xk5.xmn.n": 3e-16, "n.xtrim.xrtop.nr1": 8e-16}),
         "ground2": flat_table({"n.xota2.xm1.n": 6e-16, "n.xota1.xm1.n": 9e-16, "n.xsc2.xk5.xmn.n": 9e-16}),
+        "trim": flat_table({"n.xtrim.xrterm.nr1": 7e-15, "n.xtrim.xmnt.n_ibd": 1e-15, "n.xtrim.xmnt.n": 2e-15,
+                            "n.xsc1.xktn_left_in.xmn.n": 5e-15, "n.xota1.xm1.n": 9e-16}),
     }
     grid = np.linspace(0, 9e5, 10)
     densities, branches = noise.estimate(tables, K, CAPACITANCES, 300.0, SC, grid)
@@ -400,6 +409,8 @@ def test_routes_and_parts():
     assert densities["ota1"] == close(4e-16 * transfer["capacitor1"] ** 2 + 2e-16 * transfer["capacitor2"] ** 2)
     assert densities["ota2"] == close(6e-16 * transfer["ground2"] ** 2)
     assert densities["switch"] == close(1e-16 * transfer["capacitor1"] ** 2 + 3e-16 * transfer["capacitor2"] ** 2)
+    # the trim cell counts from the trim run alone, its leakage as it stands, through KT
+    assert densities["trim"] == close(9e-15 * transfer["KT"] ** 2)
     assert densities["other"] == close(np.zeros(len(grid)))
     expected = sum(noise.ktc_density(CAPACITANCES[name], 300.0) * transfer[name] ** 2 for name in noise.BRANCHES)
     assert densities["ktc"] == close(expected)
@@ -408,7 +419,8 @@ def test_routes_and_parts():
 
 def test_leakage_counts_by_its_increment_over_a_period():
     tables = {"capacitor1": flat_table({"n.xsc1.xk1.xmn.n": 5e-16, "n.xsc1.xk1.xmn.n_ibd": 4e-16}),
-              "capacitor2": flat_table({"n.xbias.xm1.n": 1e-18}), "ground2": flat_table({"n.xota2.xm1.n": 1e-18})}
+              "capacitor2": flat_table({"n.xbias.xm1.n": 1e-18}), "ground2": flat_table({"n.xota2.xm1.n": 1e-18}),
+              **QUIET}
     grid = np.linspace(0, 9e5, 10)
     densities, _ = noise.estimate(tables, K, CAPACITANCES, 300.0, SC, grid)
     transfer = noise.transfers(K, grid)
@@ -437,7 +449,7 @@ def gain_tables(gain1, gain2):
 
 
 def test_capacitor_gains_with_a_parasitic_pass():
-    one, two = K["k1"] + K["k6"], K["k5"] / (1 + K["k4"])
+    one, two = K["k1"] + K["k6"] + K["kt"], K["k5"] / (1 + K["k4"])
     tables = gain_tables(1.19 * one, 1.29 * two)
     assert noise.capacitor_gain(tables, 1) == pytest.approx(1.19 * one)
     noise.check_capacitor_gains(tables, K)
@@ -445,7 +457,7 @@ def test_capacitor_gains_with_a_parasitic_pass():
 
 @pytest.mark.parametrize("gain1,gain2", [(0.5, 1.0), (1.0, 0.5), (4.5, 1.0), (1.0, 8.0)])
 def test_capacitor_gains_off_the_charge_balance_fail(gain1, gain2):
-    one, two = K["k1"] + K["k6"], K["k5"] / (1 + K["k4"])
+    one, two = K["k1"] + K["k6"] + K["kt"], K["k5"] / (1 + K["k4"])
     with pytest.raises(noise.NoiseError, match=f"OTA {1 if gain1 != 1 else 2}"):
         noise.check_capacitor_gains(gain_tables(gain1 * one, gain2 * two), K)
 
@@ -453,6 +465,7 @@ def test_capacitor_gains_off_the_charge_balance_fail(gain1, gain2):
 def test_alias_beyond_the_sweep_fails_the_convergence_check():
     grid = noise.sampled_grid()
     tables = {run: flat_table({"n.xota1.xm1.n": 1e-16}, top=1e9) for run in ("capacitor1", "capacitor2", "ground2")}
+    tables.update(QUIET)
     densities, _ = noise.estimate(tables, K, CAPACITANCES, 300.0, SC, grid)
     with pytest.raises(noise.NoiseError, match="top decade"):
         noise.check_convergence(tables, K, CAPACITANCES, 300.0, SC, grid, densities)
@@ -480,8 +493,7 @@ def test_common_mode_of_both_otas_in_both_orders(xcm, outcm, void):
 # DECKS
 def filter_text():
     return (ROOT / "spice/fossa.spice").read_text(), "\n".join(
-        (ROOT / f"build/netlist/{cell}.spice").read_text() for cell in ("fossa_ota", "fossa_bias", "fossa_sc1",
-                                                                         "fossa_sc2"))
+        (ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS)
 
 
 LEVELS = {name: {net: 1.0 for net in ("vcm", "nbias", "pbias", "xref")} for name in loop.OTA_INSTANCES.values()}
@@ -521,6 +533,45 @@ def test_quiet_deck_keeps_the_loop_operating_point_without_noise(phase):
         assert words[1:3] == [a, b] and float(words[5]) == close(1 / float(ohms), rel=1e-5)
     assert [line for line in lines if line.startswith("noise ")][0].endswith(f"vreference {noise.SWEEP} 1")
     assert "write noise_capacitor{}.raw noise3.all".format(2 // phase) in lines
+
+
+# TRIM RUN
+TRIM_RESISTORS = ["xrterm", "xrleg0", "xrleg1", "xrleg2", "xrleg3", "xrleg4", "xrleg5", "xrs1", "xrs2", "xrs3",
+                  "xrs4", "xrs5", "xrtop", "xrbottom", "xrzero"]
+
+
+def test_trim_outputs_are_sensed_in_phase_one_only():
+    top, netlist = filter_text()
+    assert noise.sense_lines(top, netlist, None, "trim") == (["esense_trim sense_trim 0 trimp trimn 1"], "sense_trim")
+    texts = {phase: noise.deck(top, netlist, phase, LEVELS, [".include header.spice"]) for phase in (1, 2)}
+    assert texts[1][1] == ["ground2", "capacitor2", "trim"] and "trim" not in texts[2][1]
+    lines = texts[1][0].splitlines()
+    assert f"noise v(sense_trim) vreference {noise.SWEEP} 1" in lines
+    assert "write noise_trim.raw noise5.all" in lines
+    assert "sense_trim" not in texts[2][0]
+
+
+def test_every_trim_resistor_must_make_noise():
+    top, netlist = filter_text()
+    resistors = noise.poly_resistors(top, netlist)
+    assert sorted(resistors) == ["xota1", "xota2", "xtrim"]
+    assert sorted(name for _, name in resistors["xtrim"]) == sorted(TRIM_RESISTORS)
+    table = flat_table({f"n.xtrim.{name}.nr1": 1e-17 for name in TRIM_RESISTORS})
+    noise.check_table(table, resistors["xtrim"])
+    del table["devices"]["n.xtrim.xrzero.nr1"]
+    with pytest.raises(noise.NoiseError, match="xtrim.xrzero is not in the device list"):
+        noise.check_table(table, resistors["xtrim"])
+
+
+def test_trim_without_resistors_or_instance_fails():
+    top, netlist = filter_text()
+    with pytest.raises(noise.NoiseError, match="fossa_trim holds no rppd"):
+        trim = (ROOT / "build/netlist/fossa_trim.spice").read_text()
+        noise.poly_resistors(top, netlist.replace(trim, trim.replace(" rppd ", " rhigh ")))
+    with pytest.raises(loop.LoopError, match="0 fossa_trim instances"):
+        noise.poly_resistors(top.replace("xtrim trim6", "* xtrim trim6"), netlist)
+    with pytest.raises(loop.LoopError, match="has 11 nodes"):
+        noise.sense_lines(top.replace("trimp trimn fossa_trim", "trimp fossa_trim"), netlist, None, "trim")
 
 
 # ENVIRONMENT

@@ -3,15 +3,38 @@ from pathlib import Path
 
 HEADER = "* written by tests/cases/capcount_cases.py"
 PORTS = {
-    "fossa_sc1": "inp inn fbp fbn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o1p o1n",
+    "fossa_sc1": "inp inn fbp fbn trimp trimn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o1p o1n",
     "fossa_sc2": "v1p v1n vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o2p o2n",
 }
-NOMINAL = {"fossa_sc1": {"int": 20, "first": 6, "second": 6}, "fossa_sc2": {"int": 20, "first": 8, "second": 11}}
-SMALL = {"fossa_sc1": {"int": 4, "first": 1, "second": 1}, "fossa_sc2": {"int": 4, "first": 2, "second": 2}}
+NOMINAL = {"fossa_sc1": {"int": 20, "first": 6, "second": 6, "trim": 1},
+           "fossa_sc2": {"int": 20, "first": 8, "second": 11}}
+SMALL = {"fossa_sc1": {"int": 4, "first": 1, "second": 1, "trim": 1}, "fossa_sc2": {"int": 4, "first": 2, "second": 2}}
 
 
-def network(cell, counts, unit="9.95u", right_vg=None):
-    """counts maps (group, side) to units; plate nodes are numbered so that only the wiring tells the branches apart."""
+def trim_units(counts, index, host=None, phases=None, own_top=()):
+    """Trim units of fossa_sc1, each side on the top plate of the first group of the side that host names."""
+    lines = []
+    for number, side in enumerate("np"):
+        left = f"n{8 + number}"
+        sample, reset = (phases or {}).get(side, ("ph1", "ph2"))
+        top = "n1" if (host or {}).get(side, side) == "n" else "n3"
+        lines += [f"xt{2 * number} trim{side} {sample} {sample}b vdd vss {left} fossa_tg",
+                  f"xt{2 * number + 1} vcm {reset} {reset}b vdd vss {left} fossa_tg",
+                  f"xwt{number} {left} vss cparasitic C=12f"]
+        if side in own_top:
+            top = f"n{10 + number}"
+            lines += [f"xt{2 * number + 4} {top} ph1e ph1eb vdd vss vcm fossa_tg",
+                      f"xt{2 * number + 5} {top} ph2e ph2eb vdd vss vg{side} fossa_tg"]
+        for _ in range(counts.get(("trim", side), 0)):
+            index += 1
+            lines.append(f"xc{index} {top} {left} cap_cmim w=9.95u l=9.95u m=1")
+    return lines, index
+
+
+def network(cell, counts, unit="9.95u", right_vg=None, trim=None):
+    """counts maps (group, side) to units; plate nodes are numbered so that only the wiring tells the branches apart.
+
+    trim holds the keywords of trim_units for fossa_sc1."""
     out = "o1" if cell == "fossa_sc1" else "o2"
     sources = {"fossa_sc1": {("first", "n"): "inn", ("first", "p"): "inp", ("second", "n"): "fbp",
                              ("second", "p"): "fbn"},
@@ -33,6 +56,9 @@ def network(cell, counts, unit="9.95u", right_vg=None):
         for _ in range(counts[key]):
             index += 1
             lines.append(f"xc{index} {right} {left} cap_cmim w={unit} l={unit} m=1")
+    if cell == "fossa_sc1":
+        found, index = trim_units(counts, index, **(trim or {}))
+        lines += found
     for side, vg, output in (("n", "vgn", out + "p"), ("p", "vgp", out + "n")):
         for _ in range(counts[("int", side)]):
             index += 1
@@ -71,6 +97,13 @@ def main(output):
     write("garbled_sc1", garbled)
 
     write("swapped_sc1", network("fossa_sc1", counts_of(NOMINAL["fossa_sc1"]), right_vg={("second", "n"): "vgp"}))
+
+    write("notrim_sc1", network("fossa_sc1", counts_of(NOMINAL["fossa_sc1"], {("trim", "n"): 0, ("trim", "p"): 0})))
+    write("trimoneside_sc1", network("fossa_sc1", counts_of(NOMINAL["fossa_sc1"], {("trim", "p"): 0})))
+    write("trimphases_sc1", network("fossa_sc1", counts_of(NOMINAL["fossa_sc1"]),
+                                    trim={"phases": {"p": ("ph2", "ph1")}}))
+    write("trimcrossed_sc1", network("fossa_sc1", counts_of(NOMINAL["fossa_sc1"]), trim={"host": {"n": "p"}}))
+    write("trimowntop_sc1", network("fossa_sc1", counts_of(NOMINAL["fossa_sc1"]), trim={"own_top": ("n",)}))
 
 
 if __name__ == "__main__":

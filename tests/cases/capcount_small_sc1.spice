@@ -1,6 +1,6 @@
 * written by tests/cases/capcount_cases.py
 * synthetic fossa_sc1
-.subckt fossa_sc1 inp inn fbp fbn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o1p o1n
+.subckt fossa_sc1 inp inn fbp fbn trimp trimn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o1p o1n
 xs0 inn ph1 ph1b vdd vss n0 fossa_tg
 xs1 vcm ph2 ph2b vdd vss n0 fossa_tg
 xs2 n1 ph1e ph1eb vdd vss vcm fossa_tg
@@ -25,12 +25,20 @@ xs14 n7 ph1e ph1eb vdd vss vcm fossa_tg
 xs15 n7 ph2e ph2eb vdd vss vgp fossa_tg
 xw3 n6 vss cparasitic C=20f
 xc4 n7 n6 cap_cmim w=9.95u l=9.95u m=1
-xc5 vgn o1p cap_cmim w=9.95u l=9.95u m=1
-xc6 vgn o1p cap_cmim w=9.95u l=9.95u m=1
+xt0 trimn ph1 ph1b vdd vss n8 fossa_tg
+xt1 vcm ph2 ph2b vdd vss n8 fossa_tg
+xwt0 n8 vss cparasitic C=12f
+xc5 n1 n8 cap_cmim w=9.95u l=9.95u m=1
+xt2 trimp ph1 ph1b vdd vss n9 fossa_tg
+xt3 vcm ph2 ph2b vdd vss n9 fossa_tg
+xwt1 n9 vss cparasitic C=12f
+xc6 n3 n9 cap_cmim w=9.95u l=9.95u m=1
 xc7 vgn o1p cap_cmim w=9.95u l=9.95u m=1
 xc8 vgn o1p cap_cmim w=9.95u l=9.95u m=1
-xc9 vgp o1n cap_cmim w=9.95u l=9.95u m=1
-xc10 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+xc9 vgn o1p cap_cmim w=9.95u l=9.95u m=1
+xc10 vgn o1p cap_cmim w=9.95u l=9.95u m=1
 xc11 vgp o1n cap_cmim w=9.95u l=9.95u m=1
 xc12 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+xc13 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+xc14 vgp o1n cap_cmim w=9.95u l=9.95u m=1
 .ends

@@ -1,6 +1,6 @@
 * written by tests/cases/capcount_cases.py
 * synthetic fossa_sc1
-.subckt fossa_sc1 inp inn fbp fbn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o1p o1n
+.subckt fossa_sc1 inp inn fbp fbn trimp trimn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vdd vss vgp vgn o1p o1n
 xs0 inn ph1 ph1b vdd vss n0 fossa_tg
 xs1 vcm ph2 ph2b vdd vss n0 fossa_tg
 xs2 n1 ph1e ph1eb vdd vss vcm fossa_tg
@@ -45,8 +45,14 @@ xc21 n7 n6 cap_cmim w=9.95u l=9.95u m=1
 xc22 n7 n6 cap_cmim w=9.95u l=9.95u m=1
 xc23 n7 n6 cap_cmim w=9.95u l=9.95u m=1
 xc24 n7 n6 cap_cmim w=9.95u l=9.95u m=1
-xc25 vgn o1p cap_cmim w=9.95u l=9.95u m=1
-xc26 vgn o1p cap_cmim w=9.95u l=9.95u m=1
+xt0 trimn ph1 ph1b vdd vss n8 fossa_tg
+xt1 vcm ph2 ph2b vdd vss n8 fossa_tg
+xwt0 n8 vss cparasitic C=12f
+xc25 n1 n8 cap_cmim w=9.95u l=9.95u m=1
+xt2 trimp ph1 ph1b vdd vss n9 fossa_tg
+xt3 vcm ph2 ph2b vdd vss n9 fossa_tg
+xwt1 n9 vss cparasitic C=12f
+xc26 n3 n9 cap_cmim w=9.95u l=9.95u m=1
 xc27 vgn o1p cap_cmim w=9.95u l=9.95u m=1
 xc28 vgn o1p cap_cmim w=9.95u l=9.95u m=1
 xc29 vgn o1p cap_cmim w=9.95u l=9.95u m=1
@@ -65,8 +71,8 @@ xc41 vgn o1p cap_cmim w=9.95u l=9.95u m=1
 xc42 vgn o1p cap_cmim w=9.95u l=9.95u m=1
 xc43 vgn o1p cap_cmim w=9.95u l=9.95u m=1
 xc44 vgn o1p cap_cmim w=9.95u l=9.95u m=1
-xc45 vgp o1n cap_cmim w=9.95u l=9.95u m=1
-xc46 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+xc45 vgn o1p cap_cmim w=9.95u l=9.95u m=1
+xc46 vgn o1p cap_cmim w=9.95u l=9.95u m=1
 xc47 vgp o1n cap_cmim w=9.95u l=9.95u m=1
 xc48 vgp o1n cap_cmim w=9.95u l=9.95u m=1
 xc49 vgp o1n cap_cmim w=9.95u l=9.95u m=1
@@ -85,4 +91,6 @@ xc61 vgp o1n cap_cmim w=9.95u l=9.95u m=1
 xc62 vgp o1n cap_cmim w=9.95u l=9.95u m=1
 xc63 vgp o1n cap_cmim w=9.95u l=9.95u m=1
 xc64 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+xc65 vgp o1n cap_cmim w=9.95u l=9.95u m=1
+xc66 vgp o1n cap_cmim w=9.95u l=9.95u m=1
 .ends
