@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from settling import SettlingError, settled_value
+
 # CLOCK AND TARGETS
 PERIOD = 500e-9
 SAMPLE_LEAD = 1e-9  # the output is read this long before the 50% point of the falling ph1 edge
@@ -31,9 +33,11 @@ DC_STEP = 0.1
 DC_ZERO_LIMIT = 0.02
 DC_STEP_LIMIT = 0.05
 MIN_WINDOW_PERIODS = 4
-# The filter's step response rings with a pole radius of 0.803 a sample, so a
-# level is read only over its last quarter, 37 samples or more after its edge.
-DC_READ_FRACTION = 0.25
+# The filter's step response rings with a pole radius of 0.803 a sample, so each
+# level is read as the final value of a second-order fit to its samples, from
+# 1 us after its edge, and the common mode over its last quarter.
+DC_FIT_SKIP = 1e-6
+DC_CM_FRACTION = 0.25
 
 # SINE FIT
 SINE_FREQUENCY = 100e3
@@ -47,6 +51,7 @@ OFFSET_PERIODS = 2
 
 # PRE-ROLL STATE: figure, columns, reference column (none: against 1.5 V)
 PREROLL_TIME = 9.95e-6
+OTA_PREROLL_TIME = 5.95e-6  # ota_offset, which holds a single OTA
 PREROLL = {
     "filter": (("preroll_xcm1_mv", "x1p", "x1n", "xref1"), ("preroll_xcm2_mv", "x2p", "x2n", "xref2"),
                ("preroll_ocm1_mv", "v1p", "v1n", None), ("preroll_ocm2_mv", "outp", "outn", None)),
@@ -161,18 +166,18 @@ def require_samples(instants, what):
     return instants
 
 
-def preroll(table, kind):
+def preroll(table, kind, moment=PREROLL_TIME):
     """Common-mode state at the end of the pre-roll, in mV."""
     time = table["time"]
-    if not time[0] < PREROLL_TIME < time[-1]:
-        raise FigureError(f"record does not cover the end of the pre-roll at {PREROLL_TIME:.3g} s")
+    if not time[0] < moment < time[-1]:
+        raise FigureError(f"record does not cover the end of the pre-roll at {moment:.3g} s")
     figures = {}
     for name, positive, negative, against in PREROLL[kind]:
         for column in (positive, negative) + ((against,) if against else ()):
             if column not in table:
                 raise FigureError(f"no column {column} for {name}")
-        reference = np.interp(PREROLL_TIME, time, table[against]) if against else CM_TARGET
-        common = 0.5 * (np.interp(PREROLL_TIME, time, table[positive]) + np.interp(PREROLL_TIME, time, table[negative]))
+        reference = np.interp(moment, time, table[against]) if against else CM_TARGET
+        common = 0.5 * (np.interp(moment, time, table[positive]) + np.interp(moment, time, table[negative]))
         figures[name] = 1e3 * (common - reference)
     return figures
 
@@ -213,12 +218,16 @@ def filter_dc(folder):
 
     levels, common = [], []
     for start, stop in (plus, minus):
-        first = stop - DC_READ_FRACTION * (stop - start)
-        chosen = require_samples(instants[(instants > first) & (instants < stop)], "step window")
+        chosen = require_samples(instants[(instants > start + DC_FIT_SKIP) & (instants < stop)], "step window")
         vod = sample(table, "outp", chosen) - sample(table, "outn", chosen)
         vid = sample(table, "inp", chosen) - sample(table, "inn", chosen)
-        levels.append((np.mean(vod), np.mean(vid)))
-        common.append(0.5 * (sample(table, "outp", chosen) + sample(table, "outn", chosen)))
+        try:
+            settled = settled_value(vod)[0]
+        except SettlingError as error:
+            raise FigureError(f"level from {start:.4g} s: {error}") from None
+        levels.append((settled, np.mean(vid)))
+        last = chosen[chosen > stop - DC_CM_FRACTION * (stop - start)]
+        common.append(0.5 * (sample(table, "outp", last) + sample(table, "outn", last)))
     ratio = (levels[0][0] - levels[1][0]) / (levels[0][1] - levels[1][1])
     if ratio <= 0:
         raise FigureError(f"output moves against the input (ratio {ratio:.4g})")
@@ -310,10 +319,10 @@ def ota_offset(folder):
     if len(instants) < OFFSET_PERIODS:
         raise FigureError(f"ota_offset: only {len(instants)} end-of-ph1 samples")
     chosen = instants[-OFFSET_PERIODS:]
-    if chosen[0] <= PREROLL_TIME:
+    if chosen[0] <= OTA_PREROLL_TIME:
         raise FigureError("ota_offset: the offset samples start before the end of the pre-roll")
     outp, outn = sample(table, "outp", chosen), sample(table, "outn", chosen)
-    return {**preroll(table, "ota"), "vos_mv": 1e3 * np.mean(outp - outn),
+    return {**preroll(table, "ota", OTA_PREROLL_TIME), "vos_mv": 1e3 * np.mean(outp - outn),
             "ocm_mv": 1e3 * (np.mean(0.5 * (outp + outn)) - CM_TARGET)}
 
 

@@ -21,11 +21,12 @@ xcln outn vss cap_cmim w=25.8u l=25.8u
 .ic v(outp)=1.5 v(outn)=1.5 v(xota.xp)={vdd-0.82} v(xota.xn)={vdd-0.82}
 .ic v(xota.pctl)={vdd-0.91} v(xota.nctl)=0.79
 
-* The offset is read over the two clock periods after the 10 us pre-roll. It
-* moved by 3 uV or less between 11 and 14 us on every one of the 30 seeds.
+* The offset is read over the two clock periods after the 6 us pre-roll. On the
+* 30 seeds at tt the output common mode read there lay within 13 uV of its
+* reading at 11 us, and the offset within 0.1 uV.
 .control
 save v(ph1) v(outp) v(outn) v(xota.xp) v(xota.xn) v(xota.xref)
-tran 1n 11u 0 2n
+tran 1n 7u 0 2n
 let ph1 = v(ph1)
 let xp = v(xota.xp)
 let xn = v(xota.xn)

@@ -268,3 +268,15 @@ Operating point at tt with a small shunt conductance
     with 1e15, 1e13 or 1e12 Ohm, so every tt run of the operating-range
     targets uses the CI decks' 1e11 Ohm, which itself drains nctl and makes
     the tt stopped-clock runs show the bench rather than the circuit.
+
+Trim ladder referred to a divider tap
+    The trim ladder was first laid out between vcm and the lower tap of an rppd
+    divider of vcm, 154 mV below it. With 2 uA or less from vcm the tap has a
+    source resistance of about 95 kOhm, and the ladder draws a code-dependent
+    current from it, so each code moves the tap. A nodal analysis of the
+    ladder (R = 200 kOhm) gave an INL of 6.9 steps and a DNL of 5.9 steps,
+    against 0.2 step. Only a unit resistance near 9 MOhm (170 MOhm of rppd in
+    the ladder) would bring it within 0.2 step. The ladder now spans vcm to vss, whose sources do not
+    move with the code, and an rppd attenuator toward vcm scales its output by
+    0.125. The same analysis gives 0.01 step of INL, and the trim_dac bench
+    reads 1.52 uA from vcm at the worst code at tt (1.70 uA at ff_cold, bcs).

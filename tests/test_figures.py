@@ -134,7 +134,8 @@ def ideal_dc_record(folder, k6_units=6.0):
     for n in range(1, len(instants)):
         earlier = response[n - 2] if n > 1 else 0.0
         response[n] = (k1 * k5 * drive[n - 1] - (k5 * k6 - k4 - 2) * response[n - 1] - earlier) / (1 + k4)
-    held = response[np.clip(np.searchsorted(instants, time), 0, len(instants) - 1)]
+    # each sample holds through the ph1 that ends at its instant
+    held = response[np.clip(np.floor((time - PH1_FALL - EDGE) / PERIOD).astype(int) + 1, 0, len(instants) - 1)]
     valid = in_ph1(time)
     write(folder, "filter_dc.txt", {"time": time, "ph1": clock(time), "inp": 1.5 + vid / 2, "inn": 1.5 - vid / 2,
                                      "outp": np.where(valid, 1.5 + held / 2, HELD),
@@ -150,12 +151,26 @@ def test_dc_reads_ideal_filter(tmp_path, capsys, k6_units):
     assert values["gain_db"] == pytest.approx(expected, abs=0.005)
 
 
-def test_dc_half_windows_read_the_ringing(tmp_path, capsys, monkeypatch):
+def test_dc_short_levels_need_the_fit(tmp_path, capsys, monkeypatch):
     ideal_dc_record(tmp_path)
-    monkeypatch.setattr(figures, "DC_READ_FRACTION", 0.5)
+    monkeypatch.setattr(figures, "settled_value", lambda values: (np.mean(values[-len(values) // 4:]), None, None))
     code, values, _ = run("filter_dc", tmp_path, capsys)
     assert code == 0
     assert abs(values["gain_db"]) > 0.005
+
+
+def test_dc_ringing_level_is_read_by_the_fit(tmp_path, capsys):
+    ideal_dc_record(tmp_path)
+    path = tmp_path / "filter_dc.txt"
+    rows = path.read_text().splitlines()
+    names = rows[0].split()
+    data = np.array([[float(field) for field in row.split()] for row in rows[1:]])
+    # a third mode on the output makes the levels no second-order decay
+    time = data[:, names.index("time")]
+    extra = 0.01 * np.exp(-time / 20e-6) * np.sign(np.sin(2 * np.pi * time / 3.3e-6))
+    data[:, names.index("outp")] += extra
+    path.write_text(" " + " ".join(names) + "\n" + "\n".join(" " + " ".join(f"{v: .8e}" for v in row) for row in data) + "\n")
+    assert "no second-order decay" in expect_failure("filter_dc", tmp_path, capsys)
 
 
 def test_dc_inverted_output_fails(tmp_path, capsys):
@@ -482,7 +497,7 @@ def test_preroll_missing_column_fails(tmp_path, capsys):
 
 
 def test_preroll_record_too_short_fails(tmp_path, capsys):
-    flat_offset_record(tmp_path, 9e-6)
+    flat_offset_record(tmp_path, 5.5e-6)
     assert "pre-roll" in expect_failure("ota_offset", tmp_path, capsys)
 
 
