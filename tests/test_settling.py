@@ -76,3 +76,23 @@ def test_slow_record_fails():
 def test_garbled_or_short_record_fails(samples):
     with pytest.raises(settling.SettlingError):
         settling.settled_value(samples)
+
+
+def filter_record():
+    values = {}
+    for line in (Path(__file__).resolve().parent / "cases" / "settling_filter_dc_tt.txt").read_text().splitlines():
+        if line.startswith("*"):
+            continue
+        name, _, text = line.partition(" = ")
+        values[name] = np.array([float(field) for field in text.split()])
+    return values
+
+
+@pytest.mark.parametrize("level", ["plus", "minus"])
+def test_filter_level_read_from_its_first_ten_microseconds(level):
+    record = filter_record()
+    samples, settled = record[level], record[f"{level}_settled"][0]
+    # the first two samples after the edge are skipped, as filter_dc does
+    value = settling.settled_value(samples[2:])[0]
+    assert value == pytest.approx(settled, abs=2e-6)
+    assert abs(samples[-1] - settled) > 100e-6
