@@ -138,3 +138,58 @@ $(RANGE)/long_stop/%/done: | netlist pex
 $(RANGE)/input_cm/%/done: | netlist pex
 	-$(SIGNOFF) sim $(SWEEPS) clock_range --corner tt --at incm=$* $(SHUNT_tt) --out $(@D)
 	touch $@
+
+# OFFSET TRIM, outside CI. Every die or point is one run of signoff sim in a folder
+# of its own under build/trim (seed, seed@point, bench@corner@code or segment), so
+# make -jN runs N at once. A procedure or codes run starts up to three ngspice at
+# once, and TRIM_WORKERS=1 keeps it to one. signoff's verdict is ignored, since
+# these benches have no rows, and each summary reads the records again.
+TRIM := build/trim
+TRIM_SEEDS := $(shell seq 1 30)
+TRIM_WORKERS ?= 3
+export TRIM_WORKERS
+TRIM_CORNERS := tt ss_hot ss_cold ff_cold
+DRIFT_POINTS := cold hot low high
+DRIFT_AT_cold := temp=-40
+DRIFT_AT_hot := temp=125
+DRIFT_AT_low := vdd=3.0
+DRIFT_AT_high := vdd=3.6
+FULLSCALE_POINTS := $(foreach corner,$(TRIM_CORNERS),filter_dc@$(corner)@63 filter_dc@$(corner)@-63) \
+  filter_sine@tt@63 filter_sine@tt@-63
+CODE_SEGMENTS := 1 2 3 4 5 6 7 8
+
+.PHONY: trim trim_drift trim_fullscale trim_codes
+
+trim: $(TRIM_SEEDS:%=$(TRIM)/seeds/%/done)
+	python3 benches/trim.py summary seeds $(TRIM)/seeds
+
+# the code that make trim kept for each seed, at each point
+trim_drift: $(foreach seed,$(TRIM_SEEDS),$(DRIFT_POINTS:%=$(TRIM)/drift/$(seed)@%/done))
+	python3 benches/trim.py summary drift $(TRIM)/drift --seeds $(TRIM)/seeds
+
+trim_fullscale: $(FULLSCALE_POINTS:%=$(TRIM)/fullscale/%/done)
+	python3 benches/trim.py summary fullscale $(TRIM)/fullscale
+
+trim_codes: $(CODE_SEGMENTS:%=$(TRIM)/codes/%/done)
+	python3 benches/trim.py summary codes $(TRIM)/codes
+
+$(TRIM)/seeds/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) trim_search --corner tt --at die=$* --out $(@D)
+	touch $@
+
+# a seed without a record from make trim is left without a run, and its summary says so
+$(TRIM)/drift/%/done: | netlist pex
+	@mkdir -p $(@D)
+	-code=$$(python3 benches/trim.py code $(TRIM)/seeds/$(call word_at,1,$*)) && \
+	  $(SIGNOFF) sim $(SWEEPS) trim_hold --corner tt --at die=$(call word_at,1,$*) --at code=$$code \
+	  --at $(DRIFT_AT_$(call word_at,2,$*)) --out $(@D)
+	touch $@
+
+$(TRIM)/fullscale/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) trim_$(call word_at,1,$*) --corner $(call word_at,2,$*) \
+	  --at code=$(call word_at,3,$*) --out $(@D)
+	touch $@
+
+$(TRIM)/codes/%/done: | netlist pex
+	-$(SIGNOFF) sim $(SWEEPS) trim_codes --corner tt --at segment=$* --out $(@D)
+	touch $@

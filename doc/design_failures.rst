@@ -280,3 +280,17 @@ Trim ladder referred to a divider tap
     move with the code, and an rppd attenuator toward vcm scales its output by
     0.125. The same analysis gives 0.01 step of INL, and the trim_dac bench
     reads 1.52 uA from vcm at the worst code at tt (1.70 uA at ff_cold, bcs).
+
+Trim offset that followed the sign bit
+    The first trim procedure on the whole filter (filter_trim at tt, nominal
+    die) read every code with the sign bit high about 0.08 mV above the line
+    through code 0, so the step from -1 to 0 was 0.306 mV against 0.385 mV from
+    0 to +1, a DNL of -0.206 step and an INL of +0.206 step against 0.2. Two
+    20 us runs at +1 and -1 without any extrapolation gave the same. The sign
+    bit only exchanges the two trim outputs, and the zero side then took vcm
+    through a single 300 kOhm resistor while the tap side saw the attenuator's
+    two long resistors, with several times the resistor capacitance. The
+    switch charge of the trim unit kicks each 1 pF hold capacitor every phase,
+    and the two sides recovered from it differently. The zero side is now a
+    replica of the tap side at code 0 (vcm behind R, then the same attenuator),
+    and the same run reads an INL of 0.010 step and a DNL of -0.010 step.

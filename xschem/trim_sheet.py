@@ -7,7 +7,6 @@ BITS = 6
 # rppd at 0.5 um: 260 Ohm/sq, lengths from a DC run of the kit's model at 27 C
 LADDER_L = {"R": 1772e-6, "2R": 3544e-6}
 ATTENUATOR_L = {"top": 3544e-6, "bottom": 664.5e-6}  # 1.8 MOhm and 337.5 kOhm
-ZERO_L = 590.6e-6  # 300 kOhm, the ladder's output resistance through the attenuator
 HOLD_SIDE = 25.8e-6  # 1 pF, about 7 unit capacitors
 
 
@@ -99,11 +98,14 @@ def attenuator(sheet):
     x = 1900
     sheet.text(x, 0, "ATTENUATOR AND ZERO SIDE", 0.3)
     sheet.text(x, 30, "The tap is 0.125 of the ladder's swing, 2.6 mV a code, 164 mV at full code.")
-    sheet.text(x, 50, "Its output resistance is 300 kOhm, so the zero side takes vcm through 300 kOhm")
-    sheet.text(x, 70, "and both trim outputs see the same source at the switch edges.")
+    sheet.text(x, 50, "Its output resistance is 300 kOhm. The zero side is a replica at code 0: vcm behind R,")
+    sheet.text(x, 70, "the ladder's own output resistance, then the same attenuator, so both trim outputs")
+    sheet.text(x, 90, "see the same resistance and the same resistor capacitance at the switch edges.")
     sheet.resistor(x, 200, "Rtop", "node5", "tap", ATTENUATOR_L["top"])
     sheet.resistor(x, 300, "Rbottom", "tap", "vcm", ATTENUATOR_L["bottom"])
-    sheet.resistor(x + 200, 200, "Rzero", "vcm", "zero", ZERO_L)
+    sheet.resistor(x + 200, 100, "Rzero", "vcm", "replica", LADDER_L["R"])
+    sheet.resistor(x + 200, 200, "Rztop", "replica", "zero", ATTENUATOR_L["top"])
+    sheet.resistor(x + 200, 300, "Rzbottom", "zero", "vcm", ATTENUATOR_L["bottom"])
     sheet.wire(x + 400, 200, "Cw_tap", "tap", 10)
     sheet.wire(x + 400, 300, "Cw_zero", "zero", 10)
     sheet.text(x + 420, 240, "wire load estimates", 0.2)

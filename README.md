@@ -13,15 +13,22 @@ from the sensed first-stage outputs, sets the gate bias of those loads (node
 pctl). A second CMFB of the same cell sets the output common mode through the
 second-stage sinks (node nctl).
 
+The output offset is trimmed once at test in the charge domain. A static
+sign-magnitude code on trim[6:0] sets a voltage from an R-2R ladder of vcm
+(fossa_trim), and one unit capacitor a side samples it beside K1, so the
+correction is a resistor ratio of vcm times a capacitor ratio and tracks the
+offset that it cancels.
+
 ## Block diagram
 
 ```
  clk ──► fossa_clkgen ──► ph1 ph1e ph2 ph2e and complements ──► every switch
  iref ─► fossa_bias ────► nbias ─────────────────────────────► both OTAs (each holds its own replicas)
  vcm ──────────────────────────────────────────────────────► SC networks, output CMFB
+ trim[6:0] ─► fossa_trim ─► trimp, trimn ────────────────────► trim unit of fossa_sc1
 
  inp/inn ─1k─► fossa_sc1 ──► fossa_ota (1) ──► fossa_sc2 ──► fossa_ota (2) ──► outp/outn ─► 1 pF each
-               (K1 C, K6 C, CA)       ▲         (K5 C, K4 C, CB)                    │
+               (K1 C, K6 C, Ct, CA)   ▲         (K5 C, K4 C, CB)                    │
                                       └──────────────── K6 branch ──────────────────┘
 ```
 
@@ -32,7 +39,8 @@ second-stage sinks (node nctl).
 | fossa_cmfb | xschem | switched-capacitor CMFB: two sense capacitors, two refresh banks |
 | fossa_clkgen | xschem, typed out by xschem/clkgen_sheet.py | non-overlapping phases, early phases, complements |
 | fossa_tg | xschem | transmission gate |
-| fossa_sc1, fossa_sc2 | xschem, typed out by xschem/sc_networks.py | unit-capacitor arrays with their switches |
+| fossa_sc1, fossa_sc2 | xschem, typed out by xschem/sc_networks.py | unit-capacitor arrays with their switches, and the trim unit in fossa_sc1 |
+| fossa_trim | xschem, typed out by xschem/trim_sheet.py | offset trim: R-2R ladder of rppd from vcm to vss, attenuator, sign exchange, 1 pF hold capacitors |
 | fossa | hand-written SPICE (spice/fossa.spice) | the filter |
 
 ## Ports
@@ -43,6 +51,7 @@ second-stage sinks (node nctl).
 | clk | input | 2 MHz, 0 to vdd, duty 48 to 52% |
 | iref | input | 10 uA sunk into the filter |
 | vcm | input | 1.5 V reference, decoupled inside |
+| trim6 to trim0 | input | offset trim code, static levels of vdd (0 or vdd); trim6 is the sign (high moves the output down), trim5 to trim0 the magnitude |
 | inp, inn | input | differential input, common mode 1.5 V, 1 Vpp differential full scale |
 | outp, outn | output | differential output, common mode 1.5 V, valid at the end of ph1 (clk high) |
 
