@@ -306,8 +306,14 @@ fixes below stand in the plan, and each names the run that will cover it.
        several unit capacitors. The procedure measures both full-scale codes
        and the neighbours of the computed code, and the step, DNL and range
        are read from the filter.
-     - filter_trim on the whole filter at both signs, with tests of its
-       arithmetic. Not built yet.
+     - Built. The zero side of fossa_trim is a replica of the tap side at code
+       0 (vcm behind the ladder's output resistance, then the same attenuator),
+       each output is held by 1 pF (about 7 unit capacitors), and filter_trim
+       runs the tester's procedure on the whole filter. A first zero side of
+       one 300 kOhm resistor left 0.08 mV that followed the sign bit (INL
+       0.206 step), which the replica removed (design failures, "Trim offset
+       that followed the sign bit"). filter_trim at tt on the nominal die and
+       seed 1, tests/test_trim.py for its arithmetic on both signs.
    * - DR19
      - The maximum time step is no lever, because the clock edges set the
        step, and a 62-gate tap tree adds 152 static MOSFETs to the filter's
@@ -315,7 +321,12 @@ fixes below stand in the plan, and each names the run that will cover it.
      - serious
      - An R-2R ladder with one changeover a bit in place of a tree, the CI
        held under its CPU budget, and the long trim runs as make targets.
-     - The CPU table of .ci/run with the trim in. Not built yet.
+     - Built. fossa_trim holds 30 MOSFETs (six changeovers of two, seven
+       inverters, four sign switches) and the trim unit adds two transmission
+       gates a side. filter_trim reads each code from a short window by a
+       second-order fit and costs about 1,000 s of ngspice CPU for both dies.
+       The CPU table that .ci/run prints, with filter_dc, ota_offset and other
+       decks shortened where the circuit had settled (CPU time note).
    * - DR20
      - The trim unit joins K1 and K6 at OTA 1's virtual grounds, so the
        output offset becomes 13/6 Vos1 (sigma about 3.29 mV), which puts
@@ -324,8 +335,10 @@ fixes below stand in the plan, and each names the run that will cover it.
      - moderate
      - Range set from the filter's own 30 seeds with the trim unit in, six
        magnitude bits, a noise allowance of 6%.
-     - make trim on 30 seeds and filter_noise with the trim unit. Not built
-       yet.
+     - filter_noise with the trim unit reads 105.9 uVrms against 102.3 uVrms
+       without it (+3.5%, of which 11.5 uVrms is the trim unit's kT/C and
+       5.3 uVrms the trim cell's resistors). trim_range on filter_trim, and
+       make trim on 30 seeds for the untrimmed spread (offset trim note).
    * - DR21
      - With one step at the DNL limit the rounded code leaves 0.407 mV where
        the best code leaves 0.343 mV, and the rounding carries INL, which had
@@ -333,4 +346,6 @@ fixes below stand in the plan, and each names the run that will cover it.
      - moderate
      - DNL and INL within 0.2 step, and the procedure keeps the best of the
        computed code and its neighbours.
-     - Step, DNL and INL read from the filter by filter_trim. Not built yet.
+     - trim_step, trim_dnl and trim_inl on filter_trim at tt, nominal die and
+       seed 1, from the codes that the procedure reads; make trim_codes reads
+       every code of the nominal die outside CI.
