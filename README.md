@@ -165,7 +165,10 @@ filter_sine at 150, 200 and 500 kHz for the datasheet's magnitude response,
 and `make clock_range`, `make clock_stop`, `make psrr` and `make input_cm`
 chart the clock range, a stopped clock, supply rejection and the input
 common-mode range (signoff/sweeps/fossa_sweeps.toml, results in the
-datasheet).
+datasheet). `make trim` runs the trim procedure on 30 fixed seeds, `make
+trim_drift` holds each seed's code at -40 and 125 C and at 3.0 and 3.6 V,
+`make trim_fullscale` runs filter_dc and filter_sine at both full-scale codes,
+and `make trim_codes` reads every code of the nominal die (doc/trim.rst).
 doc/plots.py draws the datasheet's plots from a run's records and needs
 matplotlib.
 
@@ -174,8 +177,13 @@ runs the block simulations that give its parameters at a corner (capacitor
 counts from the netlists, a DC run and an operating point of fossa_ota, a
 400 mV step and a larger slewing step of each integrator, and both OTAs as
 buffers with the clocks running for their offsets), writes them into
-params.svh and runs the model in Icarus (benches/model_run.py). The bench "filter_noise" (benches/noise.py) makes the
-noise estimate from two frozen-phase .noise runs plus kT/C.
+params.svh and runs the model in Icarus (benches/model_run.py). The model
+also takes the trim code, with the trim voltages and source resistances from a
+DC run of fossa_trim. The bench "filter_noise" (benches/noise.py) makes the
+noise estimate from frozen-phase .noise runs plus kT/C. The bench
+"filter_trim" (benches/trim.py) trims a die as a tester does, on the nominal
+die and mismatch seed 1, and "trim_dac" reads fossa_trim's full-code levels
+and its current from vcm at every corner.
 
 signoff/fossa.toml judges the filter, with the extracted fossa_ota in every
 bench. signoff/fossa_ota.toml judges the drawn OTA alone: DRC, LVS,
@@ -183,9 +191,11 @@ extraction, the project's own LU.b and wide-metal spacing script
 (layout/rules.py) and the planted layout fault. signoff/sweeps/fossa_sweeps.toml
 is not run in CI. It adds the corners where the specification's ranges cross
 (doc/crossings.rst) and the power-up bench.
-signoff/fossa.toml holds two planted circuit faults: the first-stage CMFB
-sensing the OTA outputs (caught by loop_outcm_int1) and the damping branch K4
-one unit short on both sides (caught by the model's row model_gain_tt).
+signoff/fossa.toml holds three planted circuit faults: the first-stage CMFB
+sensing the OTA outputs (caught by loop_outcm_int1), the damping branch K4
+one unit short on both sides (caught by the model's row model_gain_tt), and
+the trim's sign switches wired to the same sides for both signs (caught by
+trim_dac_span).
 
 They need xschem, ngspice (45 or later, with OSDI), Magic, Netgen, KLayout,
 Icarus Verilog (12 or later), Verilator 5,
