@@ -45,13 +45,14 @@ SINE_SKIP_PERIODS = 2
 SINE_FIT_PERIODS = 3
 
 # START-UP AND OFFSET
-STARTUP_TIME = 10e-6
+STARTUP_TIME = 8e-6
 POWER_UP_TIME = 30e-6
 OFFSET_PERIODS = 2
 
 # PRE-ROLL STATE: figure, columns, reference column (none: against 1.5 V)
-PREROLL_TIME = 9.95e-6
 OTA_PREROLL_TIME = 5.95e-6  # ota_offset, which holds a single OTA
+FILTER_PREROLL_TIME = 5.95e-6  # filter_dc and filter_sine, after a 6 us pre-roll
+SETTLE_PREROLL_TIME = 4.95e-6  # int1_settle and int2_settle, after a 5 us pre-roll
 PREROLL = {
     "filter": (("preroll_xcm1_mv", "x1p", "x1n", "xref1"), ("preroll_xcm2_mv", "x2p", "x2n", "xref2"),
                ("preroll_ocm1_mv", "v1p", "v1n", None), ("preroll_ocm2_mv", "outp", "outn", None)),
@@ -66,13 +67,15 @@ LONG_PHASE_MIN = 1e-6
 EDGE_MATCH = 5e-9
 TRACK_TOLERANCE = 2e-3
 
-# COMMON-MODE STEPS: site, then (step time, control node, sensed columns) for each step
+# COMMON-MODE STEPS: control node and OTA of each step, with the columns that its CMFB senses
 STEP_PHASES = 40
 STEP_WIDTH = 10e-9
 STEP_MIN_ERROR = 5e-3
-STEP_SITES = {
-    1: (("first", "pctl", ("x1p", "x1n")), ("second", "nctl", ("outp", "outn"))),
-    2: (("first", "nctl", ("v1p", "v1n")), ("second", "pctl", ("x2p", "x2n"))),
+STEPS = {
+    "pctl1": ("x1p", "x1n"),
+    "nctl2": ("outp", "outn"),
+    "nctl1": ("v1p", "v1n"),
+    "pctl2": ("x2p", "x2n"),
 }
 
 
@@ -166,7 +169,7 @@ def require_samples(instants, what):
     return instants
 
 
-def preroll(table, kind, moment=PREROLL_TIME):
+def preroll(table, kind, moment):
     """Common-mode state at the end of the pre-roll, in mV."""
     time = table["time"]
     if not time[0] < moment < time[-1]:
@@ -241,7 +244,8 @@ def filter_dc(folder):
     if idd <= 0:
         raise FigureError(f"supply current is not positive ({idd:.4g} A)")
 
-    return {**preroll(table, "filter"), "gain_db": 20 * math.log10(ratio), "vocm_v": worst, "idd_ua": idd * 1e6}
+    return {**preroll(table, "filter", FILTER_PREROLL_TIME), "gain_db": 20 * math.log10(ratio), "vocm_v": worst,
+            "idd_ua": idd * 1e6}
 
 
 # FILTER SINE
@@ -274,13 +278,15 @@ def filter_sine(folder):
     # the row's figure exists only at the row's frequency
     if math.isclose(frequency, SINE_FREQUENCY, rel_tol=1e-9):
         gain["gain_100k_db"] = gain["gain_db"]
-    return {**preroll(table, "filter"), **gain}
+    return {**preroll(table, "filter", FILTER_PREROLL_TIME), **gain}
 
 
 # FILTER START-UP
 def filter_startup(folder):
     table = read_table(folder / "filter_startup.txt", FILES["filter_startup"]["filter_startup.txt"])
     time = table["time"]
+    if time[-1] < STARTUP_TIME:
+        raise FigureError(f"record ends at {time[-1]:.4g} s, before {STARTUP_TIME:.3g} s")
     edges = end_of_ph1(table) + SAMPLE_LEAD
     edges = edges[edges <= STARTUP_TIME]
     if len(edges) < 2 or STARTUP_TIME - edges[-1] > PERIOD * 1.1:
@@ -381,9 +387,11 @@ def settle(folder):
         raise FigureError("the normal run has no phase starting with the stretched one")
     if match[1] - match[0] >= LONG_PHASE_MIN:
         raise FigureError("the normal run's measured phase is stretched too")
+    if rise <= SETTLE_PREROLL_TIME:
+        raise FigureError("the stretched phase starts before the end of the pre-roll")
 
     exit_time, step, final = settling_exit(normal, long, rise, fall, match[1])
-    return {**preroll(normal, "ota"), "settle_ns": 1e9 * (exit_time - rise), "step_mv": 1e3 * step,
+    return {**preroll(normal, "ota", SETTLE_PREROLL_TIME), "settle_ns": 1e9 * (exit_time - rise), "step_mv": 1e3 * step,
             "final_mv": 1e3 * final}
 
 
@@ -394,44 +402,39 @@ def phase_ends(table):
     return sorted(ends)
 
 
-def cm_step(folder, site=None):
+def cm_step(folder):
     table = read_table(folder / "cm_step.txt", FILES["cm_step"]["cm_step.txt"])
-    times = read_parameters(folder / "cm_step.par", ("first", "second"))
-    site = site if site is not None else os.environ.get("SIGNOFF_SITE")
-    try:
-        number = float(site)
-    except (TypeError, ValueError):
-        number = math.nan
-    if number not in (1, 2):
-        raise FigureError(f"site is {site!r}, not 1 or 2 (SIGNOFF_SITE)")
-    site = int(number)
-    if not times["first"] < times["second"]:
-        raise FigureError("the second step does not come after the first")
+    times = read_parameters(folder / "cm_step.par", tuple(STEPS))
     ends = phase_ends(table)
 
     figures = {}
-    for key, node, (positive, negative) in STEP_SITES[site]:
-        start = times[key]
+    for step, (positive, negative) in STEPS.items():
+        start = times[step]
         common = 0.5 * (table[positive] + table[negative])
         reference = {}
         for instant, phase in ends:
             if instant < start:
                 reference[phase] = np.interp(instant, table["time"], common)
         if len(reference) != 2:
-            raise FigureError(f"{node} step at {start:.4g} s has no phase end of each kind before it")
+            raise FigureError(f"{step} step at {start:.4g} s has no phase end of each kind before it")
         after = [(instant, phase) for instant, phase in ends if instant > start + STEP_WIDTH][:STEP_PHASES]
         if len(after) < STEP_PHASES:
-            raise FigureError(f"{node} step at {start:.4g} s is followed by only {len(after)} phase ends")
-        later = [value for value in times.values() if value > start]
+            raise FigureError(f"{step} step at {start:.4g} s is followed by only {len(after)} phase ends")
+        later = [times[other] for other in STEPS if times[other] >= start and other != step]
         if later and after[-1][0] > min(later):
-            raise FigureError(f"the next step comes within {STEP_PHASES} phases of the {node} step")
+            raise FigureError(f"another step comes within {STEP_PHASES} phases of the {step} step")
         error = np.array([np.interp(instant, table["time"], common) - reference[phase] for instant, phase in after])
         initial = error[0]
         if abs(initial) < STEP_MIN_ERROR:
-            raise FigureError(f"{node} step moved the common mode by only {1e3 * initial:.3g} mV")
-        figures[f"{node}_initial_mv"] = 1e3 * initial
-        figures[f"{node}_rest_pct"] = 100 * abs(error[-1]) / abs(initial)
-        figures[f"{node}_overshoot_pct"] = 100 * max(0.0, float(np.max(-error * np.sign(initial)))) / abs(initial)
+            raise FigureError(f"{step} step moved the common mode by only {1e3 * initial:.3g} mV")
+        figures[f"{step}_initial_mv"] = 1e3 * initial
+        figures[f"{step}_rest_pct"] = 100 * abs(error[-1]) / abs(initial)
+        figures[f"{step}_overshoot_pct"] = 100 * max(0.0, float(np.max(-error * np.sign(initial)))) / abs(initial)
+
+    # worst of both OTAs for each control node
+    for node in ("pctl", "nctl"):
+        for figure in ("rest_pct", "overshoot_pct"):
+            figures[f"{node}_{figure}"] = max(figures[f"{node}{ota}_{figure}"] for ota in (1, 2))
     return figures
 
 

@@ -12,12 +12,12 @@ FOSSA filter_startup: output common mode after every OTA output starts at a rail
 vinp inp_source 0 1.5
 vinn inn_source 0 1.5
 
-* The common mode is read over the last clock period before 10 us. Both CMFB
-* loops recover within 5.4 us, and in 20 us runs at every corner the reading at
-* 10 us stayed within 0.05 mV of the one at 20 us.
+* The common mode is read over the last clock period before 8 us. In 10.2 us
+* runs at every corner from both rails, that reading stood within 0.57 mV of
+* the one at 10 us, which in turn stood within 0.06 mV of the one at 20 us.
 .control
 save v(xdut.ph1) v(xdut.v1p) v(xdut.v1n) v(outp) v(outn)
-tran 1n 10.2u 0 2n
+tran 1n 8.2u 0 2n
 
 let ph1 = v(xdut.ph1)
 let v1p = v(xdut.v1p)

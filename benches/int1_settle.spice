@@ -10,7 +10,7 @@ set wr_singlescale
 set wr_vecnames
 
 * NORMAL RUN, 48% phase
-tran 0.5n 11.2u 0 1n
+tran 0.5n 6.2u 0 1n
 let phase = v(ph2)
 let outp = v(v1p)
 let outn = v(v1n)
@@ -23,7 +23,7 @@ wrdata settle_normal.txt phase outp outn xp xn xref
 rusage everything > cpu_time_1.txt
 alterparam stretch=1
 reset
-tran 0.5n 11.7u 0 1n
+tran 0.5n 6.7u 0 1n
 let phase = v(ph2)
 let outp = v(v1p)
 let outn = v(v1n)

@@ -11,16 +11,18 @@ rcm vcm_source vcm 100
 * two high pulses edge for edge, which stretches the measured ph2 to 1.24 us.
 .param stretch=0
 vclk clk_a 0 pulse(0 {vdd} 100n 2n 2n 258n 500n)
-vstretch clk_source clk_a pwl(0 0 10.6u 0 10.602u {-stretch*vdd} 10.86u {-stretch*vdd} 10.862u 0
-+ 11.1u 0 11.102u {-stretch*vdd} 11.36u {-stretch*vdd} 11.362u 0)
+vstretch clk_source clk_a pwl(0 0 5.6u 0 5.602u {-stretch*vdd} 5.86u {-stretch*vdd} 5.862u 0
++ 6.1u 0 6.102u {-stretch*vdd} 6.36u {-stretch*vdd} 6.362u 0)
 rclk clk_source clk 50
 
 * STIMULUS: one sampling period of 0.667 V differential on K1 and K6, sampled in
-* the ph1 before 10.362 us and integrated by OTA 1 in that ph2 as a 400 mV step
-vinp sinp 0 pwl(0 1.5 10.2u 1.5 10.21u 1.1667 10.7u 1.1667 10.71u 1.5)
-vinn sinn 0 pwl(0 1.5 10.2u 1.5 10.21u 1.8333 10.7u 1.8333 10.71u 1.5)
-vfbp sfbp 0 pwl(0 1.5 10.2u 1.5 10.21u 1.8333 10.7u 1.8333 10.71u 1.5)
-vfbn sfbn 0 pwl(0 1.5 10.2u 1.5 10.21u 1.1667 10.7u 1.1667 10.71u 1.5)
+* the ph1 before 5.362 us and integrated by OTA 1 in that ph2 as a 400 mV step
+* The step follows a 5 us pre-roll instead of the usual 10 us, which moved
+* settle_ns by less than 0.04 ns at ss_hot and ss_cold.
+vinp sinp 0 pwl(0 1.5 5.2u 1.5 5.21u 1.1667 5.7u 1.1667 5.71u 1.5)
+vinn sinn 0 pwl(0 1.5 5.2u 1.5 5.21u 1.8333 5.7u 1.8333 5.71u 1.5)
+vfbp sfbp 0 pwl(0 1.5 5.2u 1.5 5.21u 1.8333 5.7u 1.8333 5.71u 1.5)
+vfbn sfbn 0 pwl(0 1.5 5.2u 1.5 5.21u 1.1667 5.7u 1.1667 5.71u 1.5)
 rinp sinp inp 1k
 rinn sinn inn 1k
 rfbp sfbp fbp 1k

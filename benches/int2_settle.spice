@@ -10,7 +10,7 @@ set wr_singlescale
 set wr_vecnames
 
 * NORMAL RUN, 48% phase
-tran 0.5n 11.2u 0 1n
+tran 0.5n 6.2u 0 1n
 let phase = v(ph1)
 let xp = v(xota2.xp)
 let xn = v(xota2.xn)
@@ -21,7 +21,7 @@ wrdata settle_normal.txt phase outp outn xp xn xref
 rusage everything > cpu_time_1.txt
 alterparam stretch=1
 reset
-tran 0.5n 11.9u 0 1n
+tran 0.5n 6.9u 0 1n
 let phase = v(ph1)
 wrdata settle_long.txt phase outp outn
 rusage everything > cpu_time.txt

@@ -37,15 +37,15 @@ STEP_DECKS = {1: "benches/int1_step.spice", 2: "benches/int2_step.spice"}
 OTA_INSTANCES = (1, 2)
 MEASURED = {1: ("ph2", "v1p", "v1n"), 2: ("ph1", "outp", "outn")}  # integrating phase and outputs of each OTA
 CLOCK_COLUMNS = ("clk", "ph1", "ph2", "ph1e", "ph2e")
-PREROLL = 10e-6
-RECORD_END = {1: 11.2e-6, 2: 10.95e-6}
+PREROLL = 5e-6
+RECORD_END = {1: 6.2e-6, 2: 5.95e-6}
 EDGE = 10e-9  # s, rise time of each stimulus level
 # Each OTA takes the 400 mV step of its settling bench in its first phase after the pre-roll, then a larger step
 # back in the next one. The levels are held from the given times, which fall inside the sampling phase.
 STIMULUS = {
-    1: {"vinp": ((10.2e-6, 1.1667), (10.7e-6, 2.3333)), "vinn": ((10.2e-6, 1.8333), (10.7e-6, 0.6667)),
-        "vfbp": ((10.2e-6, 1.8333), (10.7e-6, 0.6667)), "vfbn": ((10.2e-6, 1.1667), (10.7e-6, 2.3333))},
-    2: {"vs1p": ((9.9e-6, 0.725), (10.4e-6, 2.75)), "vs1n": ((9.9e-6, 2.275), (10.4e-6, 0.25))},
+    1: {"vinp": ((5.2e-6, 1.1667), (5.7e-6, 2.3333)), "vinn": ((5.2e-6, 1.8333), (5.7e-6, 0.6667)),
+        "vfbp": ((5.2e-6, 1.8333), (5.7e-6, 0.6667)), "vfbn": ((5.2e-6, 1.1667), (5.7e-6, 2.3333))},
+    2: {"vs1p": ((4.9e-6, 0.725), (5.4e-6, 2.75)), "vs1n": ((4.9e-6, 2.275), (5.4e-6, 0.25))},
 }
 SLEW_STEP = 0.6  # V, least size of the slewing step
 TAU_BAND = (0.1, 5e-3)  # error of the log-linear fit, as fractions of the step
@@ -60,7 +60,7 @@ SLEW_RATIO = (0.5, 1.3)
 EDGE_WINDOW = 0.125  # of the clock period, the furthest that an edge may follow the one that causes it
 
 # OFFSET RUN
-OFFSET_END = 12e-6  # the 10 us pre-roll of every clocked bench, then four samples
+OFFSET_END = 8e-6  # a 6 us pre-roll, as in ota_offset, then four samples
 OFFSET_SAMPLES = 4  # last end-of-ph1 samples
 OFFSET_SPREAD = (2e-6, 0.01)  # V and fraction of the offset, the drift allowed across them
 OFFSET_LOAD = "cap_cmim w=25.8u l=25.8u"

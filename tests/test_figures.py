@@ -265,10 +265,10 @@ def test_sine_garbled_start_fails(tmp_path, capsys):
 
 
 # FILTER START-UP
-def startup_record(folder, cm1, cm2):
-    time = time_grid(12e-6)
-    settle = np.exp(-time / 1e-6)
-    late = time > 10e-6
+def startup_record(folder, cm1, cm2, stop=figures.STARTUP_TIME + 2e-6):
+    time = time_grid(stop)
+    settle = np.exp(-time / 0.5e-6)
+    late = time > figures.STARTUP_TIME
     common1 = np.where(late, 2.5, cm1 + (3.0 - cm1) * settle)
     common2 = np.where(late, 0.3, cm2 + (0.0 - cm2) * settle)
     ripple = 0.004 * np.sin(2 * math.pi * time / PERIOD)
@@ -281,23 +281,21 @@ def test_startup_first_ota_worse(tmp_path, capsys):
     startup_record(tmp_path, 1.53, 1.49)
     code, values, _ = run("filter_startup", tmp_path, capsys)
     assert code == 0
-    assert values["vocm1_v"] == pytest.approx(1.53, abs=1e-3)
-    assert values["vocm2_v"] == pytest.approx(1.49, abs=1e-3)
-    assert values["vocm_v"] == pytest.approx(1.53, abs=1e-3)
+    assert values["vocm1_v"] == pytest.approx(1.53, abs=1e-4)
+    assert values["vocm2_v"] == pytest.approx(1.49, abs=1e-4)
+    assert values["vocm_v"] == pytest.approx(1.53, abs=1e-4)
 
 
 def test_startup_second_ota_worse(tmp_path, capsys):
     startup_record(tmp_path, 1.51, 1.47)
     code, values, _ = run("filter_startup", tmp_path, capsys)
     assert code == 0
-    assert values["vocm_v"] == pytest.approx(1.47, abs=1e-3)
+    assert values["vocm_v"] == pytest.approx(1.47, abs=1e-4)
 
 
-def test_startup_short_record_fails(tmp_path, capsys):
-    time = time_grid(8e-6)
-    write(tmp_path, "filter_startup.txt", {"time": time, "ph1": clock(time), "v1p": 1.5 + 0 * time,
-                                            "v1n": 1.5 + 0 * time, "outp": 1.5 + 0 * time, "outn": 1.5 + 0 * time})
-    expect_failure("filter_startup", tmp_path, capsys)
+def test_startup_record_ending_before_the_reading_fails(tmp_path, capsys):
+    startup_record(tmp_path, 1.5, 1.5, stop=figures.STARTUP_TIME - 0.2e-6)
+    assert "before" in expect_failure("filter_startup", tmp_path, capsys)
 
 
 # OTA OFFSET
@@ -326,33 +324,38 @@ def test_offset_from_ngspice(tmp_path, capsys):
 TAU = 20e-9
 TAIL = 1.5e-3
 TAIL_TAU = 2e-6
-START = 10e-6 + PH1_RISE + EDGE / 2
+START = 5e-6 + PH1_RISE + EDGE / 2
 LONG = 1.2e-6
+STATE_DRIFT = 2e3  # V/s on xp and xn, so a reading 1 us off the pre-roll's end is 2 mV off
 
 
-def settle_waveform(time, step=0.4):
-    since = np.clip(time - START, 0, None)
+def settle_waveform(time, step=0.4, start=START):
+    since = np.clip(time - start, 0, None)
     return -0.2 + step * (1 - np.exp(-since / TAU)) + TAIL * (1 - np.exp(-since / TAIL_TAU))
 
 
-def settle_phase(time, long):
+def settle_phase(time, long, start=START):
     phase = clock(time)
     if long:
-        stretched = 3.3 * (np.clip((time - START + EDGE / 2) / EDGE, 0, 1)
-                           - np.clip((time - START - LONG + EDGE / 2) / EDGE, 0, 1))
-        phase = np.where(time > START - 100e-9, stretched, phase)
+        stretched = 3.3 * (np.clip((time - start + EDGE / 2) / EDGE, 0, 1)
+                           - np.clip((time - start - LONG + EDGE / 2) / EDGE, 0, 1))
+        phase = np.where(time > start - 100e-9, stretched, phase)
     return phase
 
 
-def settle_record(folder, step=0.4, drift=0.0, long=True):
-    time = np.arange(0, 11.5e-6, 0.5e-9)
+def settle_record(folder, step=0.4, drift=0.0, long=True, start=START):
+    time = np.arange(0, start + 1.5e-6, 0.5e-9)
     for name, stretched in (("settle_normal.txt", False), ("settle_long.txt", long)):
-        output = settle_waveform(time, step)
+        output = settle_waveform(time, step, start)
         if not stretched:
-            output = output + drift * (time > START + 100e-9)
-            output[time > START + 240e-9] = 0.3
-        write(folder, name, {"time": time, "phase": settle_phase(time, stretched),
-                             "outp": 1.5 + output / 2, "outn": 1.5 - output / 2})
+            output = output + drift * (time > start + 100e-9)
+            output[time > start + 240e-9] = 0.3
+        columns = {"time": time, "phase": settle_phase(time, stretched, start),
+                   "outp": 1.5 + output / 2, "outn": 1.5 - output / 2}
+        if not stretched:
+            moving = STATE_DRIFT * (time - figures.SETTLE_PREROLL_TIME)
+            columns.update(xp=STATE["xp"] + moving, xn=STATE["xn"] + moving)
+        write(folder, name, columns)
 
 
 def settle_answer(step=0.4):
@@ -389,6 +392,14 @@ def test_settle_downward_step(tmp_path, capsys):
     assert values["step_mv"] < -390
 
 
+def test_settle_reads_the_state_at_its_own_preroll_end(tmp_path, capsys):
+    settle_record(tmp_path)
+    code, values, _ = run("settle", tmp_path, capsys)
+    assert code == 0
+    assert values["preroll_xcm_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert values["preroll_ocm_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_settle_wrong_step_fails(tmp_path, capsys):
     settle_record(tmp_path, step=0.2)
     assert "step" in expect_failure("settle", tmp_path, capsys)
@@ -402,6 +413,11 @@ def test_settle_runs_apart_fails(tmp_path, capsys):
 def test_settle_without_stretch_fails(tmp_path, capsys):
     settle_record(tmp_path, long=False)
     assert "stretched" in expect_failure("settle", tmp_path, capsys)
+
+
+def test_settle_step_inside_the_preroll_fails(tmp_path, capsys):
+    settle_record(tmp_path, start=START - 1e-6)
+    assert "pre-roll" in expect_failure("settle", tmp_path, capsys)
 
 
 # MISSING AND GARBLED INPUT

@@ -175,7 +175,7 @@ def test_servo_fails_on_a_broken_deck(toy_dc, monkeypatch, tmp_path):
 
 
 # STEP RESPONSE
-PHASE_RISE = 10.36e-6
+PHASE_RISE = 5.36e-6
 PHASE_LENGTH = 0.24e-6
 SECOND_RISE = PHASE_RISE + 0.5e-6
 EDGE = 1e-9
@@ -183,7 +183,7 @@ EDGE = 1e-9
 
 def step_record(first, second, first_at=PHASE_RISE, second_at=SECOND_RISE):
     """The measured phase as four pulses, the two after the pre-roll carrying the output's steps."""
-    time = np.arange(9.6e-6, 11.2e-6, 0.25e-9)
+    time = np.arange(4.6e-6, 6.2e-6, 0.25e-9)
     phase = np.zeros_like(time)
     for start in (PHASE_RISE - 5e-7, PHASE_RISE, SECOND_RISE, SECOND_RISE + 5e-7):
         stop = start + PHASE_LENGTH
@@ -466,7 +466,7 @@ def test_whole_runs_pass():
     assert model.complete(transient, "time", 0.0, model.RECORD_END[1]) is transient
 
 
-@pytest.mark.parametrize("scale,first,last", [("target", -model.TARGET_SPAN, 1.2), ("time", 0.0, 8.7e-6)])
+@pytest.mark.parametrize("scale,first,last", [("target", -model.TARGET_SPAN, 1.2), ("time", 0.0, 4.7e-6)])
 def test_stopped_run_fails(scale, first, last):
     values = np.linspace(first, last, 1001)
     end = model.TARGET_SPAN if scale == "target" else model.RECORD_END[1]
@@ -669,10 +669,10 @@ def test_trim_capacitances_that_differ_or_miss_fail(old, new, message):
 # STEP DECKS
 def test_step_deck_replaces_the_stimulus(tmp_path):
     deck = model.step_deck(1, tmp_path / "header.spice", tmp_path / "cells.spice")
-    assert "vinp sinp 0 pwl(0 1.5 1.02e-05 1.5 1.021e-05 1.1667 1.07e-05 1.1667 1.071e-05 2.3333)" in deck
-    assert "vfbn sfbn 0 pwl(0 1.5 1.02e-05 1.5 1.021e-05 1.1667 1.07e-05 1.1667 1.071e-05 2.3333)" in deck
-    assert "10.2u" not in deck.split("vstretch")[0] and "rfbn sfbn fbn 1k" in deck
-    assert "tran 0.5n 11.2u 0 1n" in deck
+    assert "vinp sinp 0 pwl(0 1.5 5.2e-06 1.5 5.21e-06 1.1667 5.7e-06 1.1667 5.71e-06 2.3333)" in deck
+    assert "vfbn sfbn 0 pwl(0 1.5 5.2e-06 1.5 5.21e-06 1.1667 5.7e-06 1.1667 5.71e-06 2.3333)" in deck
+    assert "5.2u" not in deck.split("vstretch")[0] and "rfbn sfbn fbn 1k" in deck
+    assert "tran 0.5n 6.2u 0 1n" in deck
     assert "wrdata step1.txt clk ph1 ph2 ph1e ph2e v1p v1n" in deck
 
 
@@ -681,12 +681,12 @@ def test_step_deck_keeps_the_rest_of_the_bench(tmp_path):
     bench = loop.logical_lines((ROOT / model.STEP_DECKS[2]).read_text())
     kept = [line for line in bench if line.split()[0].lower() not in model.STIMULUS[2]]
     assert all(line in deck.splitlines() for line in kept)
-    assert "vs1n s1n 0 pwl(0 1.5 9.9e-06 1.5 9.91e-06 2.275 1.04e-05 2.275 1.041e-05 0.25)" in deck
-    assert "tran 0.5n 10.95u 0 1n" in deck
+    assert "vs1n s1n 0 pwl(0 1.5 4.9e-06 1.5 4.91e-06 2.275 5.4e-06 2.275 5.41e-06 0.25)" in deck
+    assert "tran 0.5n 5.95u 0 1n" in deck
 
 
 def test_step_deck_without_a_stimulus_source_fails(monkeypatch, tmp_path):
-    monkeypatch.setitem(model.STIMULUS, 2, {**model.STIMULUS[2], "vs2p": ((10e-6, 1.0),)})
+    monkeypatch.setitem(model.STIMULUS, 2, {**model.STIMULUS[2], "vs2p": ((5e-6, 1.0),)})
     with pytest.raises(model.ModelError, match="has no source vs2p"):
         model.step_deck(2, tmp_path / "header.spice", tmp_path / "cells.spice")
 
