@@ -12,6 +12,8 @@ from one supply of 3.0 to 3.6 V over -40 to 125 C.
   bias from a switched-capacitor CMFB, refreshed every phase. A second CMFB of
   the same cell sets the output common mode.
 - Output common mode 1.5 V within 20 mV with no trimming.
+- Output offset trimmed once at test by a static sign-magnitude code on
+  trim6 to trim0, as a charge from one unit capacitor a side.
 - Behavioural view: a timed real-number SystemVerilog model (model/fossa.sv)
   whose parameters come from transistor block runs.
 
@@ -22,14 +24,17 @@ Block diagram
 
    clk ──► fossa_clkgen ──► ph1 ph1e ph2 ph2e and complements ──► every switch
    iref ─► fossa_bias ────► nbias ──────────────────────────────► both OTAs
-   vcm ──────────────────────────────────────────────────────► SC networks, output CMFB
+   vcm ──────────────────────────────────────────────────────► SC networks, output CMFB, fossa_trim
+   trim6..trim0 ─► fossa_trim ─► trimp, trimn ───────────────► trim unit of fossa_sc1
 
    inp/inn ─► fossa_sc1 ──► fossa_ota (1) ──► fossa_sc2 ──► fossa_ota (2) ──► outp/outn
-              (K1, K6, CA)       ▲           (K5, K4, CB)                       │
+              (K1, K6, KT, CA)   ▲           (K5, K4, CB)                       │
                                  └──────────────── K6 branch ───────────────────┘
 
 With unit capacitors of 150 fF, CA = CB = 20 units, K1 = K6 = 6, K5 = 8 and
-K4 = 11. The transfer function, read at the end of ph1, is
+K4 = 11. The trim unit KT is one unit a side. It samples the trim voltage and
+vcm, not the signal, so H(z) below has no term for it. The transfer function,
+read at the end of ph1, is
 
 ::
 
@@ -41,16 +46,22 @@ integrates in ph2 and OTA 2 in ph1.
 Ports
 -----
 
-==========  =========  ====================================================================
-port        direction  description
-==========  =========  ====================================================================
-vdd, vss    supply     3.0 to 3.6 V
-clk         input      2 MHz, 0 to vdd, duty 48 to 52%
-iref        input      10 uA, sunk into the filter
-vcm         input      1.5 V reference, decoupled inside (2 pF)
-inp, inn    input      differential input, common mode 1.5 V, 1 Vpp differential full scale
-outp, outn  output     differential output, common mode 1.5 V, valid at the end of ph1
-==========  =========  ====================================================================
+============  =========  ======================================================================
+port          direction  description
+============  =========  ======================================================================
+vdd, vss      supply     3.0 to 3.6 V
+clk           input      2 MHz, 0 to vdd, duty 48 to 52%
+iref          input      10 uA, sunk into the filter
+vcm           input      1.5 V reference, decoupled inside (2 pF)
+inp, inn      input      differential input, common mode 1.5 V, 1 Vpp differential full scale
+outp, outn    output     differential output, common mode 1.5 V, valid at the end of ph1
+trim6         input      sign of the offset trim code, high moves the differential output down
+trim5..trim0  input      magnitude of the offset trim code, trim5 the MSB
+============  =========  ======================================================================
+
+The trim pins take static CMOS levels of vdd (0 or vdd). Code 0 is no
+correction, and every testbench of the filter ties the pins to vss unless it
+sets a code (see Offset trim).
 
 Operating conditions
 --------------------
@@ -192,10 +203,10 @@ shows no typical figure.
      - E, model; T, filter_thd
    * - noise (stretch)
      - 150 uVrms or less
-     - 102.3 uVrms, an estimate
+     - 105.9 uVrms, an estimate
      - tt only
      - extracted, estimate
-     - E, filter_noise
+     - N2, filter_noise
    * - ota_out_cm_mismatch
      - -20 to 20 mV, every seed
      - -7.23 to 11.57 mV
@@ -289,8 +300,9 @@ shows no typical figure.
 
 Every figure names its view. "Extracted" is the drawn fossa_ota from its
 layout, with parallel fingers merged (`make pex`), and the other cells
-(fossa_bias, fossa_clkgen, fossa_tg, fossa_sc1, fossa_sc2) as schematics with
-wire-load estimates. "Model" is the real-number model in Icarus, with its
+(fossa_bias, fossa_clkgen, fossa_tg, fossa_sc1, fossa_sc2 and, in the runs
+that carry the offset trim, fossa_trim) as schematics with wire-load
+estimates. "Model" is the real-number model in Icarus, with its
 parameters from block runs of those same netlists at the same corner. The
 noise figure is an estimate, because ngspice has no periodic noise analysis.
 
@@ -298,14 +310,30 @@ The runs are:
 
 - E: `.ci/run` on a fresh clone with an empty HOME, on 8 cores on
   2026-12-26, which runs `signoff run` on signoff/fossa_ota.toml (the drawn
-  OTA alone) and on signoff/fossa.toml. Its tree differs from the one
-  carrying this datasheet only in the documents.
+  OTA alone) and on signoff/fossa.toml. Its tree had no offset trim, so its
+  figures are of the filter without fossa_trim and the trim unit. The same
+  holds for runs D, M and T, which ran on that tree.
 - D: `make response`, filter_sine at tt at 150, 200 and 500 kHz, run again
   on the tree of run E with the same figures as before.
 - M: `signoff sim signoff/fossa.toml model --corner tt --out
   build/model_check`, the model bench alone, with the same parameters as
   run E.
 - T: `make thd`, the whole filter at 10 kHz and 400 mVpp (see Distortion).
+
+The runs below carry the offset trim, with the zero side of fossa_trim a
+replica of its tap side:
+
+- P: `signoff sim` of filter_trim at tt with `--at die=0`, the trim procedure
+  on the nominal die.
+- K: `make -o layout -o pex -j3 trim TRIM_WORKERS=2`, the trim procedure at
+  tt on mismatch seeds 1 to 30, with the drawn OTA's extraction kept as it
+  was.
+- T1: `signoff sim signoff/fossa.toml trim_dac`, at tt and at ff_cold, on
+  the schematic of fossa_trim alone.
+- M2: `signoff sim signoff/fossa.toml model --corner tt`, the model bench
+  with the trim unit in.
+- N2: `signoff sim signoff/fossa.toml filter_noise --corner tt`, the noise
+  estimate with the trim unit in.
 
 The operating-range figures name their make targets.
 
@@ -367,15 +395,160 @@ The row startup_cm is read over the last clock period before 10 us, earlier
 than the 20 us that the row names. In 20 us runs at every corner the reading
 at 10 us stood within 0.06 mV of the one at 20 us (see the note on CI time).
 
+Output offset
+-------------
+
+The untrimmed differential output offset was read with the trim unit in, at
+code 0, on 30 mismatch seeds at tt (run K). The trimmed residual is the
+output offset at the code that the trim procedure keeps on each of those
+dies.
+
+===================================  ===================  =========  ===
+figure                               value                view       run
+===================================  ===================  =========  ===
+untrimmed offset, mean of 30 seeds   -0.60 mV             extracted  K
+untrimmed offset, sigma of 30 seeds  4.03 mV              extracted  K
+untrimmed offset, 5 sigma            20.2 mV              extracted  K
+untrimmed offset, nominal die        +0.0050 mV           extracted  P
+trimmed residual, 30 seeds           -0.157 to +0.188 mV  extracted  K
+===================================  ===================  =========  ===
+
+At DC the first integrator balances K1, K6 and the trim unit against OTA 1's
+offset, so the output offset is (K1 + K6 + KT)/K6 = 13/6 times VOS1, while
+OTA 2's offset is absorbed by the first integrator. With the OTA's offset
+sigma of 1.52 mV (run E, ota_offset) that gives 3.29 mV, below the 4.03 mV
+that the filter shows. The difference was not broken down. Note that each of
+the two sigmas comes from 30 seeds, whose 95% interval spans about 0.80 to
+1.34 times the estimate.
+
+Offset trim
+-----------
+
+The output offset is trimmed once at test. fossa_trim turns the code on
+trim6 to trim0 into two voltages near vcm, trimp and trimn. A 6-bit voltage-mode R-2R ladder of rppd (R = 900 kOhm)
+spans vcm to vss, with one NMOS changeover a bit and an inverter for each
+complement. An rppd attenuator (1.8 MOhm to the tap, 337.5 kOhm from the tap
+to vcm) passes 1/9 of the ladder's open-circuit swing, so the tap lies
+2.604 mV a code below vcm (164.06 mV at full code, run T1). The zero side is
+a replica of the tap side at code 0 (vcm behind R, then the same attenuator),
+so both outputs see about 300 kOhm and the same resistor capacitance. Four
+NMOS sign switches put the tap on trimn and the zero side on trimp while trim6
+is low, and exchange them while it is high. A 1 pF MIM capacitor holds each
+output. The cell has 30 MOSFETs.
+
+The trim unit in fossa_sc1 is one unit capacitor a side. Its bottom plate
+samples trimn (trimp on the other side) in ph1 and vcm in ph2 through two
+fossa_tg, and its top plate is K1's, so it shares K1's two top-plate switches
+and dumps its charge into OTA 1's virtual ground with K1. At DC the output
+moves by KT/K6 = 1/6 of trimp - trimn, which is 0.434 mV a code unloaded.
+Each ph1 sample takes charge from the hold capacitor, which recovers through
+its 300 kOhm, and that loading costs about 8.7%. The model predicts 0.396 mV
+a code (run M2), and the transistors read 0.386 mV on the nominal die
+(run P). The remaining 2.6% between the two was not broken down. The
+correction is thus a resistor ratio of vcm times a capacitor ratio.
+
+Every transistor figure in this section comes from the whole filter with the
+schematic of fossa_trim and the networks and the extracted fossa_ota, except
+those of run T1, which simulates the schematic of fossa_trim alone.
+
+Codes
+~~~~~
+
+The code is sign and magnitude. A pin at 1 is held at vdd, and zero is
+written with trim6 low. The shift is the change of the differential output
+at 0.386 mV a code, the nominal die's step (run P).
+
+=====  =====  =====  =====  =====  =====  =====  =====  ============
+code   trim6  trim5  trim4  trim3  trim2  trim1  trim0  output shift
+=====  =====  =====  =====  =====  =====  =====  =====  ============
+-63    1      1      1      1      1      1      1      -24.32 mV
+-1     1      0      0      0      0      0      1      -0.386 mV
+0      0      0      0      0      0      0      0      0
++1     0      0      0      0      0      0      1      +0.386 mV
++63    0      1      1      1      1      1      1      +24.32 mV
+=====  =====  =====  =====  =====  =====  =====  =====  ============
+
+Step, linearity and residual
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the trim procedure on each die (see Procedure),
+at tt. The project's rows on them are judged in CI on the nominal die and on
+mismatch seed 1.
+
+==========  ===================  ================  ================================
+figure      30 seeds (run K)     nominal die       row and limit
+                                 (run P)
+==========  ===================  ================  ================================
+step        0.3848 to 0.3871 mV  0.38604 mV        trim_step, 0.3 to 0.5 mV
+range       24.24 to 24.38 mV    24.32 mV          trim_range, 20.2 mV or more
+DNL         within 0.022 step    -0.0097 step      trim_dnl, -0.2 to 0.2 step
+INL         within 0.097 step    0.0097 step       trim_inl, -0.2 to 0.2 step
+residual    -0.157 to +0.188 mV  +0.0050 mV        trim_residual, -0.35 to 0.35 mV
+==========  ===================  ================  ================================
+
+The step is the mean over the full span, (V(+63) - V(-63))/126, and the range
+the smaller of V(+63) - V(0) and V(0) - V(-63). DNL and INL cover only the
+codes that the procedure reads on each die (0, both full-scale codes, and the
+kept code with its neighbours), against the line through code 0 with the mean
+step. make trim_codes, which reads every code of the nominal die, has not
+been run. No seed of run K failed, and the smallest range, 24.24 mV, is
+6.0 sigma of the untrimmed offset. The trim_range limit is 5 sigma of run K's
+untrimmed offset.
+
+Procedure
+~~~~~~~~~
+
+The procedure is that of a tester. Each reading is the settled differential
+output offset at the end of ph1 with both inputs at vcm.
+
+1. Read the offset at code 0, +63 and -63.
+2. Take step = (V(+63) - V(-63))/126 and code = round(-V(0)/step), halves
+   away from zero, clamped to -63 and +63. A step that is not positive
+   programs code 0.
+3. Read that code and its neighbours within -63 to +63, and keep the one with
+   the smallest absolute offset.
+
+CI runs it at tt on the nominal die and on mismatch seed 1. The note Offset
+trim procedure describes how each offset is read from a short window.
+
+Current from vcm
+~~~~~~~~~~~~~~~~
+
+The ladder and the attenuator draw a static current from vcm that depends on
+the code, and the zero side draws none (run T1, trim_dac, schematic of
+fossa_trim).
+
+=========  =======  ===================
+code       corner   current from vcm
+=========  =======  ===================
+0          tt       0.7 pA
++63, -63   tt       1.03 uA
++43        tt       1.517 uA
++43        ff_cold  1.70 uA
+=========  =======  ===================
+
+Code +43 draws the most of every code. ff_cold has rppd at its bcs value,
+hence the larger current. The row trim_vcm_current (2 uA or less) reads
+code +43, and the row trim_dac_span (110 mV or more) reads the smaller of the
+two full-code levels, 164.06 mV at tt. Both rows are judged at every corner
+in CI.
+
+Drift
+~~~~~
+
+The trimmed offset over temperature and supply, with the code found at 27 C
+and 3.3 V, is recorded in the note Offset trim procedure, section Drift.
+
 Noise
 -----
 
 .. image:: datasheet_noise.png
 
-The output noise in 0 to 100 kHz at 27 C is estimated at 102.3 uVrms (run E,
-filter_noise at tt). ngspice has no periodic noise analysis, so the estimate
-is built from two frozen-phase .noise runs of the whole filter, with the OTAs
-extracted, plus kT/C:
+The output noise in 0 to 100 kHz at 27 C is estimated at 105.9 uVrms with the
+trim unit in (run N2, filter_noise at tt), 3.5% above the 102.3 uVrms of
+run E without it. The plot is drawn from run E. ngspice has no periodic noise
+analysis, so the estimate is built from frozen-phase .noise runs of the whole
+filter, with the OTAs extracted, plus kT/C:
 
 - Each integrator is read as the voltage across its integrating capacitor
   while its OTA integrates (OTA 1 in ph2, OTA 2 in ph1), which takes in the
@@ -383,21 +556,31 @@ extracted, plus kT/C:
   through the charge that K5 takes from it. Each spectrum from 1 Hz to 10 GHz
   is folded into 0 to 1 MHz and carried to the output sampled at the end of
   ph1 by the filter's own difference equations.
+- The trim outputs are read in ph1, where the trim unit samples them, and
+  each sample reaches the output through KT as an input sample does through
+  K1. Only this run counts the noise of fossa_trim.
 - Each branch capacitor adds 2kT/C per sample in the phase in which it
-  samples or is reset away from the OTA (K1 and K6 in ph1, K4 and K5 in ph2).
+  samples or is reset away from the OTA (K1, K6 and KT in ph1, K4 and K5 in
+  ph2).
 - The fixture that holds the floating nodes at their DC law is noiseless, so
   are the bench's source resistors, and the Sparse solver is used.
 
 ==========================================  ============
-part                                        uVrms
+part (run N2)                               uVrms
 ==========================================  ============
-OTA 1 (39.0 below 1 kHz, 65.3 above)        76.1
-OTA 2                                       43.0
-switches while integrating                  27.9
-kT/C while sampling (K1, K6, K4, K5)        45.1
-other (bias cell, leakage)                  0.2
-total                                       102.3
+OTA 1                                       79.83
+OTA 2                                       43.02
+switches while integrating                  28.13
+fossa_trim                                  5.29
+kT/C while sampling (K1, K6, KT, K4, K5)    46.55
+of which the trim unit KT                   11.54
+other (bias cell, leakage)                  0.18
+total                                       105.9
 ==========================================  ============
+
+The trim unit adds a third sampling capacitor to OTA 1's virtual ground,
+which raises OTA 1's noise gain, and its own kT/C. Run E's split of OTA 1
+into 39.0 uVrms below 1 kHz and 65.3 above was not read again in run N2.
 
 The refresh capacitors of the four CMFB cells reach only the common mode and
 are taken as zero. The estimate leaves out correlation between the two
@@ -424,7 +607,8 @@ The drawn fossa_ota measures 23334 um2 (run E). The rest of FOSSA is not drawn,
 so the filter's area is an estimate only: two OTAs 46700 um2, 142 unit
 capacitors of cap_cmim at an assumed 12 um pitch 20400 um2, the 32
 transmission gates of the networks, the bias cell and the clock generator about 10000 um2, and
-30% for routing, about 0.10 mm2 in all.
+30% for routing, about 0.10 mm2 in all. The estimate leaves out fossa_trim
+and the trim unit.
 
 The supply current is 608.4 uA at 3.3 V and tt with the clock running (run E,
 filter_dc), of which the clock generator with its whole switch load takes
@@ -433,12 +617,13 @@ filter_dc), of which the clock generator with its whole switch load takes
 Real-number model
 -----------------
 
-model/fossa.sv holds module ``fossa`` with the ports clk, inp, inn, vcm (inputs,
-real apart from clk) and outp, outn (real outputs). It models the two phases
-with their non-overlap gap and early phases, the charge transfer of each
-integrator with its capacitor counts, and for each OTA its finite gain, its
-own offset, an odd-order output law, settling inside each phase as a slew
-followed by an exponential, and the output common mode. It has no default
+model/fossa.sv holds module ``fossa`` with the ports clk, trim[6:0], inp, inn,
+vcm (inputs, real apart from clk and trim) and outp, outn (real outputs). It
+models the two phases with their non-overlap gap and early phases, the charge
+transfer of each integrator with its capacitor counts, the trim unit, and for
+each OTA its finite gain, its own offset, an odd-order output law, settling
+inside each phase as a slew followed by an exponential, and the output common
+mode. It has no default
 parameter values and stops at time 0 when one is missing or not finite, or
 when an output law folds back within its span. Its parameters are written by
 the bench "model" (benches/model.py) into params.svh for the corner of the run.
@@ -457,7 +642,8 @@ continues at the slope of its ends, so the model does not clip.
 
 The parameters at tt come from run M, `signoff sim signoff/fossa.toml model
 --corner tt --out build/model_check`, on the OTA extracted and the other
-leaves as schematics:
+leaves as schematics. The trim rows come from run M2, the same bench with the
+trim unit in:
 
 ======================  ==========================  ==================================================================
 parameter               value                       block run
@@ -474,7 +660,24 @@ VOS1, VOS2              -0.49 uV, -0.49 uV          both OTAs as buffers with th
 TAU1, SR1               14.1 ns, 13.3 V/us          OTA 1 in its integrator: the 400 mV step, then a -1.0 V step
 TAU2, SR2               19.3 ns, 14.3 V/us          OTA 2 in its integrator: the 400 mV step, then a -0.79 V step
 T_PHASE, T_GAP, T_LEAD  10.0, 9.8, 2.9 ns           clock generator records of the step runs, 50% crossings
+KT                      1                           run M2, unit capacitors of the trim unit in the netlist of fossa_sc1
+TRIM_V0                 0.4 nV                      run M2, DC run of the netlist's fossa_trim, trimp - trimn at code 0
+TRIM_VPOS, TRIM_VNEG    +164.096 mV, -164.096 mV    same run, at +63 and -63 (2.605 mV a code)
+TRIM_R_TAP              301.33 kOhm                 same run, source resistance of the output on the tap, from a small
+                                                    load at +63
+TRIM_R_ZERO             301.52 kOhm                 same run, source resistance of the output on the zero side
+TRIM_HOLD               1.0226 pF                   run M2, hold capacitance of each trim output with its wiring, from
+                                                    the netlist
+TRIM_SHARE              162.1 fF                    run M2, bottom plate of the trim unit with its wiring, from the
+                                                    netlist
 ======================  ==========================  ==================================================================
+
+The trim code sets a trim voltage linear in the magnitude between TRIM_V0 and
+the full-code level of its sign. At every ph1 the model shares the charge of
+each hold capacitor with the trim unit's bottom plate and lets it recover
+through its source resistance, which predicts 0.3963 mV a code
+(model.trim_step_mv, run M2), 8.7% below the unloaded 0.434 mV. The
+transistors read 0.3860 mV on the nominal die (run P).
 
 T_GAP runs from the fall of one phase to the rise of the other phase itself,
 so it is longer than the row clk_gap (6.59 ns at tt), which ends at the rise
@@ -495,9 +698,10 @@ SPAN2.
 
 Both OTAs are the same cell, so without a mismatch sample VOS1 and VOS2 agree.
 The -0.49 uV that they read appears only with the clocks running (the DC run
-reads 1e-12 V). In the model the output offset is (1 + K1/K6) VOS1 = 2 VOS1,
-while VOS2 moves v1 and reaches the output only through the finite gain, by
-less than 0.001 VOS2. Both are checked in tests/test_model.py.
+reads 1e-12 V). In the model the output offset is (K1 + K6 + KT)/K6 VOS1 =
+13/6 VOS1, because the trim unit sits on OTA 1's virtual ground with K1 and
+K6, while VOS2 moves v1 and reaches the output only through the finite gain,
+by less than 0.001 VOS2. Both are checked in tests/test_model.py.
 
 The model's gain at 100 kHz is -3.030 dB (run M). model/fossa_tb.sv checks the
 model's DC gain, a step response sample by sample and the sign of the output
@@ -704,7 +908,13 @@ Integration notes
   rppd resistor into 2 pF, and every OTA current is a ratio to it.
 - vcm: each switched branch charges its plate to vcm every phase, so vcm must
   come from a low-impedance buffer (the benches use 1.5 V through 100 Ohm).
-  2 pF of cap_cmim decouples it inside.
+  2 pF of cap_cmim decouples it inside. fossa_trim also draws a static
+  current from it that depends on the code, at the worst code 1.517 uA at tt
+  and 1.70 uA at ff_cold (run T1, see Offset trim).
+- Offset trim: trim6 to trim0 are written once at test and held at vss or
+  vdd of the filter's own supply. A code change kicks the hold capacitors of
+  fossa_trim, so the output should be read only after it has settled again
+  (see the note Offset trim procedure).
 - Start-up: the CMFB control nodes have no DC path, and the filter starts from
   whatever charge they hold. The CMFB loops recover from an output at either
   rail within 5.4 us (see Common-mode recovery), so the first 10 us of output

@@ -276,10 +276,11 @@ Trim ladder referred to a divider tap
     current from it, so each code moves the tap. A nodal analysis of the
     ladder (R = 200 kOhm) gave an INL of 6.9 steps and a DNL of 5.9 steps,
     against 0.2 step. Only a unit resistance near 9 MOhm (170 MOhm of rppd in
-    the ladder) would bring it within 0.2 step. The ladder now spans vcm to vss, whose sources do not
-    move with the code, and an rppd attenuator toward vcm scales its output by
-    0.125. The same analysis gives 0.01 step of INL, and the trim_dac bench
-    reads 1.52 uA from vcm at the worst code at tt (1.70 uA at ff_cold, bcs).
+    the ladder) would bring it within 0.2 step. The ladder now spans vcm to
+    vss, whose sources do not move with the code, and an rppd attenuator
+    toward vcm scales its output by 1/9. The same analysis gives 0.01 step of
+    INL, and the trim_dac bench reads 1.52 uA from vcm at the worst code at tt
+    (1.70 uA at ff_cold, bcs).
 
 Trim offset that followed the sign bit
     The first trim procedure on the whole filter (filter_trim at tt, nominal

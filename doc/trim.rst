@@ -8,7 +8,8 @@ two neighbours and keeps the best. Every reading is a whole-filter transient
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the fixture of the CI decks,
 the nominal start state of filter_ic.spice and both inputs at 1.5 V. The trim
 pins sit on vdd or vss for the code. The output is read at the end of ph1, as
-figures.py reads it.
+figures.py reads it. fossa_trim and the trim unit are described in the FOSSA
+datasheet, section Offset trim.
 
 A settled reading of the real filter takes about 18 us, so six of them would
 cost about 110 us of whole-filter time a die. We read each code from a short
@@ -59,21 +60,23 @@ The bench takes the parameter die. Die 0 simulates the header as signoff gives
 it. Die N builds the header of mismatch seed N from it, with every model
 section that has a mismatch variant swapped for it and the seed option set to
 N. That header is the same, line for line, as the one signoff writes for its
-sample N (tests/cases/trim_header_seed1.spice). signoff gives a command bench a
-seeded sample only for rows with two samples or more, so the rows below use
-at = {die = [0, 1]} to run the nominal die and seed 1.
+sample N (tests/fixtures/trim_header_seed1.spice, as signoff wrote it for
+seed 1). signoff gives a command bench a seeded sample only for rows with two
+samples or more, so the rows below use at = {die = [0, 1]} to run the nominal
+die and seed 1.
 
 Reading a settled offset
 ------------------------
 
 With both inputs at the common mode, the differential path is a second-order
-sampled system. Every record we took has its poles at a radius of 0.8031 to
-0.8033 and an angle of 0.2197 to 0.2200 rad a period, a time constant of
-2.28 us, so a 24 mV step reaches 8 uV after 18 us. The sampled trim voltage u
-settles with a pole of its own, near 0.4 a period, because the operating point
-leaves each hold capacitor at the unloaded ladder voltage (164 mV at full
-scale against 145.8 mV loaded) and the sampling unit pulls it down over the
-first periods.
+sampled system. Every record of the settling runs below has its poles at a
+radius of 0.8031 to 0.8033 and an angle of 0.2197 to 0.2200 rad a period, a
+time constant of 2.28 us, so a 24 mV step reaches 8 uV after 18 us. The fits
+of the 30 seeds of run K put the radius at 0.8019 to 0.8045. The sampled trim
+voltage u settles with a pole of its own, near 0.4 a period, because the
+operating point leaves each hold capacitor at the unloaded ladder voltage
+(164 mV at full scale against 145.8 mV loaded) and the sampling unit pulls it
+down over the first periods.
 
 Each window of end-of-ph1 samples y is fitted to
 
@@ -85,7 +88,8 @@ one fit, c is each window's own, and the reading is c / (1 - a1 - a2). Step 1
 fits its three windows together, which have transients of up to 24 mV and set
 the poles. Step 3 holds those poles. A fit fails when a pole lies at a radius
 of 0.95 or more, or when the recurrence misses the samples by more than 2 uV
-rms (the runs below miss by 0.04 to 0.2 uV).
+rms (the settling runs miss by 0.04 to 0.2 uV, and run K's seeds by 0.06 to
+0.26 uV).
 
 ============================  ===================  ========  ========
 window                        periods skipped      read      length
@@ -96,13 +100,13 @@ step 3, from a carried state  2                    4         3 us
 
 Changing the code within a run would save the start of each run, but a code
 change kicks the hold capacitors where several bits switch. From -8 to -7 on
-seed 1 the sampled trim voltage went from -17.16 mV to -13.92 mV, 2.2 mV past
-its new value of -16.09 mV, and took 12 periods to come within 10 uV of it. In
-that run the readings of -7 and -9 from windows of four samples were 150 and
-31 uV off. A run from a carried state starts with its hold capacitors at the
-operating point and settles in the usual way, within 6 periods where a change
-within a run needs about 12, so each code of step 3 has a run of its own and
-the runs go at once.
+seed 1 of the first netlist (see 30 seeds) the sampled trim voltage went from
+-17.16 mV to -13.92 mV, 2.2 mV past its new value of -16.09 mV, and took 12
+periods to come within 10 uV of it. In that run the readings of -7 and -9 from
+windows of four samples were 150 and 31 uV off. A run from a carried state
+starts with its hold capacitors at the operating point and settles in the
+usual way, within 6 periods where a change within a run needs about 12, so
+each code of step 3 has a run of its own and the runs go at once.
 
 Settling runs
 -------------
@@ -111,7 +115,12 @@ We ran the filter long enough to know each final value and compared the
 bench's readings with them. The runs are in build/trim/settling (r1, r2, r3,
 m1, p1) and the bench run in build/trim/filter_trim. Every run is at tt with
 the schematic of fossa_trim and of both switched-capacitor networks and the
-extracted fossa_ota, the view of every filter bench.
+extracted fossa_ota, the view of every filter bench. These runs, like the
+bench run, which is the first run of the next section, were made while the
+zero side of fossa_trim was still vcm through one 300 kOhm resistor. The long
+runs were not repeated after the zero side became a replica. The bench's own fits on
+the replica are as close as before, with a pole radius of 0.8031 and a misfit
+of 0.09 uV on the nominal die (the run after the replica, next section).
 
 =============================  ======  ====  ============  ===========  =========  ==========
 run                            die     code  length        final (mV)   bench      difference
@@ -136,48 +145,45 @@ full scale within 0.001 step of the values from the long runs alone.
 The real-filter tests in tests/test_trim.py fit these records as the bench
 fits its windows and hold every reading within 5 uV of its final value.
 
-Results at tt
--------------
+Nominal die at tt
+-----------------
 
-signoff sim on a copy of signoff/fossa.toml (build/trim_try.toml) that adds
-the bench filter_trim and the rows below, --corner tt -j 1. Both dies ran and
-exited 0.
+The first run of filter_trim (signoff sim on a copy of signoff/fossa.toml,
+build/trim_try.toml, that adds the bench and its rows, --corner tt -j 1) was
+made with the first zero side. It read every code with the sign bit high about
+0.08 mV above the line through code 0. On the nominal die the step from -1 to
+0 was 0.306 mV against 0.385 mV from 0 to +1, a DNL of -0.206 and an INL of
++0.206 against 0.2, and die 1 read an INL of 0.200. The sign bit only
+exchanges the two trim outputs, so the two sides of the trim path were not
+alike. The zero side is now a replica of the tap side at code 0 (Design
+failures, "Trim offset that followed the sign bit"). The same bench at tt on
+the nominal die after the replica (signoff sim of filter_trim with --at
+die=0) reads as follows.
 
-==============  =========  ========  ===================  =======
-figure          die 0      die 1     row limit            met
-                (nominal)  (seed 1)
-==============  =========  ========  ===================  =======
-offset0_mv      -0.0344    3.1261
-computed_code   0          -8
-code            0          -8
-residual_mv     -0.0344    0.1200    -0.35 to 0.35 mV     yes
-step_mv         0.38537    0.38538   0.3 to 0.5 mV        yes
-range_mv        24.238     24.243    16.5 mV or more      yes
-dnl             -0.206     -0.006    -0.2 to 0.2          no, die 0
-inl             0.206      0.200     -0.2 to 0.2          no, die 0
-==============  =========  ========  ===================  =======
+==============  ===========  ==================
+figure          first run    after the replica
+==============  ===========  ==================
+offset0_mv      -0.0344      0.0050
+code            0            0
+residual_mv     -0.0344      0.0050
+step_mv         0.38537      0.38604
+range_mv        24.238       24.32
+dnl             -0.206       -0.0097
+inl             0.206        0.0097
+==============  ===========  ==================
 
-The codes read were -63, -1, 0, 1 and 63 on die 0 (V = -24.27287, -0.34027,
--0.03438, 0.35314 and 24.28317 mV) and -63, -9, -8, -7, 0 and 63 on die 1.
-
-DNL and INL miss on die 0, and INL sits on its limit on die 1. Every code with
-the sign bit high reads about 0.08 mV above the line through code 0. On die 0
-the step from -1 to 0 is 0.306 mV against 0.385 mV from 0 to 1, so DNL is
--0.206 there and INL is +0.206 at -1. The long runs alone give -0.204 and
-+0.204, so this is the circuit and not the reading. On die 1, codes -7 and -8
-read 0.077 mV above the line. The sign bit only exchanges the two trim
-outputs, so the term comes from the two sides of the trim path not being
-alike, and the procedure cannot remove it. The residual still meets its row on
-both dies, because the procedure keeps the best of three codes, but the term
-pulls the residual of every die with a negative code up by about 0.08 mV.
+After the replica the codes -63, -1, 0, +1 and +63 read -24.3159, -0.3773,
+0.0050, 0.3901 and 24.3248 mV, so the steps on both sides of code 0 are 0.382
+and 0.385 mV. Die 1 on the replica is the die of seed 1 in run K (see
+30 seeds).
 
 CPU
 ---
 
-The CPU below is ngspice's analysis time in the run folder. The machine ran
-other ngspice jobs at the same time and gave about 22 s of CPU per microsecond
-of whole-filter time. The estimates below also give 17 s/us, the usual figure
-for KLU on this machine.
+The CPU below is ngspice's analysis time in the run folder of the first run.
+The machine ran other ngspice jobs at the same time and gave about 22 s of CPU
+per microsecond of whole-filter time. The estimates below also give 17 s/us,
+the usual figure for KLU on this machine.
 
 =======  ===============================  ==========  ===========  =======
 die      runs                             simulated   transient    CPU (s)
@@ -205,12 +211,13 @@ row             figure                    limit
 trim_step       filter_trim.step_mv       0.3 to 0.5 mV
 trim_dnl        filter_trim.dnl           -0.2 to 0.2
 trim_inl        filter_trim.inl           -0.2 to 0.2
-trim_range      filter_trim.range_mv      16.5 mV or more
+trim_range      filter_trim.range_mv      20.2 mV or more
 trim_residual   filter_trim.residual_mv   -0.35 to 0.35 mV
 ==============  ========================  ==================
 
-The drift of the trimmed offset (within +-1.0 mV at -40 and 125 C and at 3.0
-and 3.6 V) has no row. make trim_drift records it.
+trim_range stood at 16.5 mV, five times 13/6 of the OTA's offset sigma,
+until run K. It is now 5 sigma of run K's untrimmed offset (see 30 seeds). The
+drift of the trimmed offset has no row (see Drift).
 
 Make targets outside CI
 -----------------------
@@ -248,20 +255,94 @@ own ringing sets the poles. The fullscale summary judges every figure against
 the rows of signoff/fossa.limits.toml and signoff/fossa.toml that read it, at
 their own corners.
 
-We ran `make -o layout -o pex trim TRIM_SEEDS="1 2"`, which kept the drawn
-OTA's extraction as it was. Both runs exited 0 and the summary read both.
+make trim on 30 seeds is run K (see 30 seeds). make trim_fullscale and make
+trim_codes have not been run, because of their CPU time. The filter's rows at
+both full-scale codes and the DNL and INL over every code of the nominal die
+are therefore not checked. The drift runs' window (3 periods skipped, 9 read)
+was chosen on the settling records above.
 
-====  ==========  ====  ===========  =======  ========  ======  =====  =======
-seed  offset0_mv  code  residual_mv  step_mv  range_mv  dnl     inl    CPU (s)
-====  ==========  ====  ===========  =======  ========  ======  =====  =======
-1     3.1261      -8    0.1200       0.3854   24.243    -0.006  0.200  521
-2     1.2068      -3    0.1299       0.3851   24.227    0.005   0.209  551
-====  ==========  ====  ===========  =======  ========  ======  =====  =======
+On the first netlist, `make -o layout -o pex trim TRIM_SEEDS="1 2"` gave for
+seed 1 exactly the figures of die 1 of the first run, so a seed of make trim
+is the same die as the CI bench's die of that number.
 
-Seed 1 gave the figures of die 1 above, exactly. Seed 2 shows the same term
-at the sign bit (INL 0.209 at -2). We did not run trim_drift,
-trim_fullscale or trim_codes, nor make trim on 30 seeds. Each was checked with
-make -n only. The drift runs' window (3 periods skipped, 9 read) was checked
-on the settling records above, not in a drift run. Seed 12 has stopped at its
-operating point in other whole-filter runs from the same start state, and make
-trim records such a seed as failed.
+30 seeds
+--------
+
+Run K is `make -o layout -o pex -j3 trim TRIM_WORKERS=2`, the procedure at tt
+on mismatch seeds 1 to 30, with the schematic of fossa_trim and the networks
+and the extracted fossa_ota. It kept the drawn OTA's extraction as it was.
+Every seed ran, the computed code was kept on every seed, and no row missed.
+
+The seeds of run K are new dies. The replica changed the netlist, and with it
+every seed's draw, so seed 1 read an untrimmed offset of 3.13 mV in the first
+run and -6.41 mV in run K. Seed 12, which had stopped at its operating point
+in other whole-filter runs from the same start state, ran.
+
+====  ==========  ====  ===========  =======  ========  ======  ======
+seed  offset0_mv  code  residual_mv  step_mv  range_mv  dnl     inl
+====  ==========  ====  ===========  =======  ========  ======  ======
+1     -6.4051     17    0.1435       0.3857   24.294    0.022   -0.041
+2     0.9350      -2    0.1638       0.3860   24.307    -0.006  -0.025
+3     0.4661      -1    0.0849       0.3860   24.317    -0.012  0.013
+4     6.4319      -17   -0.1263      0.3861   24.307    0.008   -0.045
+5     -4.5892     12    0.0428       0.3857   24.296    0.003   0.016
+6     1.8029      -5    -0.1287      0.3858   24.302    -0.001  -0.008
+7     -3.6237     9     -0.1483      0.3868   24.354    0.003   -0.034
+8     5.3424      -14   -0.0559      0.3856   24.269    0.003   -0.066
+9     -3.9168     10    -0.0621      0.3857   24.261    -0.006  -0.097
+10    1.5650      -4    0.0222       0.3861   24.321    -0.002  0.011
+11    -1.5794     4     -0.0302      0.3870   24.352    0.006   0.067
+12    -3.7082     10    0.1524       0.3865   24.332    -0.004  -0.044
+13    -4.0213     10    -0.1551      0.3863   24.322    -0.003  0.037
+14    -2.3235     6     -0.0112      0.3851   24.254    -0.002  -0.023
+15    -2.6315     7     0.0721       0.3859   24.297    -0.008  0.042
+16    3.0933      -8    0.0144       0.3848   24.242    -0.002  -0.005
+17    -3.0991     8     -0.0123      0.3863   24.313    -0.002  -0.063
+18    -4.0208     10    -0.1565      0.3864   24.332    -0.004  0.036
+19    2.7192      -7    0.0176       0.3861   24.318    0.006   -0.012
+20    7.3693      -19   0.0354       0.3858   24.272    -0.001  -0.091
+21    -0.3778     1     0.0086       0.3865   24.343    0.001   -0.014
+22    -4.0191     10    -0.1445      0.3869   24.369    0.002   0.019
+23    1.8304      -5    -0.0979      0.3871   24.379    -0.007  0.025
+24    -3.4176     9     0.0623       0.3869   24.360    -0.002  0.043
+25    -5.4392     14    -0.0308      0.3861   24.322    -0.003  0.011
+26    5.1195      -13   0.1053       0.3858   24.299    -0.004  -0.026
+27    3.6133      -9    0.1354       0.3870   24.363    -0.003  0.040
+28    3.7632      -10   -0.0925      0.3855   24.280    -0.020  -0.022
+29    -1.3596     4     0.1879       0.3864   24.322    -0.015  -0.064
+30    -7.5939     20    0.1245       0.3861   24.318    -0.003  -0.024
+====  ==========  ====  ===========  =======  ========  ======  ======
+
+==============================  =====================
+figure over the 30 seeds        value
+==============================  =====================
+untrimmed offset, mean          -0.60 mV
+untrimmed offset, sigma         4.03 mV
+untrimmed offset, 5 sigma       20.2 mV
+residual                        -0.157 to +0.188 mV
+step                            0.3848 to 0.3871 mV
+range                           24.24 to 24.38 mV
+DNL                             within 0.022 step
+INL                             within 0.097 step
+==============================  =====================
+
+The untrimmed sigma of 4.03 mV compares with 3.29 mV from 13/6 of the OTA's
+offset sigma alone (1.52 mV, ota_offset on the extracted OTA in run E of the
+FOSSA datasheet). The difference was not broken down. Each sigma comes from
+30 seeds, whose 95% interval spans about 0.80 to 1.34 times the estimate. The
+smallest range, 24.24 mV, is 6.0 sigma, and the largest residual, 0.188 mV, is
+0.49 of a step. DNL and INL cover only the codes that the procedure read on
+each seed.
+
+Run K made 178 ngspice runs (five on seeds 3 and 21, whose neighbours include
+code 0, and six on every other seed), about 700 us of whole-filter time in
+all. They took 18,910 s of ngspice analysis time, 504 to 968 s a seed, with up
+to six of their own ngspice running at once on a shared machine.
+
+Drift
+-----
+
+make trim_drift holds each seed's kept code from run K at -40 C and 125 C
+(tt, 3.3 V) and at 3.0 and 3.6 V (27 C), one 6 us run each, and judges the
+trimmed offset against +-1.0 mV, which has no row. It is run on seeds 1 to
+15 only, and its figures are not yet recorded here.

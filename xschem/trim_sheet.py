@@ -84,7 +84,7 @@ def ladder(sheet):
 def attenuator(sheet):
     x = 1900
     sheet.text(x, 0, "ATTENUATOR AND ZERO SIDE", 0.3)
-    sheet.text(x, 30, "The tap is 0.125 of the ladder's swing, 2.6 mV a code, 164 mV at full code.")
+    sheet.text(x, 30, "The tap passes 1/9 of the ladder's swing, 2.6 mV a code, 164 mV at full code.")
     sheet.text(x, 50, "Its output resistance is 300 kOhm. The zero side is a replica at code 0: vcm behind R,")
     sheet.text(x, 70, "the ladder's own output resistance, then the same attenuator, so both trim outputs")
     sheet.text(x, 90, "see the same resistance and the same resistor capacitance at the switch edges.")
