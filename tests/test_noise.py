@@ -537,7 +537,7 @@ def test_quiet_deck_keeps_the_loop_operating_point_without_noise(phase):
 
 # TRIM RUN
 TRIM_RESISTORS = ["xrterm", "xrleg0", "xrleg1", "xrleg2", "xrleg3", "xrleg4", "xrleg5", "xrs1", "xrs2", "xrs3",
-                  "xrs4", "xrs5", "xrtop", "xrbottom", "xrzero"]
+                  "xrs4", "xrs5", "xrtop", "xrbottom", "xrzero", "xrztop", "xrzbottom"]
 
 
 def test_trim_outputs_are_sensed_in_phase_one_only():
