@@ -536,8 +536,12 @@ in CI.
 Drift
 ~~~~~
 
-The trimmed offset over temperature and supply, with the code found at 27 C
-and 3.3 V, is recorded in the note Offset trim procedure, section Drift.
+With the code found at 27 C and 3.3 V, the trimmed output offset of seeds 1
+to 15 stays within -0.361 and +0.289 mV at -40 and 125 C (3.3 V) and at 3.0
+and 3.6 V (27 C), against a budget of +-1.0 mV (run R, make trim_drift,
+schematic of fossa_trim and the networks with the extracted fossa_ota). Seeds
+16 to 30 were not run. The note Offset trim procedure, section Drift, gives
+every seed.
 
 Noise
 -----

@@ -344,5 +344,30 @@ Drift
 
 make trim_drift holds each seed's kept code from run K at -40 C and 125 C
 (tt, 3.3 V) and at 3.0 and 3.6 V (27 C), one 6 us run each, and judges the
-trimmed offset against +-1.0 mV, which has no row. It is run on seeds 1 to
-15 only, and its figures are not yet recorded here.
+trimmed offset against +-1.0 mV, which has no row. We ran it on seeds 1 to 15
+(run R, `make -o layout -o pex -j8 trim_drift TRIM_SEEDS="1 ... 15"
+TRIM_WORKERS=1`, 60 runs, 8,291 s of ngspice CPU). Seeds 16 to 30 were not
+run, for the session's time. Every point ran, and every trimmed offset lies
+within -0.361 and +0.289 mV, well inside +-1.0 mV. The largest move from the
+27 C reading is +0.318 mV (seed 13 at 125 C). Output offsets in mV, schematic
+of fossa_trim and the networks with the extracted fossa_ota:
+
+====  ====  ===========  ========  ========  ========  ========
+seed  code  27 C, 3.3 V  -40 C     125 C     3.0 V     3.6 V
+====  ====  ===========  ========  ========  ========  ========
+1     17    0.143        0.037     0.211     0.072     0.242
+2     -2    0.164        0.211     -0.023    0.264     0.104
+3     -1    0.085        -0.033    0.289     0.029     0.117
+4     -17   -0.126       -0.166    0.040     -0.130    -0.141
+5     12    0.043        -0.011    -0.033    -0.038    0.093
+6     -5    -0.129       -0.028    -0.294    -0.319    0.003
+7     9     -0.148       -0.361    0.044     -0.291    -0.035
+8     -14   -0.056       -0.014    -0.038    -0.123    -0.028
+9     10    -0.062       -0.066    -0.227    -0.101    -0.056
+10    -4    0.022        -0.008    0.122     -0.059    0.032
+11    4     -0.030       0.070     -0.162    -0.140    0.064
+12    10    0.152        0.087     0.245     -0.015    0.245
+13    10    -0.155       -0.357    0.163     -0.167    -0.127
+14    6     -0.011       -0.081    0.046     0.013     0.029
+15    7     0.072        -0.125    0.256     0.050     0.084
+====  ====  ===========  ========  ========  ========  ========
