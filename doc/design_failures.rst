@@ -143,7 +143,8 @@ Common-mode step inside the pre-roll
     still settling from its initial state, about 2 mV short of its final
     common mode at ss_cold, and that drift was read as the remaining error. The
     loop itself had settled to within 0.1 mV within 8 us of the step. The
-    steps now come at 10.2 and 20.7 us, after the 10 us pre-roll.
+    steps came at 10.2 and 20.7 us after that, after the 10 us pre-roll, and
+    the four steps of both OTAs now share one run from 10.2 us, 10.5 us apart.
 
 Output common-mode spread on the extracted OTA
     On the extracted fossa_ota the spread of the OTA output common mode over

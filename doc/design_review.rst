@@ -52,8 +52,9 @@ was eased.
        start-up.
      - moderate
      - Every clocked bench but filter_startup sets .ic (without uic) at the
-       nominal references, runs a 10 us pre-roll and prints the CM state
-       before the stimulus.
+       nominal references, runs a pre-roll (10 us at first, now 5 to 10 us
+       where the state had settled, see the CPU time note) and prints the CM
+       state before the stimulus.
      - The preroll_* figures of filter_dc, filter_sine, ota_offset,
        int1_settle and int2_settle.
    * - DR5
