@@ -327,7 +327,10 @@ fixes below stand in the plan, and each names the run that will cover it.
        gates a side. filter_trim reads each code from a short window by a
        second-order fit and costs about 1,000 s of ngspice CPU for both dies.
        The CPU table that .ci/run prints, with filter_dc, ota_offset and other
-       decks shortened where the circuit had settled (CPU time note).
+       decks shortened where the circuit had settled (CPU time note). Run F
+       did 31% fewer transient iterations than run E but read 14,080 s on a
+       machine three to four times slower, so the 12,000 s budget is missed
+       there and stays open.
    * - DR20
      - The trim unit joins K1 and K6 at OTA 1's virtual grounds, so the
        output offset becomes 13/6 Vos1 (sigma about 3.29 mV), which puts
