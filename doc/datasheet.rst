@@ -101,202 +101,244 @@ shows no typical figure.
      - run
    * - out_cm
      - 1.48 to 1.52 V
-     - 1.5037 V
+     - 1.5039 V
      - 1.5040 V, ff_cold
      - extracted
-     - E, filter_dc
+     - F, filter_dc
    * - dc_gain
      - -0.3 to 0.3 dB
-     - -0.0012 dB
-     - -0.0012 dB, ff_cold
+     - 0.0020 dB
+     - 0.0038 dB, ss_cold
      - extracted
-     - E, filter_dc
+     - F, filter_dc
    * - gain_100k
      - -3.5 to -2.5 dB
-     - -3.030 dB
+     - -3.027 dB
      - tt only
      - extracted
-     - E, filter_sine
+     - F, filter_sine
    * - idd
      - 650 uA or less
-     - 608.4 uA
+     - 609.2 uA
      - tt only
      - extracted
-     - E, filter_dc
+     - F, filter_dc
    * - startup_cm
      - 1.48 to 1.52 V
-     - 1.5030 V
-     - 1.5045 V, ff_cold, rail 1
+     - 1.5025 V, rail 0; 1.5028 V, rail 1
+     - 1.5047 V, ff_cold, rail 1
      - extracted
-     - E, filter_startup
+     - F, filter_startup
    * - ota_offset
      - sigma 2.5 mV or less, 30 seeds
      - 1.52 mV
      - tt only
      - extracted
-     - E, ota_offset
+     - F, ota_offset
    * - pm_diff_int1
      - 60 deg or more
      -
-     - 77.4 deg, ss_hot, phase 1
+     - 77.5 deg, ss_hot, phase 1
      - extracted
-     - E, int1_loop
+     - F, int1_loop
    * - pm_cmfb_int1
      - 45 deg or more
      -
      - 89.9 deg, ss_hot, phase 1
      - extracted OTA, averaged SC-CMFB
-     - E, int1_loop
+     - F, int1_loop
    * - pm_cmout_int1
      - 45 deg or more
      -
-     - 114.6 deg, ss_hot, phase 1
+     - 114.7 deg, ss_hot, phase 1
      - extracted OTA, averaged SC-CMFB
-     - E, int1_loop
+     - F, int1_loop
    * - pm_diff_int2
      - 60 deg or more
      -
      - 69.5 deg, ss_hot, phase 1
      - extracted
-     - E, int2_loop
+     - F, int2_loop
    * - pm_cmfb_int2
      - 45 deg or more
      -
      - 89.9 deg, ss_hot, phase 2
      - extracted OTA, averaged SC-CMFB
-     - E, int2_loop
+     - F, int2_loop
    * - pm_cmout_int2
      - 45 deg or more
      -
      - 110.8 deg, ss_hot, phase 1
      - extracted OTA, averaged SC-CMFB
-     - E, int2_loop
+     - F, int2_loop
    * - settle_int1
      - 200 ns or less
      -
-     - 144.7 ns, ss_hot
+     - 148.9 ns, ss_hot
      - extracted
-     - E, int1_settle
+     - F, int1_settle
    * - settle_int2
      - 200 ns or less
      -
-     - 145.4 ns, ss_hot
+     - 145.6 ns, ss_hot
      - extracted
-     - E, int2_settle
+     - F, int2_settle
    * - model_gain_100k (stretch) and model_gain_tt
      - -3.5 to -2.5 dB
      - -3.030 dB
      - tt only
      - model
-     - E, model
+     - F, model
    * - model_error_db (goal)
      - 0.2 dB or less
-     - 0.0002 dB
+     - 0.0034 dB
      - tt only
      - model against extracted
-     - E, model and filter_sine
+     - F, model and filter_sine
    * - thd (stretch)
      - -60 dB or less
-     - -144.1 dB; transistors -108.7 dB
+     - -143.4 dB; transistors -108.7 dB
      - tt only
      - model; extracted
-     - E, model; T, filter_thd
+     - F, model; T, filter_thd
    * - noise (stretch)
      - 150 uVrms or less
      - 105.9 uVrms, an estimate
      - tt only
      - extracted, estimate
-     - N2, filter_noise
+     - F, filter_noise
    * - ota_out_cm_mismatch
      - -20 to 20 mV, every seed
-     - -7.23 to 11.57 mV
+     - -7.24 to 11.58 mV
      - tt only
      - extracted
-     - E, ota_offset
+     - F, ota_offset
    * - ota_out_cm_sigma
      - 4 mV or less, 30 seeds
      - 4.19 mV, missed, open
      - tt only
      - extracted
-     - E, ota_offset
+     - F, ota_offset
    * - cm_step_pctl
      - 1% or less after 40 phases
      -
-     - 0.0031%, ss_cold, site 1
+     - 0.0034%, ss_cold, OTA 2
      - extracted
-     - E, cm_step
+     - F, cm_step
    * - cm_step_pctl_overshoot
      - 10% or less
      -
-     - 0.020%, ss_cold, site 2
+     - 0.00011%, ss_hot, OTA 2
      - extracted
-     - E, cm_step
+     - F, cm_step
    * - cm_step_nctl
      - 1% or less after 40 phases
      -
-     - 0.0057%, ss_cold, site 2
+     - 0.0080%, ss_cold, OTA 1
      - extracted
-     - E, cm_step
+     - F, cm_step
    * - cm_step_nctl_overshoot
      - 10% or less
      -
-     - 0.017%, ss_cold, site 1
+     - 0.017%, ss_cold, OTA 1
      - extracted
-     - E, cm_step
+     - F, cm_step
    * - loop_xcm_int1, loop_xcm_int2
      - -50 to 50 mV
      -
      - 0.08 mV, ss_cold
      - extracted
-     - E, int1_loop, int2_loop
+     - F, int1_loop, int2_loop
    * - loop_outcm_int1, loop_outcm_int2
      - -50 to 50 mV
      -
      - 1.74 mV, ss_hot, phase 1
      - extracted
-     - E, int1_loop, int2_loop
+     - F, int1_loop, int2_loop
    * - gm_low_cmfb_int2
      - 6 dB or more
      -
      - 50.0 dB, ss_cold, phase 1
      - extracted OTA, averaged SC-CMFB
-     - E, int2_loop
+     - F, int2_loop
    * - tg_ron
      - 1000 Ohm or less, 0.9 to 2.1 V
      -
      - 916 Ohm, ss_hot
      - schematic
-     - E, tg_ron
+     - F, tg_ron
    * - clk_gap_min, clk_gap_max
      - 4 to 12 ns
      - 6.59 ns
      - 4.59 ns, ff_cold; 10.27 ns, ss_hot
      - schematic
-     - E, clkgen
+     - F, clkgen
    * - clk_lead_min, clk_lead_max
      - 2 to 5 ns
      - 3.05 ns
      - 2.25 ns, ff_cold; 4.49 ns, ss_hot
      - schematic
-     - E, clkgen
+     - F, clkgen
    * - clk_edge
      - 3 ns or less
      - 1.58 ns
      - 2.33 ns, ss_hot
      - schematic
-     - E, clkgen
+     - F, clkgen
    * - clk_overlap
      - 1
      - 1
      - 1
      - schematic
-     - E, clkgen
+     - F, clkgen
    * - clk_idd
      - 60 uA or less
      - 38.4 uA
      - tt only
      - schematic
-     - E, clkgen
+     - F, clkgen
+   * - trim_step
+     - 0.3 to 0.5 mV
+     - 0.3860 mV, nominal die; 0.3855 mV, seed 1
+     - tt only
+     - extracted
+     - F, filter_trim
+   * - trim_dnl
+     - -0.2 to 0.2 step
+     - -0.050 step, nominal die; +0.014 step, seed 1
+     - tt only
+     - extracted
+     - F, filter_trim
+   * - trim_inl
+     - -0.2 to 0.2 step
+     - +0.050 step, nominal die; -0.032 step, seed 1
+     - tt only
+     - extracted
+     - F, filter_trim
+   * - trim_range
+     - 20.2 mV or more
+     - 24.32 mV, nominal die; 24.29 mV, seed 1
+     - tt only
+     - extracted
+     - F, filter_trim
+   * - trim_residual
+     - -0.35 to 0.35 mV
+     - +0.0048 mV, nominal die; +0.140 mV, seed 1
+     - tt only
+     - extracted
+     - F, filter_trim
+   * - trim_dac_span
+     - 110 mV or more
+     - 164.06 mV
+     - 164.05 mV, ss_hot
+     - schematic
+     - F, trim_dac
+   * - trim_vcm_current
+     - 2 uA or less
+     - 1.516 uA
+     - 1.701 uA, ff_cold
+     - schematic
+     - F, trim_dac
 
 Every figure names its view. "Extracted" is the drawn fossa_ota from its
 layout, with parallel fingers merged (`make pex`), and the other cells
@@ -323,17 +365,19 @@ The runs are:
 The runs below carry the offset trim, with the zero side of fossa_trim a
 replica of its tap side:
 
-- P: `signoff sim` of filter_trim at tt with `--at die=0`, the trim procedure
-  on the nominal die.
+- F: `.ci/run` on a fresh clone of commit 02cf390 with an empty HOME, on 8
+  cores on 2026-12-26, as run E. The later commits change only the
+  documents. Every row of the table above comes from run F, except the
+  transistors' THD (run T).
 - K: `make -o layout -o pex -j3 trim TRIM_WORKERS=2`, the trim procedure at
   tt on mismatch seeds 1 to 30, with the drawn OTA's extraction kept as it
   was.
-- T1: `signoff sim signoff/fossa.toml trim_dac`, at tt and at ff_cold, on
-  the schematic of fossa_trim alone.
-- M2: `signoff sim signoff/fossa.toml model --corner tt`, the model bench
-  with the trim unit in.
-- N2: `signoff sim signoff/fossa.toml filter_noise --corner tt`, the noise
-  estimate with the trim unit in.
+- R: `make -o layout -o pex -j8 trim_drift TRIM_SEEDS="1 ... 15"
+  TRIM_WORKERS=1`, the codes that run K kept for seeds 1 to 15, held at -40
+  and 125 C and at 3.0 and 3.6 V.
+- L: `signoff sim signoff/fossa.toml trim_dac --corner ff_cold --at temp=125`,
+  fossa_trim at the leakage corner (ff, 3.6 V, 125 C), which no CI corner
+  reaches, run once outside CI.
 
 The operating-range figures name their make targets.
 
@@ -391,9 +435,12 @@ Common-mode recovery
 Every OTA output starts at ground or at vdd, with the CMFB control nodes at
 their nominal values (run E, filter_startup at tt). Both CMFB loops bring the
 output common mode of both OTAs back within 20 mV of 1.5 V within 5.4 us.
-The row startup_cm is read over the last clock period before 10 us, earlier
-than the 20 us that the row names. In 20 us runs at every corner the reading
-at 10 us stood within 0.06 mV of the one at 20 us (see the note on CI time).
+Run E read the row startup_cm over the last clock period before 10 us, and
+run F reads it over the last period before 8 us, both earlier than the 20 us
+that the row names. In 20 us runs at every corner the reading at 10 us stood
+within 0.06 mV of the one at 20 us (see the note on CI time). Run F's readings
+at 8 us lie within 0.43 mV of run E's at 10 us at every corner and rail, on a
+tree that also carries the offset trim.
 
 Output offset
 -------------
@@ -409,14 +456,14 @@ figure                               value                view       run
 untrimmed offset, mean of 30 seeds   -0.60 mV             extracted  K
 untrimmed offset, sigma of 30 seeds  4.03 mV              extracted  K
 untrimmed offset, 5 sigma            20.2 mV              extracted  K
-untrimmed offset, nominal die        +0.0050 mV           extracted  P
+untrimmed offset, nominal die        +0.0048 mV           extracted  F
 trimmed residual, 30 seeds           -0.157 to +0.188 mV  extracted  K
 ===================================  ===================  =========  ===
 
 At DC the first integrator balances K1, K6 and the trim unit against OTA 1's
 offset, so the output offset is (K1 + K6 + KT)/K6 = 13/6 times VOS1, while
 OTA 2's offset is absorbed by the first integrator. With the OTA's offset
-sigma of 1.52 mV (run E, ota_offset) that gives 3.29 mV, below the 4.03 mV
+sigma of 1.52 mV (run F, ota_offset) that gives 3.29 mV, below the 4.03 mV
 that the filter shows. The difference was not broken down. Note that each of
 the two sigmas comes from 30 seeds, whose 95% interval spans about 0.80 to
 1.34 times the estimate.
@@ -429,8 +476,8 @@ trim6 to trim0 into two voltages near vcm, trimp and trimn. A 6-bit voltage-mode
 spans vcm to vss, with one NMOS changeover a bit and an inverter for each
 complement. An rppd attenuator (1.8 MOhm to the tap, 337.5 kOhm from the tap
 to vcm) passes 1/9 of the ladder's open-circuit swing, so the tap lies
-2.604 mV a code below vcm (164.06 mV at full code, run T1). The zero side is
-a replica of the tap side at code 0 (vcm behind R, then the same attenuator),
+2.604 mV a code below vcm (164.06 mV at full code and tt, run F). The zero
+side is a replica of the tap side at code 0 (vcm behind R, then the same attenuator),
 so both outputs see about 300 kOhm and the same resistor capacitance. Four
 NMOS sign switches put the tap on trimn and the zero side on trimp while trim6
 is low, and exchange them while it is high. A 1 pF MIM capacitor holds each
@@ -443,20 +490,20 @@ and dumps its charge into OTA 1's virtual ground with K1. At DC the output
 moves by KT/K6 = 1/6 of trimp - trimn, which is 0.434 mV a code unloaded.
 Each ph1 sample takes charge from the hold capacitor, which recovers through
 its 300 kOhm, and that loading costs about 8.7%. The model predicts 0.396 mV
-a code (run M2), and the transistors read 0.386 mV on the nominal die
-(run P). The remaining 2.6% between the two was not broken down. The
+a code, and the transistors read 0.386 mV on the nominal die (both run F).
+The remaining 2.6% between the two was not broken down. The
 correction is thus a resistor ratio of vcm times a capacitor ratio.
 
 Every transistor figure in this section comes from the whole filter with the
 schematic of fossa_trim and the networks and the extracted fossa_ota, except
-those of run T1, which simulates the schematic of fossa_trim alone.
+those of trim_dac, which simulates the schematic of fossa_trim alone.
 
 Codes
 ~~~~~
 
 The code is sign and magnitude. A pin at 1 is held at vdd, and zero is
 written with trim6 low. The shift is the change of the differential output
-at 0.386 mV a code, the nominal die's step (run P).
+at 0.386 mV a code, the nominal die's step (run F).
 
 =====  =====  =====  =====  =====  =====  =====  =====  ============
 code   trim6  trim5  trim4  trim3  trim2  trim1  trim0  output shift
@@ -475,16 +522,17 @@ The figures below come from the trim procedure on each die (see Procedure),
 at tt. The project's rows on them are judged in CI on the nominal die and on
 mismatch seed 1.
 
-==========  ===================  ================  ================================
-figure      30 seeds (run K)     nominal die       row and limit
-                                 (run P)
-==========  ===================  ================  ================================
-step        0.3848 to 0.3871 mV  0.38604 mV        trim_step, 0.3 to 0.5 mV
-range       24.24 to 24.38 mV    24.32 mV          trim_range, 20.2 mV or more
-DNL         within 0.022 step    -0.0097 step      trim_dnl, -0.2 to 0.2 step
-INL         within 0.097 step    0.0097 step       trim_inl, -0.2 to 0.2 step
-residual    -0.157 to +0.188 mV  +0.0050 mV        trim_residual, -0.35 to 0.35 mV
-==========  ===================  ================  ================================
+==========  ===================  ================  ================  ================================
+figure      30 seeds (run K)     nominal die       seed 1            row and limit
+                                 (run F)           (run F)
+==========  ===================  ================  ================  ================================
+step        0.3848 to 0.3871 mV  0.38603 mV        0.38554 mV        trim_step, 0.3 to 0.5 mV
+range       24.24 to 24.38 mV    24.32 mV          24.29 mV          trim_range, 20.2 mV or more
+DNL         within 0.022 step    -0.050 step       +0.014 step       trim_dnl, -0.2 to 0.2 step
+INL         within 0.097 step    +0.050 step       -0.032 step       trim_inl, -0.2 to 0.2 step
+residual    -0.157 to +0.188 mV  +0.0048 mV        +0.140 mV         trim_residual, -0.35 to 0.35 mV
+kept code   -19 to +20           0                 +17
+==========  ===================  ================  ================  ================================
 
 The step is the mean over the full span, (V(+63) - V(-63))/126, and the range
 the smaller of V(+63) - V(0) and V(0) - V(-63). DNL and INL cover only the
@@ -494,6 +542,12 @@ step. make trim_codes, which reads every code of the nominal die, has not
 been run. No seed of run K failed, and the smallest range, 24.24 mV, is
 6.0 sigma of the untrimmed offset. The trim_range limit is 5 sigma of run K's
 untrimmed offset.
+
+On the nominal die run F read -0.3620 mV at code -1 and +0.3747 mV at +1,
+while the bench's first run on the replica (see the note Offset trim
+procedure) read -0.3773 and +0.3901 mV. The nominal die's DNL and INL
+therefore grew from 0.0097 to 0.050 step in magnitude. The cause was not
+broken down.
 
 Procedure
 ~~~~~~~~~
@@ -515,7 +569,7 @@ Current from vcm
 ~~~~~~~~~~~~~~~~
 
 The ladder and the attenuator draw a static current from vcm that depends on
-the code, and the zero side draws none (run T1, trim_dac, schematic of
+the code, and the zero side draws none (run F, trim_dac, schematic of
 fossa_trim).
 
 =========  =======  ===================
@@ -523,15 +577,21 @@ code       corner   current from vcm
 =========  =======  ===================
 0          tt       0.7 pA
 +63, -63   tt       1.03 uA
-+43        tt       1.517 uA
-+43        ff_cold  1.70 uA
++43        tt       1.516 uA
++43        ss_hot   1.351 uA
++43        ss_cold  1.392 uA
++43        ff_cold  1.701 uA
+0          leakage  1.0 nA
++43        leakage  1.652 uA
 =========  =======  ===================
+
+The leakage rows are run L, at ff, 3.6 V and 125 C.
 
 Code +43 draws the most of every code. ff_cold has rppd at its bcs value,
 hence the larger current. The row trim_vcm_current (2 uA or less) reads
 code +43, and the row trim_dac_span (110 mV or more) reads the smaller of the
-two full-code levels, 164.06 mV at tt. Both rows are judged at every corner
-in CI.
+two full-code levels, 164.06 mV at tt and 164.05 mV at ss_hot, the lowest.
+Both rows are judged at every corner in CI.
 
 Drift
 ~~~~~
@@ -549,7 +609,7 @@ Noise
 .. image:: datasheet_noise.png
 
 The output noise in 0 to 100 kHz at 27 C is estimated at 105.9 uVrms with the
-trim unit in (run N2, filter_noise at tt), 3.5% above the 102.3 uVrms of
+trim unit in (run F, filter_noise at tt), 3.5% above the 102.3 uVrms of
 run E without it. The plot is drawn from run E. ngspice has no periodic noise
 analysis, so the estimate is built from frozen-phase .noise runs of the whole
 filter, with the OTAs extracted, plus kT/C:
@@ -570,12 +630,12 @@ filter, with the OTAs extracted, plus kT/C:
   are the bench's source resistors, and the Sparse solver is used.
 
 ==========================================  ============
-part (run N2)                               uVrms
+part (run F)                                uVrms
 ==========================================  ============
 OTA 1                                       79.83
 OTA 2                                       43.02
 switches while integrating                  28.13
-fossa_trim                                  5.29
+fossa_trim                                  5.35
 kT/C while sampling (K1, K6, KT, K4, K5)    46.55
 of which the trim unit KT                   11.54
 other (bias cell, leakage)                  0.18
@@ -584,7 +644,7 @@ total                                       105.9
 
 The trim unit adds a third sampling capacitor to OTA 1's virtual ground,
 which raises OTA 1's noise gain, and its own kT/C. Run E's split of OTA 1
-into 39.0 uVrms below 1 kHz and 65.3 above was not read again in run N2.
+into 39.0 uVrms below 1 kHz and 65.3 above was not read again in run F.
 
 The refresh capacitors of the four CMFB cells reach only the common mode and
 are taken as zero. The estimate leaves out correlation between the two
@@ -600,23 +660,23 @@ Layout
 .. image:: fossa_ota_layout.png
 
 fossa_ota, drawn in Magic by layout/fossa_ota.tcl with the kit's device
-generators (run E: DRC and LVS clean, 23334 um2). The input pair is a
+generators (run F: DRC and LVS clean, 23334 um2). The input pair is a
 common-centroid quad with dummies, loads and second-stage devices are
 interdigitated, and the two fossa_cmfb sit symmetric about the OTA's axis.
 
 Area and supply current
 -----------------------
 
-The drawn fossa_ota measures 23334 um2 (run E). The rest of FOSSA is not drawn,
+The drawn fossa_ota measures 23334 um2 (run F). The rest of FOSSA is not drawn,
 so the filter's area is an estimate only: two OTAs 46700 um2, 142 unit
 capacitors of cap_cmim at an assumed 12 um pitch 20400 um2, the 32
 transmission gates of the networks, the bias cell and the clock generator about 10000 um2, and
 30% for routing, about 0.10 mm2 in all. The estimate leaves out fossa_trim
 and the trim unit.
 
-The supply current is 608.4 uA at 3.3 V and tt with the clock running (run E,
+The supply current is 609.2 uA at 3.3 V and tt with the clock running (run F,
 filter_dc), of which the clock generator with its whole switch load takes
-38.4 uA (run E, clkgen).
+38.4 uA (run F, clkgen).
 
 Real-number model
 -----------------
@@ -644,10 +704,8 @@ from the z-domain response of the capacitor counts (0.709 V for OTA 1, whose
 output peaks near 49 kHz, and 0.500 V for OTA 2). Beyond its span the law
 continues at the slope of its ends, so the model does not clip.
 
-The parameters at tt come from run M, `signoff sim signoff/fossa.toml model
---corner tt --out build/model_check`, on the OTA extracted and the other
-leaves as schematics. The trim rows come from run M2, the same bench with the
-trim unit in:
+The parameters at tt come from run F's bench "model", on the OTA extracted
+and the other leaves, fossa_trim and the trim unit among them, as schematics:
 
 ======================  ==========================  ==================================================================
 parameter               value                       block run
@@ -656,32 +714,31 @@ CA, CB, K1, K4, K5, K6  20, 20, 6, 11, 8, 6         unit capacitors counted in t
 A0                      81.2 dB                     DC run of fossa_ota, output held by a servo, CMFBs at their DC
                                                     law, read within 0.1 V of zero output
 CUBIC1, QUINTIC1        0.01277 /V2, 0.00131 /V4    same run, fitted within SPAN1 = 0.709 V
-CUBIC2, QUINTIC2        0.01278 /V2, 0.00127 /V4    same run, fitted within SPAN2 = 0.500 V
+CUBIC2, QUINTIC2        0.01277 /V2, 0.00128 /V4    same run, fitted within SPAN2 = 0.500 V
 VOCM                    3.58 mV                     same run, output common mode minus vcm
 VOS1, VOS2              -0.49 uV, -0.49 uV          both OTAs as buffers with the clocks running, in the manner of
-                                                    ota_offset, the four ends of ph1 after the 10 us pre-roll, no
+                                                    ota_offset, the four ends of ph1 after the 6 us pre-roll, no
                                                     mismatch sample
-TAU1, SR1               14.1 ns, 13.3 V/us          OTA 1 in its integrator: the 400 mV step, then a -1.0 V step
+TAU1, SR1               14.6 ns, 13.3 V/us          OTA 1 in its integrator: the 400 mV step, then a -1.0 V step
 TAU2, SR2               19.3 ns, 14.3 V/us          OTA 2 in its integrator: the 400 mV step, then a -0.79 V step
 T_PHASE, T_GAP, T_LEAD  10.0, 9.8, 2.9 ns           clock generator records of the step runs, 50% crossings
-KT                      1                           run M2, unit capacitors of the trim unit in the netlist of fossa_sc1
-TRIM_V0                 0.4 nV                      run M2, DC run of the netlist's fossa_trim, trimp - trimn at code 0
+KT                      1                           unit capacitors of the trim unit in the netlist of fossa_sc1
+TRIM_V0                 -0.8 nV                     DC run of the netlist's fossa_trim, trimp - trimn at code 0
 TRIM_VPOS, TRIM_VNEG    +164.096 mV, -164.096 mV    same run, at +63 and -63 (2.605 mV a code)
 TRIM_R_TAP              301.33 kOhm                 same run, source resistance of the output on the tap, from a small
                                                     load at +63
-TRIM_R_ZERO             301.52 kOhm                 same run, source resistance of the output on the zero side
-TRIM_HOLD               1.0226 pF                   run M2, hold capacitance of each trim output with its wiring, from
-                                                    the netlist
-TRIM_SHARE              162.1 fF                    run M2, bottom plate of the trim unit with its wiring, from the
+TRIM_R_ZERO             301.53 kOhm                 same run, source resistance of the output on the zero side
+TRIM_HOLD               1.0226 pF                   hold capacitance of each trim output with its wiring, from the
                                                     netlist
+TRIM_SHARE              162.1 fF                    bottom plate of the trim unit with its wiring, from the netlist
 ======================  ==========================  ==================================================================
 
 The trim code sets a trim voltage linear in the magnitude between TRIM_V0 and
 the full-code level of its sign. At every ph1 the model shares the charge of
 each hold capacitor with the trim unit's bottom plate and lets it recover
 through its source resistance, which predicts 0.3963 mV a code
-(model.trim_step_mv, run M2), 8.7% below the unloaded 0.434 mV. The
-transistors read 0.3860 mV on the nominal die (run P).
+(model.trim_step_mv, run F), 8.7% below the unloaded 0.434 mV. The
+transistors read 0.3860 mV on the nominal die (run F).
 
 T_GAP runs from the fall of one phase to the rise of the other phase itself,
 so it is longer than the row clk_gap (6.59 ns at tt), which ends at the rise
@@ -692,9 +749,9 @@ Each SR is the slope of the larger step in the next phase between 20% and
 60% of its way, where the slope must hold within 15% or the bench fails. The
 bench also fails when a slew rate lies outside 0.5 to 1.3 times the first
 stage's tail current over Cc, both read at the DC run's operating point
-(20.34 uA over 1.506 pF, 13.5 V/us). SR1 is 0.98 and SR2 1.06 times
+(20.34 uA over 1.506 pF, 13.5 V/us). SR1 is 0.99 and SR2 1.06 times
 that figure. With SR1 TAU1 = 0.19 V, the model's 400 mV step of OTA 1 slews
-for its first 16 ns.
+for its first 15 ns.
 
 The law costs OTA 1 0.29% of its gain at its swing of 0.276 V at 400 mVpp and
 10 kHz, and 2.0% at SPAN1. OTA 2 loses 0.15% at 0.200 V and 0.99% at
@@ -707,7 +764,7 @@ reads 1e-12 V). In the model the output offset is (K1 + K6 + KT)/K6 VOS1 =
 K6, while VOS2 moves v1 and reaches the output only through the finite gain,
 by less than 0.001 VOS2. Both are checked in tests/test_model.py.
 
-The model's gain at 100 kHz is -3.030 dB (run M). model/fossa_tb.sv checks the
+The model's gain at 100 kHz is -3.030 dB (run F). model/fossa_tb.sv checks the
 model's DC gain, a step response sample by sample and the sign of the output
 against the z-domain response of the same capacitor counts, and fails on any
 unknown or non-finite output from time 0. It runs in Icarus and in Verilator
@@ -913,8 +970,8 @@ Integration notes
 - vcm: each switched branch charges its plate to vcm every phase, so vcm must
   come from a low-impedance buffer (the benches use 1.5 V through 100 Ohm).
   2 pF of cap_cmim decouples it inside. fossa_trim also draws a static
-  current from it that depends on the code, at the worst code 1.517 uA at tt
-  and 1.70 uA at ff_cold (run T1, see Offset trim).
+  current from it that depends on the code, at the worst code 1.516 uA at tt
+  and 1.701 uA at ff_cold (run F, see Offset trim).
 - Offset trim: trim6 to trim0 are written once at test and held at vss or
   vdd of the filter's own supply. A code change kicks the hold capacitors of
   fossa_trim, so the output should be read only after it has settled again
