@@ -177,6 +177,16 @@ After the replica the codes -63, -1, 0, +1 and +63 read -24.3159, -0.3773,
 and 0.385 mV. Die 1 on the replica is the die of seed 1 in run K (see
 30 seeds).
 
+The final CI run (run F, the same tree) read the nominal die again with the
+OTA extracted anew: offset0 0.0048 mV, step 0.38603 mV, range 24.32 mV, but
+-1 and +1 at -0.3620 and +0.3747 mV, so DNL -0.050 and INL +0.050 step. The
+full-scale and zero readings agree within 1 uV, and the ends of the two
+neighbour runs differ by 15 uV from the run before. Magic writes the extracted
+capacitors in another order on each extraction, which moved other figures by
+microvolts before, but we have not shown that this is the cause. Both runs
+meet the 0.2 step rows. Seed 1 in run F agrees with run K's seed 1 within
+0.01 step.
+
 CPU
 ---
 
