@@ -296,3 +296,12 @@ Trim offset that followed the sign bit
     and the two sides recovered from it differently. The zero side is now a
     replica of the tap side at code 0 (vcm behind R, then the same attenuator),
     and the same run reads an INL of 0.010 step and a DNL of -0.010 step.
+
+filter_dc over its time limit on a slower machine
+    The first filter_dc at tt with the trim in (`signoff sim ... filter_dc
+    --corner tt`, 60 us) did not finish within its 20 minutes, while other
+    simulations shared the machine. This machine runs the same decks three to
+    four times slower than the one that set the limits (a 60 us filter_dc at
+    tt took 1,498 s of CPU alone against 386 s). filter_dc now holds each
+    level 10 us and reads it by a second-order fit (26 us in all), and the
+    time limits of the long benches allow for a machine four times slower.
