@@ -302,6 +302,6 @@ filter_dc over its time limit on a slower machine
     --corner tt`, 60 us) did not finish within its 20 minutes, while other
     simulations shared the machine. This machine runs the same decks three to
     four times slower than the one that set the limits (a 60 us filter_dc at
-    tt took 1,498 s of CPU alone against 386 s). filter_dc now holds each
+    tt took 1,498 s of CPU, beside other runs, against 386 s). filter_dc now holds each
     level 10 us and reads it by a second-order fit (26 us in all), and the
     time limits of the long benches allow for a machine four times slower.
