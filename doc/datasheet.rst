@@ -985,8 +985,10 @@ Integration notes
   virtual grounds. From 1.2 to 1.8 V the gain and offset move by less than
   0.004 dB and 0.03 mV (see Input common-mode range). Wider input common
   modes were not run.
-- Stopped clock: clk may stand high or low for up to 1 ms at 125 C. The
-  output holds its differential value while the clock stands, and the filter
+- Stopped clock: clk may stand high or low for up to 1 ms at ss, 3.0 V and
+  125 C. At ff, 3.6 V and 125 C a 1 ms stop fails, because the output common
+  mode leaves 1.5 V +-20 mV before the stop ends. The output holds its
+  differential value while the clock stands, and the filter
   is back within 20 mV of common mode and 0.1% of its differential output
   within 4 periods of the restart, so the first 2 us after a restart should
   be discarded. The table gives the runs of `make clock_stop` with +100 mV
@@ -1016,7 +1018,7 @@ Integration notes
   hardly moves. The virtual grounds rise by 10 to 48 mV/ms through the
   switches of the networks, which the input pairs tolerate over that time.
   In the 2 ms run at ss_hot the output common mode leaves 1.5 V - 20 mV after
-  1.18 ms, which sets the 1 ms limit. The tt rows show the
+  1.18 ms, which sets the 1 ms limit at ss_hot. The tt rows show the
   bench, not the circuit: the operating point at tt converges only with the
   CI decks' rshunt of 1e11 Ohm from every node to ground, which drains 8 pA
   from nctl against about 0.1 pA that its four PMOS switch halves leak into

@@ -244,7 +244,8 @@ Output common mode drifting while the clock is stopped
     while the clock stands, and the PMOS halves of the four CMFB switches on
     nctl leak into it from their n-well at vdd (9.3 pA each at ss_hot), which
     raises nctl by 19.5 mV/ms and turns up the output sinks. The circuit is
-    unchanged, and the datasheet limits a stopped clock to 1 ms at 125 C.
+    unchanged, and the datasheet limits a stopped clock to 1 ms at ss, 3.0 V
+    and 125 C, and a 1 ms stop fails at ff, 3.6 V and 125 C.
 
 Supply ripple near the clock in the output common mode
     50 mV of ripple on vdd at 1.99 MHz moved the sampled output common mode
